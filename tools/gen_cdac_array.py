@@ -3,7 +3,7 @@
 import pathlib
 import sys
 
-UNIT = "sky130_fd_pr__cap_mim_m3_1 w=2 l=2"
+UNIT = "sky130_fd_pr__cap_mim_m3_1 w=4 l=4"
 BITS = 8
 SIDE = 16  # 256 units in a 16 x 16 core
 RING = (SIDE + 2) ** 2 - SIDE**2
@@ -16,9 +16,10 @@ def netlist():
         ".subckt piert_cdac_array top b0 b1 b2 b3 b4 b5 b6 b7 bd vss",
         "",
         "* UNITS",
-        "* 2 x 2 um is the smallest MIM the kit's generator draws; 256 of them give",
-        "* about 2.4 pF, so kT/C stays near 0.04 mV. The capm plate (c0) is on top so",
-        "* the met3 plate, which sees the substrate, hangs on a driven bit line.",
+        "* 4 x 4 um units vary by 0.7% each against the kit's 2.8% over the square",
+        "* root of the area, which holds the mid-code DNL near 0.11 LSB sigma. 256 of",
+        "* them give about 9 pF. The capm plate (c0) is on top so the met3 plate,",
+        "* which sees the substrate, hangs on a driven bit line.",
     ]
     for bit in range(BITS - 1, -1, -1):
         lines.append(f"* bit {bit}: {2**bit} units")
