@@ -21,14 +21,14 @@ def mean_power(time, volts, current, start, stop):
 
 
 def analog_power(table, sources, start, stop):
-    """Sum over sources {column: volts}; a source that takes power back counts as zero.
+    """Sum over sources {column: volts} of each source's mean power, a sink counted at its size.
 
-    The VCM source can take back charge from the top plate. Counting that as a
-    credit would hide the power of the other sources, so it is clipped.
+    A source that takes charge back (VCM from the top plate) stands for a buffer
+    that burns power to sink it, so its power adds to the total.
     """
     total = 0.0
     for column, volts in sources.items():
         if column not in table:
             raise WaveformError(f"column {column} missing")
-        total += max(0.0, mean_power(table["time"], volts, table[column], start, stop))
+        total += abs(mean_power(table["time"], volts, table[column], start, stop))
     return total

@@ -24,13 +24,13 @@ def test_window_outside_record_fails():
         power.mean_power(time, 1.0, np.zeros(3), 0, 2e-6)
 
 
-def test_returned_power_is_clipped_per_source():
+def test_sinking_source_adds_its_power():
     time = np.linspace(0, 1e-6, 3)
     table = {"time": time, "i(vdda)": np.full(3, -1e-6), "i(vcm)": np.full(3, 0.5e-6)}
     total = power.analog_power(table, {"i(vdda)": 1.8, "i(vcm)": 0.9}, 0, 1e-6)
-    assert total == pytest.approx(1.8e-6)
+    assert total == pytest.approx(1.8e-6 + 0.45e-6)
     table_swapped = {"time": time, "i(vdda)": np.full(3, 0.5e-6), "i(vcm)": np.full(3, -1e-6)}
-    assert power.analog_power(table_swapped, {"i(vdda)": 1.8, "i(vcm)": 0.9}, 0, 1e-6) == pytest.approx(0.9e-6)
+    assert power.analog_power(table_swapped, {"i(vdda)": 1.8, "i(vcm)": 0.9}, 0, 1e-6) == pytest.approx(0.9e-6 + 0.9e-6)
 
 
 def test_missing_source_fails():
