@@ -4,14 +4,14 @@ PYTHON ?= python3
 CONFIGS := signoff/piert.toml signoff/cdac_array.toml
 BUILD := build
 
-.PHONY: typical test build rtl array unit signoff trim bist datasheet clean
+.PHONY: typical test build rtl array layout picture unit signoff trim bist datasheet clean
 
 typical: rtl
 	signoff sim signoff/piert.toml conversion --corner tt_27C_1v80
 
 # BUILD
 
-build: rtl array
+build: rtl array layout
 
 rtl: $(BUILD)/rtl/piert_sar_cosim.vvp
 
@@ -25,6 +25,16 @@ array:
 	mkdir -p $(BUILD)
 	$(PYTHON) tools/gen_cdac_array.py $(BUILD)/piert_cdac_array.spice
 	cmp $(BUILD)/piert_cdac_array.spice circuit/piert_cdac_array.spice
+
+# Magic runs in batch and exits 0 after a Tcl error, which leaves no GDS behind
+layout:
+	mkdir -p $(BUILD)
+	rm -f $(BUILD)/layout/piert_cdac_array.gds $(BUILD)/layout/piert_cdac_array.mag
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/piert_cdac_array.tcl </dev/null >$(BUILD)/layout.log 2>&1 || { cat $(BUILD)/layout.log; exit 1; }
+	test -s $(BUILD)/layout/piert_cdac_array.gds || { cat $(BUILD)/layout.log; exit 1; }
+
+picture: layout
+	$(PYTHON) tools/plot_layout.py
 
 # TESTS
 

@@ -76,17 +76,20 @@ error until their parts are built.
   check that failed is on `signoff/pending`.
 - ngspice 45 with XSPICE d_cosim and Icarus Verilog 13 (ivlng), the SKY130 kit
   in `$PDK_ROOT`, and Yosys with read_slang.
-- Python 3 with NumPy, and pytest for the unit tests.
+- Magic 8.3 with the kit's `sky130A.magicrc`, which draws the array (`make layout`).
+- Python 3 with NumPy, and pytest for the unit tests. `make picture` renders
+  `doc/piert_cdac_array.png` with the `klayout` Python package.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `circuit/` | the five leaf cells, and the two levels above them (piert_cdac, piert_analog) |
+| `layout/` | the Magic Tcl script that draws the capacitor array |
 | `rtl/` | the SAR sequencer and its d_cosim wrapper |
 | `benches/` | ngspice decks, command benches in Python, Icarus testbenches |
 | `piert/` | measurement code used by the benches |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `tools/` | the generator of the array netlist |
+| `tools/` | the generator of the array netlist, and the script that draws the layout picture |
 | `doc/` | design review and design notes |
