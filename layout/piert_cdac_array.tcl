@@ -184,7 +184,8 @@ for {set column -1} {$column <= $last} {incr column 2} {
 
 # TOP PLATE
 # A met4 finger over every core column, crossing every gap between rows the same way, then
-# via4 above the last core row and met5 over the dummy row to a spine outside the array.
+# via4 above the last core row and met5 over the dummy row to a spine outside the array. The
+# spine cannot be met4, because the vss shields run the array's full height on met4.
 set finger_bottom [expr {[row_y 0] + 2.205}]
 set finger_top [expr {[row_y $last] - 2.205}]
 set top_via_y [expr {[row_y $side] + 2.8}]
