@@ -149,3 +149,110 @@ simulation that shows each one where its part exists.
      - About half of the 50 counted instances carry seeded offset, INL and DNL
        errors spread on both sides of each limit.
      - not built yet; the rule is in the bist_bench row of signoff/pending
+
+Review of the first circuit
+---------------------------
+
+The first whole converter was read again from its netlists, the conversion
+waveforms at tt and a clean clone (cases 10 to 13), and a reviewer then read
+the changed plan against the circuit as built (cases 14 to 18). Case 10 was
+shown by conversions at levels a quarter LSB inside code edges, and case 14 by
+40 mismatch draws of one 2 x 2 um unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Kickback on one input. Each rising comparator clock pulls the floating
+       top plate down about 2.2 mV within 10 ns while inn, on the decoupled
+       VCM node, hardly moves. The in-situ trip point sat at +2.2 to +2.5 mV,
+       so levels at code centres read one code high at 2 of 8 levels at tt
+       and 4 of 8 at ff, and the trim range kept 1.5 codes on its low side
+       at ff.
+     - serious
+     - inn on a held plate that is sampled on VCM like the top plate and
+       floats while converting, so the kick reaches both inputs alike.
+       Targets: trip within 0.5 mV of zero at mid-code, code error 0 at
+       every corner, ideal trim code mean and 3 sigma within codes 4 to 27.
+     - conversion bench at every corner; trim bench trip points (trip_mid
+       row) and ideal code
+   * - 11
+     - ``make typical`` in a clean clone printed the largest code error but
+       no codes, and exited with an error because model_agreement had no
+       figure yet.
+     - moderate
+     - The target prints each level with its code from the bench's own log
+       and exits on whether the conversion ran.
+     - ``make typical`` in a clean clone, and with a broken netlist (exit 1)
+   * - 12
+     - Analog power clipped the VCM source's sink (0.036 uW at tt) to zero.
+       A source that sinks charge stands for a buffer that burns power to
+       do it.
+     - moderate
+     - Each source's mean power counts at its absolute value.
+     - tests/test_power.py (sinking source); analog_power
+   * - 13
+     - Once the array is drawn its schematic is no longer simulated, so a
+       planted fault in the array's schematic (an MSB group one unit short)
+       would go uncaught.
+     - moderate
+     - The model-moving fault goes into a block that stays schematic: the
+       MSB driver's pull-up on VDDA.
+     - fault_array_msb_short on signoff/pending until the model exists
+   * - 14
+     - DNL on a mismatch six times too small. The kit's reference MIM model
+       varies each unit by 2.8% over the square root of its area, 1.4% for
+       a 2 x 2 um unit, which gives 0.23 LSB sigma at mid-code and about
+       0.6 LSB on the worst of 60 instances.
+     - serious
+     - 4 x 4 um unit (0.7% with that model), blocks resized to it, one
+       extracted device a unit. Note that the kit's combined models, which
+       the sign-off simulates, carry 0.47% over the square root of the
+       area, so the array bench reads 0.10% a unit.
+     - array bench (array_dnl, unit_sigma) on the extraction at every corner
+   * - 15
+     - A held plate of one large MIM does not track the array's units over
+       the capacitor corners (ratio 1.006, 1.053 and 0.929 at tt, ss, ff),
+       which leaves 0.1 to 0.3 mV of a 2.2 mV kick. During a decision the
+       top plate reaches the rails through the drivers while a held plate
+       does not.
+     - serious
+     - The held plate is built from the array's own 4 x 4 um unit and
+       carries a copy of the trim bank's load. It is accepted on the in-situ
+       trip point at 127 to 128 and 63 to 64, trim codes 0, 16 and 31.
+     - trim bench trip points on the nominal instance at every corner
+   * - 16
+     - Drift measured on the nominal instance stands for no seeded one. The
+       latch pair's mismatch is referred to the input through a first-phase
+       gain of 12 to 24 over supply and temperature, so the worst of 20
+       instances drifts about 0.45 mV more than the nominal one.
+     - serious
+     - Drift measured on every seeded instance at the two points that bound
+       it, which a nine-point sweep of the nominal instance names.
+     - offset_drift row of our configuration; ``make drift``
+       (doc/drift.rst)
+   * - 17
+     - CPU of the offset searches. One search took about 30 s at tt, so
+       eleven searches a trim run would take 5 minutes and CI about an hour
+       on 8 cores.
+     - serious
+     - One full search at 27 C and 1.8 V and two short drift searches in
+       one ngspice process, the bank read in the charge domain.
+     - cpu_s printed by the trim bench; the time of ``make test``
+   * - 18
+     - A trim bank bit one unit short, offered as the model-moving fault,
+       moves no row (steps of 0.39 and 1.17 mV against the 2 mV row). A unit
+       moved between the MSB and b6 in the layout passes LVS, which merges
+       parallel capacitors within 1%.
+     - serious
+     - The model-moving fault is the MSB driver's pull-up on VDDA (the MSB
+       weighs about 1.5 times its value). The layout fault moves an MSB
+       unit onto b6, whose 64 units change by 1.6%.
+     - array_msb_unit_moved fault (LVS of the drawn array);
+       fault_array_msb_short on signoff/pending
