@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := signoff/piert.toml signoff/cdac_array.toml
 BUILD := build
 
-.PHONY: typical test build rtl array unit signoff trim bist datasheet clean
+.PHONY: typical test build rtl array unit signoff drift trim bist datasheet clean
 
 typical: rtl
 	signoff sim signoff/piert.toml conversion --corner tt_27C_1v80
@@ -45,6 +45,13 @@ test:
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	echo; echo "make test took $$(( $$(date +%s) - start )) s"; \
 	exit $$status
+
+# SWEEPS
+
+# the nominal instance over the supply and temperature box at each corner; run
+# outside CI after a circuit change, it rewrites doc/drift.rst
+drift:
+	$(PYTHON) -m piert.drift
 
 # NOT BUILT YET
 

@@ -1,184 +1,294 @@
-"""Trim bank weights, largest trim step and the code that cancels the offset."""
+"""Trim bank weights, mid-code offset and its drift, and on the nominal instance the in-situ trip points."""
 
 import re
+import resource
 
 from piert import bench, ngspice, trim
 from piert.waveform import WaveformError, read_table, value_at
 
-SEARCH_SPAN = 0.04  # V either side of the ideal trip point
-SEARCH_STEPS = 13  # 80 mV / 2^13 is 0.01 mV
+# The two points of the supply and temperature box that bound the drift of the
+# mid-code offset, named by the sweep in doc/drift.rst.
+DRIFT_POINTS = ((-40.0, 1.62), (85.0, 1.98))
 
-TRACK = 0.4e-6  # the operating point already holds the tracked input
-SAMPLE_FALL = TRACK
+FULL_SPAN = 0.016  # V either side of the transition, over 6 sigma of the input pair
+FULL_STEPS = 11  # 32 mV / 2^11 is 0.016 mV
+SHORT_SPAN = 0.002  # V either side of a trip already known nearby
+SHORT_STEPS = 8
+WIDEN = 4  # a short search that ends at its bound runs again over four times the span
+
+# the operating point already holds the tracked input
+SAMPLE_FALL = 50e-9
 CONVERT_RISE = SAMPLE_FALL + bench.HALF_CYCLE
 DECIDE = CONVERT_RISE + bench.HALF_CYCLE
-LATCH = DECIDE + bench.HALF_CYCLE
-STOP = LATCH + 50e-9
+# The decision is read 300 ns into its 417 ns half cycle, and the transient stops
+# there to save time. A comparator still undecided then fails the run.
+READ_AFTER = 300e-9
 
 HOLD = 200e-9  # each bank code while the weights are read
 READ_BEFORE = 5e-9
 TOGGLE_START = CONVERT_RISE + HOLD
 MSB_FALL = TOGGLE_START + len(trim.TOGGLES) * HOLD
 WEIGHTS_STOP = MSB_FALL + HOLD
+WEIGHTS_TABLE = "weights.txt"
 
-RESULT = re.compile(r"^trip (\S+) (\S+)$", re.M)
-UNDECIDED = re.compile(r"^undecided (\S+)$", re.M)
+LOGIC = ("sample", "convert", *(f"d{bit}" for bit in range(8)), "cmp_clk", *(f"t{bit}" for bit in range(trim.BITS)))
+# made before the first analysis, so they live in the const plot and outlast each tran
+VECTORS = ("low", "high", "middle", "floor", "ceiling", "center", "low_mv", "high_mv", "floor_mv", "ceiling_mv", "shift_zero")
+
+SEARCH = re.compile(r"^search (\S+)(.*)$", re.M)
+UNDECIDED = re.compile(r"^undecided (.*)$", re.M)
 
 
-def bank_points(bit, vdd, schedule):
-    """PWL points of one bank input: mid-code while sampling, then (time, code) in turn."""
-    points = [(time, vdd * ((code >> bit) & 1)) for time, code in [(0.0, trim.MID)] + schedule]
-    return bench.pwl(points)[4:-1]
+def trial(vref, decision):
+    """Trial level of the first decision (dac = 10000000), or of the second after the MSB was dropped."""
+    return vref / 2**decision
+
+
+def bank(schedule):
+    """Bank inputs at mid-code while sampling, then at each (time, code) in turn."""
+    steps = [(0.0, trim.MID)] + schedule
+    return {f"t{bit}": [(time, (code >> bit) & 1) for time, code in steps] for bit in range(trim.BITS)}
 
 
 def toggle_schedule():
     return [(TOGGLE_START + index * HOLD, code) for index, code in enumerate(trim.TOGGLES)]
 
 
-def header_at(env, temp, vdd):
-    """The corner's header with its temperature and supply replaced."""
-    text = env.header.read_text()
-    text, temps = re.subn(r"^\.temp .*$", f".temp {temp}", text, flags=re.M)
-    text, vdds = re.subn(r"^\.param vdd=.*$", f".param vdd={vdd}", text, flags=re.M)
-    if temps != 1 or vdds != 1:
-        raise bench.BenchError(f"{env.header}: expected one .temp and one vdd line, found {temps} and {vdds}")
-    path = env.folder / f"header_{temp:g}C_{vdd:g}V.spice"
-    path.write_text(text)
-    return path
+def sampled():
+    return {"sample": [(0.0, 1), (SAMPLE_FALL, 0)], "convert": [(0.0, 0), (CONVERT_RISE, 1)]}
 
 
-def control(vdd, vref, table):
-    """The weights transient, then the sources switched to a search at mid-code."""
-    half = vdd / 2
-    trial = vref / 2
-    d7 = bench.pwl([(0.0, 0.0), (CONVERT_RISE, vdd)])[4:-1]
-    lines = [
-        # made before the first analysis, so they live in the const plot and outlast each tran
-        "let low = 0",
-        "let high = 0",
-        "let middle = 0",
-        f"tran 2n {WEIGHTS_STOP:.9g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {table} v(xadc.top)",
-        f"alter @vd7[pwl] = [ {d7} ]",
-        *(f"alter @vt{bit}[pwl] = [ {bank_points(bit, vdd, [])} ]" for bit in range(trim.BITS)),
-        f"alter @vclkc[pwl] = [ {bench.pwl([(0.0, 0.0), (DECIDE, vdd), (LATCH, 0.0)])[4:-1]} ]",
-        f"let low = {trial - SEARCH_SPAN}",
-        f"let high = {trial + SEARCH_SPAN}",
-        f"repeat {SEARCH_STEPS}",
+def weights_sequence():
+    """MSB trial held with the comparator in reset while the bank moves, then the MSB dropped."""
+    return {**sampled(), "d7": [(0.0, 0), (CONVERT_RISE, 1), (MSB_FALL, 0)], **bank(toggle_schedule())}
+
+
+def conversion(code, decision):
+    """A conversion at a trim code up to its first decision, or to its second after the MSB was dropped."""
+    clock = [(0.0, 0)]
+    for index in range(decision):
+        clock += [(DECIDE + index * bench.CLOCK_PERIOD, 1), (DECIDE + index * bench.CLOCK_PERIOD + bench.HALF_CYCLE, 0)]
+    nodes = {**sampled(), "d7": [(0.0, 0), (CONVERT_RISE, 1)], "cmp_clk": clock, **bank([(CONVERT_RISE, code)])}
+    if decision == 2:
+        nodes["d7"].append((DECIDE + bench.HALF_CYCLE, 0))
+        nodes["d6"] = [(0.0, 0), (DECIDE + bench.HALF_CYCLE, 1)]
+    return nodes
+
+
+def drive(nodes, vdd):
+    """alter lines for every logic input, those not named held low."""
+    return [
+        f"alter @v{node}[pwl] = [ {bench.pwl_values([(time, level * vdd) for time, level in nodes.get(node, [(0.0, 0)])])} ]"
+        for node in LOGIC
+    ]
+
+
+def at_point(point, nodes):
+    temp, vdd = point
+    return [f"option temp={temp:g}", f"alter vvdda dc = {vdd:g}", *drive(nodes, vdd)]
+
+
+def bisection(name, level, span, steps, decision, vdd):
+    read = DECIDE + (decision - 1) * bench.CLOCK_PERIOD + READ_AFTER
+    return [
+        f"let floor = center - {span:g}",
+        f"let ceiling = center + {span:g}",
+        "let low = floor",
+        "let high = ceiling",
+        f"repeat {steps}",
         "  let middle = (low + high) / 2",
         "  alter vvin dc = $&middle",
-        f"  tran 2n {STOP:.9g}",
-        f"  meas tran decision find v(cmp) at={LATCH - 10e-9:.9g}",
-        f"  if abs(decision - {half}) < {0.3 * vdd}",
-        "    echo undecided $&middle",
+        f"  tran 2n {read + 5e-9:.9g}",
+        f"  meas tran decision find v(cmp) at={read:.9g}",
+        *(f"  meas tran latch_{side} find v(xadc.xcomparator.o{side}) at={read:.9g}" for side in ("p", "n")),
+        # cmp holds the last decision until the latch resolves, so the latch itself is checked
+        f"  if abs(latch_p - latch_n) < {0.6 * vdd:g} | abs(decision - {vdd / 2:g}) < {0.3 * vdd:g}",
+        f"    echo undecided {name} $&middle",
         "  end",
         # cmp = 1: the input is above the trial level
-        f"  if decision > {half}",
+        f"  if decision > {vdd / 2:g}",
         "    let high = middle",
         "  else",
         "    let low = middle",
         "  end",
         "end",
-        "echo trip $&low $&high",
+        *(f"let {edge}_mv = ({edge} - {level:.9g}) * 1e3" for edge in ("low", "high", "floor", "ceiling")),
+        f"echo search {name} $&low_mv $&high_mv $&floor_mv $&ceiling_mv",
     ]
+
+
+def search(name, point, code, decision, center, vref, full=False):
+    """Control lines of a binary search for the input at which one decision flips.
+
+    center is a control expression of the input to start from. A full search fails
+    when the trip lies outside its span; a short one then runs once more over a wider
+    span, and fails only if that misses too. Either leaves trip_NAME behind.
+    """
+    level = trial(vref, decision)
+    vdd = point[1]
+    lines = [*at_point(point, conversion(code, decision)), f"let center = {center}"]
+    if full:
+        lines += bisection(name, level, FULL_SPAN, FULL_STEPS, decision, vdd)
+    else:
+        lines += bisection(name, level, SHORT_SPAN, SHORT_STEPS, decision, vdd)
+        lines += ["if (low = floor) | (high = ceiling)"]
+        lines += ["  " + line for line in bisection(name, level, SHORT_SPAN * WIDEN, SHORT_STEPS + 2, decision, vdd)]
+        lines += ["end"]
+    return lines + [f"let trip_{name} = (low + high) / 2"]
+
+
+def weights_block(vref, shift):
+    """The weights transient at the trim point. With shift, also the input shift of trim code 0
+    from mid-code, which centres the in-situ searches at the end codes."""
+    lines = [
+        *at_point(trim.TRIM_POINT, weights_sequence()),
+        f"tran 2n {WEIGHTS_STOP:.9g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {WEIGHTS_TABLE} v(xadc.top)",
+    ]
+    if shift:
+        reads = {
+            "top_mid": toggle_schedule()[10][0] + HOLD - READ_BEFORE,
+            "top_zero": toggle_schedule()[9][0] + HOLD - READ_BEFORE,
+            "top_msb": MSB_FALL - READ_BEFORE,
+            "top_dropped": WEIGHTS_STOP - READ_BEFORE,
+        }
+        lines += [f"meas tran {name} find v(xadc.top) at={time:.9g}" for name, time in reads.items()]
+        lines += [f"let shift_zero = (top_zero - top_mid) * {trial(vref, 1):g} / (top_msb - top_dropped)"]
     return lines
 
 
-def deck(env, header, vdd, table):
-    trial = env.vref / 2
-    sources = {
-        "vsample sample": bench.pwl([(0.0, vdd), (SAMPLE_FALL, 0.0)]),
-        "vconvert convert": bench.pwl([(0.0, 0.0), (CONVERT_RISE, vdd)]),
-        "vd7 d7": bench.pwl([(0.0, 0.0), (CONVERT_RISE, vdd), (MSB_FALL, 0.0)]),
-        "vclkc cmp_clk": bench.pwl([(0.0, 0.0), (WEIGHTS_STOP, 0.0)]),
-    }
+def control(plan, before=()):
+    """Declarations, then the given lines, then each search of plan {name: lines}."""
+    declared = [f"let {name} = 0" for name in VECTORS] + [f"let trip_{name} = 0" for name in plan]
+    return declared + list(before) + [line for lines in plan.values() for line in lines]
+
+
+def deck(env, title, lines):
+    mid = trial(env.vref, 1)
     return "\n".join([
-        "* PIERT trim bench",
-        bench.includes(env, header),
+        title,
+        bench.includes(env),
         "",
         "* BENCH SOURCES",
-        bench.supplies(vdd, env.vref),
-        *(f"{name} 0 {body}" for name, body in sources.items()),
-        *(f"vd{bit} d{bit} 0 0" for bit in range(7)),
-        *(f"vt{bit} t{bit} 0 pwl({bank_points(bit, vdd, toggle_schedule())})" for bit in range(trim.BITS)),
+        bench.supplies(trim.TRIM_POINT[1], env.vref),
+        *(f"v{node} {node} 0 pwl(0 0)" for node in LOGIC),
         "vtestsel test 0 0",
-        f"vvin vin_source 0 dc {trial}",
+        f"vvin vin_source 0 dc {mid:g}",
         "rvin vin_source vin 1k",
-        f"vvtest vtest_source 0 dc {trial + 0.3}",
+        f"vvtest vtest_source 0 dc {mid + 0.3:g}",
         "rvtest vtest_source vtest 1k",
         "ccmpload cmp 0 2f",
         "",
         "xadc vin vtest test sample convert d0 d1 d2 d3 d4 d5 d6 d7"
         " cmp_clk t0 t1 t2 t3 t4 cmp vcm vref vdda 0 piert_analog",
         "",
-        # the default 1e-3 moves the held charge by up to 0.2 mV across the sampling edges
-        ".option reltol=1e-4",
-        ".save v(cmp) v(xadc.top)",
+        # The operating point leaves the comparator's SR latch balanced, and the state it
+        # then falls into moves the next decision. It starts at cmp = 0, as after a dropped
+        # bit; prior_q = 1.5 starts it at cmp = 1.
+        ".param prior_q=0",
+        ".ic v(xadc.xcomparator.q)={prior_q}",
+        # The default reltol of 1e-3 moves the held charge by up to 0.2 mV across the
+        # sampling edges. The default trtol of 7 lets 2 ns steps take wrong decisions up
+        # to 0.3 mV from the trip point at ff and -40 C.
+        ".option reltol=1e-4 trtol=1",
+        ".save v(cmp) v(xadc.top) v(xadc.xcomparator.op) v(xadc.xcomparator.on)",
         ".control",
-        *control(vdd, env.vref, table),
+        *lines,
         ".endc",
         ".end",
         "",
     ])
 
 
-def weights_from(table, vref):
+def weights_from(table, msb_trial):
     """Bank weights in mV from the weights transient's top-plate table."""
     time, top = table["time"], table["v(xadc.top)"]
     ends = [TOGGLE_START + (index + 1) * HOLD - READ_BEFORE for index in range(len(trim.TOGGLES))]
     top_levels = [value_at(time, top, end) for end in ends]
     msb_step = value_at(time, top, WEIGHTS_STOP - READ_BEFORE) - value_at(time, top, MSB_FALL - READ_BEFORE)
-    return trim.bank_weights(top_levels, msb_step, vref / 2)
+    return trim.bank_weights(top_levels, msb_step, msb_trial)
 
 
-def offset_from(log, vref):
-    """Offset in mV at mid-code from the search's result; a search that hit its bound fails."""
+def searches_from(log, names):
+    """Trip points in mV from their transition, one for each name, from the log's search lines.
+
+    A widened search prints again, and its last line counts. A trip at either bound of
+    its last span, an undecided comparator, or a missing or garbled line fails.
+    """
     undecided = UNDECIDED.findall(log)
     if undecided:
-        raise WaveformError(f"comparator undecided at input {undecided[0]} V")
-    found = RESULT.findall(log)
-    if len(found) != 1:
-        raise WaveformError(f"{len(found)} search results, expected one")
-    trial = vref / 2
-    low, high = (float(value) for value in found[0])
-    if low <= trial - SEARCH_SPAN + 1e-9 or high >= trial + SEARCH_SPAN - 1e-9:
-        raise WaveformError("trip point outside the search span")
-    return ((low + high) / 2 - trial) * 1e3
+        raise WaveformError(f"comparator undecided in search {undecided[0]} V")
+    last = {}
+    for name, fields in SEARCH.findall(log):
+        try:
+            low, high, floor, ceiling = (float(field) for field in fields.split())
+        except ValueError:
+            raise WaveformError(f"garbled search line: search {name}{fields}") from None
+        last[name] = low, high, floor, ceiling
+
+    trips = {}
+    for name in names:
+        if name not in last:
+            raise WaveformError(f"search {name} printed no result")
+        low, high, floor, ceiling = last[name]
+        if not floor < low <= high < ceiling:
+            raise WaveformError(f"search {name}: trip outside {floor:g} to {ceiling:g} mV")
+        trips[name] = (low + high) / 2
+    return trips
 
 
-def measure(env, name, temp, vdd):
-    """Bank weights and mid-code offset at one supply and temperature.
-
-    The whole macro runs a real sample-to-convert sequence, so the top switch's
-    charge injection is part of both. The weights are read in the charge domain:
-    with the top plate floating and the comparator in reset, each bank bit moves
-    in turn and the top plate's step is referred to the input by the DAC MSB's
-    own step. The offset is the input at which the first decision flips, found by
-    a bounded binary search.
-    """
-    header = header_at(env, temp, vdd)
-    table = f"{name}.txt"
-    log = ngspice.run(env.folder, name, deck(env, header, vdd, table))
-    weights = weights_from(read_table(env.folder / table, ["v(xadc.top)"]), env.vref)
-    return weights, offset_from(log, env.vref)
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
     env = bench.Environment()
-    weights, offset = measure(env, "trim_corner", env.temp, env.vdd)
-    if (env.temp, env.vdd) == (27.0, 1.8):
-        weights_trim, offset_trim = weights, offset
-    else:
-        weights_trim, offset_trim = measure(env, "trim_27C_1v8", 27.0, 1.8)
+    nominal = not env.seed
+    print("instance: nominal" if nominal else f"instance: mismatch sample, seed {env.seed}")
+    mid, quarter = trial(env.vref, 1), trial(env.vref, 2)
 
-    print("bank weights at the corner: " + ", ".join(f"{weight:.4f}" for weight in weights) + " mV")
-    print("bank weights at 27 C, 1.8 V: " + ", ".join(f"{weight:.4f}" for weight in weights_trim) + " mV")
+    # MID-CODE OFFSET AND ITS DRIFT
+    plan = {"trim": search("trim", trim.TRIM_POINT, trim.MID, 1, f"{mid:g}", env.vref, full=True)}
+    for index, point in enumerate(DRIFT_POINTS):
+        plan[f"drift{index}"] = search(f"drift{index}", point, trim.MID, 1, "trip_trim", env.vref)
+
+    # IN-SITU TRIP POINTS AT THE CORNER
+    corner = (env.temp, env.vdd)
+    if nominal:
+        plan["mid16"] = search("mid16", corner, trim.MID, 1, "trip_trim", env.vref)
+        plan["mid0"] = search("mid0", corner, 0, 1, "trip_mid16 + shift_zero", env.vref)
+        # the bank is binary, so code 31 sits 15/16 of code 0's shift away on the other side
+        plan["mid31"] = search("mid31", corner, trim.TOP, 1, "trip_mid16 - shift_zero * 15 / 16", env.vref)
+        for code in (0, trim.MID, trim.TOP):
+            plan[f"quarter{code}"] = search(f"quarter{code}", corner, code, 2, f"trip_mid{code} - {mid - quarter:g}", env.vref)
+        # the same conversion after a decision of 1, last because reset undoes every alter
+        plan["after_one"] = ["alterparam prior_q=1.5", "reset", *search("after_one", corner, trim.MID, 1, "trip_mid16", env.vref)]
+
+    log = ngspice.run(env.folder, "trim", deck(env, "* PIERT trim bench", control(plan, weights_block(env.vref, nominal))))
+    weights = weights_from(read_table(env.folder / WEIGHTS_TABLE, ["v(xadc.top)"]), mid)
+    trips = searches_from(log, plan)
+    offset = trips["trim"]
+    drifts = [trips[f"drift{index}"] for index in range(len(DRIFT_POINTS))]
+
+    print("bank weights at 27 C, 1.8 V: " + ", ".join(f"{weight:.4f}" for weight in weights) + " mV")
+    for (temp, vdd), value in zip(DRIFT_POINTS, drifts):
+        print(f"mid-code offset at {temp:g} C, {vdd:g} V: {value:.4f} mV")
     print(f"step_max_mv = {trim.step_max(weights):.4f}")
-    print(f"offset_mid_mv = {offset:.4f}")
-    print(f"offset_mid_27c_mv = {offset_trim:.4f}")
-    print(f"ideal_code = {trim.ideal_code(offset_trim, weights_trim):.4f}")
+    print(f"offset_mid_27c_mv = {offset:.4f}")
+    print(f"ideal_code = {trim.ideal_code(offset, weights):.4f}")
+    print(f"offset_drift_mv = {trim.drift(offset, drifts):.4f}")
+    if nominal:
+        print(f"in-situ trip points at {env.temp:g} C, {env.vdd:g} V, mid-code transition 127 to 128 at code 16:")
+        print(f"trip_mid_mv = {trips['mid16']:.4f}")
+        for code in (0, trim.TOP):
+            print(f"trip_mid_code{code}_mv = {trips[f'mid{code}']:.4f}")
+        for code in (0, trim.MID, trim.TOP):
+            print(f"trip_quarter_code{code}_mv = {trips[f'quarter{code}']:.4f}")
+        print(f"hysteresis_mv = {trips['after_one'] - trips['mid16']:.4f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -87,6 +87,11 @@ def supplies(vdd, vref):
 
 def pwl(points):
     """A PWL source body from (time, value) pairs, steps given 1 ns edges."""
+    return f"pwl({pwl_values(points)})"
+
+
+def pwl_values(points):
+    """The PWL pairs alone, as alter takes them."""
     text = []
     last_value = None
     for time, value in points:
@@ -95,4 +100,4 @@ def pwl(points):
             time += EDGE
         text.append(f"{time:.12g} {value:.9g}")
         last_value = value
-    return "pwl(" + " ".join(text) + ")"
+    return " ".join(text)

@@ -10,6 +10,8 @@ BITS = 5
 MID = 1 << (BITS - 1)
 TOP = (1 << BITS) - 1
 
+TRIM_POINT = (27.0, 1.8)  # production trims at this temperature (C) and supply (V)
+
 # the bank's codes in turn while the top plate floats, each low bit set and
 # cleared from mid-code, then the MSB cleared and set
 TOGGLES = (MID, MID + 1, MID, MID + 2, MID, MID + 4, MID, MID + 8, MID, 0, MID)
@@ -76,3 +78,10 @@ def ideal_code(offset_mid, weights):
     if abs(offsets[0]) < abs(offsets[-1]):
         return float(-offsets[0] / mean_step)
     return float(TOP - offsets[-1] / mean_step)
+
+
+def drift(reference, offsets):
+    """Largest absolute change of the offset from its value at the trim point."""
+    if not offsets:
+        raise ValueError("no offsets to compare with the trim point's")
+    return max(abs(offset - reference) for offset in offsets)

@@ -71,3 +71,15 @@ def test_bank_weights_reject_bad_input():
         trim.bank_weights(levels[:-1], -0.58, 0.6)
     with pytest.raises(ValueError):
         trim.bank_weights(levels, 0.58, 0.6)
+
+
+def test_drift_is_the_worst_absolute_change():
+    assert trim.drift(-0.5, [-0.9, -0.3]) == pytest.approx(0.4)
+    assert trim.drift(-0.5, [-0.3, -0.9]) == pytest.approx(0.4)
+    assert trim.drift(1.0, [1.7, 0.5]) == pytest.approx(0.7)
+    assert trim.drift(1.0, [0.5, 1.7]) == pytest.approx(0.7)
+
+
+def test_drift_needs_offsets():
+    with pytest.raises(ValueError):
+        trim.drift(0.0, [])
