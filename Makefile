@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := signoff/piert.toml signoff/cdac_array.toml
 BUILD := build
 
-.PHONY: typical test build rtl array layout picture unit signoff trim bist datasheet clean
+.PHONY: typical test build rtl array layout picture unit signoff drift trim bist datasheet clean
 
 # The codes come from the bench's own log. signoff's exit status follows every
 # row of the bench, so it is kept in the log and the conversion's result decides.
@@ -66,6 +66,13 @@ test:
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	echo; echo "make test took $$(( $$(date +%s) - start )) s"; \
 	exit $$status
+
+# SWEEPS
+
+# the nominal instance over the supply and temperature box at each corner; run
+# outside CI after a circuit change, it rewrites doc/drift.rst
+drift:
+	$(PYTHON) -m piert.drift
 
 # NOT BUILT YET
 
