@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := signoff/piert.toml signoff/cdac_array.toml
 BUILD := build
 
-.PHONY: typical test build rtl array layout picture unit signoff drift trim bist datasheet clean
+.PHONY: typical test build rtl array layout picture unit signoff drift crossings trim bist datasheet clean
 
 # The codes come from the bench's own log. signoff's exit status follows every
 # row of the bench, so it is kept in the log and the conversion's result decides.
@@ -73,6 +73,13 @@ test:
 # outside CI after a circuit change, it rewrites doc/drift.rst
 drift:
 	$(PYTHON) -m piert.drift
+
+# each block's shortest bench at the crossings beyond the sign-off corners; a
+# failing crossing still writes doc/crossings.rst, a run that could not be read does not
+crossings: build
+	signoff run crossings/crossings.toml > $(BUILD)/crossings.log 2>&1 || true
+	tail -n 1 $(BUILD)/crossings.log
+	$(PYTHON) tools/crossings_report.py $(BUILD)/signoff/crossings doc/crossings.rst
 
 # NOT BUILT YET
 
