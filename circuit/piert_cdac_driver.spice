@@ -35,9 +35,9 @@ xnb7p push7 d7 nm7 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.243
 xna7n push7 convert_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum
 xnb7n push7 d7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* 7.4 kohm at ss, -40 C (11.1 kohm um), under a quarter of the 32 kohm
-* that settles 1.44 pF to 0.1 LSB in 417 ns
-xd7p b7 pull7 vref vref sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+* 5.6 kohm at ss, -40 C (11.1 kohm um), under the 9 kohm that settles
+* 5.4 pF to 0.1 LSB in 417 ns
+xd7p b7 pull7 vref vref sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * 0.84 um, 1 kohm at ss, -40 C (830 ohm um)
 xd7n b7 push7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
@@ -59,8 +59,8 @@ xnb6p push6 d6 nm6 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.243
 xna6n push6 convert_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum
 xnb6n push6 d6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* 0.84 um, 13 kohm against 0.72 pF
-xd6p b6 pull6 vref vref sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* half the MSB's width, 11 kohm against 2.7 pF
+xd6p b6 pull6 vref vref sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * minimum, 2 kohm
 xd6n b6 push6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
@@ -82,8 +82,8 @@ xnb5p push5 d5 nm5 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.243
 xna5n push5 convert_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum
 xnb5n push5 d5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* minimum, 26 kohm against 0.36 pF or less
-xd5p b5 pull5 vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* a quarter of the MSB's width, 22 kohm against 1.35 pF
+xd5p b5 pull5 vref vref sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 * minimum, 2 kohm
 xd5n b5 push5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
@@ -105,7 +105,7 @@ xnb4p push4 d4 nm4 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.243
 xna4n push4 convert_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum
 xnb4n push4 d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* minimum, 26 kohm against 0.36 pF or less
+* minimum, 26 kohm against 0.68 pF
 xd4p b4 pull4 vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum, 2 kohm
 xd4n b4 push4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -128,7 +128,7 @@ xnb3p push3 d3 nm3 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.243
 xna3n push3 convert_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum
 xnb3n push3 d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* minimum, 26 kohm against 0.36 pF or less
+* minimum, 26 kohm against 0.34 pF or less
 xd3p b3 pull3 vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum, 2 kohm
 xd3n b3 push3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -151,7 +151,7 @@ xnb2p push2 d2 nm2 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.243
 xna2n push2 convert_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum
 xnb2n push2 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* minimum, 26 kohm against 0.36 pF or less
+* minimum, 26 kohm against 0.34 pF or less
 xd2p b2 pull2 vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum, 2 kohm
 xd2n b2 push2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -174,7 +174,7 @@ xnb1p push1 d1 nm1 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.243
 xna1n push1 convert_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum
 xnb1n push1 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* minimum, 26 kohm against 0.36 pF or less
+* minimum, 26 kohm against 0.34 pF or less
 xd1p b1 pull1 vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum, 2 kohm
 xd1n b1 push1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -197,12 +197,12 @@ xnb0p push0 d0 nm0 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.243
 xna0n push0 convert_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum
 xnb0n push0 d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* minimum, 26 kohm against 0.36 pF or less
+* minimum, 26 kohm against 0.34 pF or less
 xd0p b0 pull0 vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum, 2 kohm
 xd0n b0 push0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* dummy: pulled to vss while converting, 2 kohm against 11 fF
+* dummy: pulled to vss while converting, 2 kohm against 42 fF
 xddn bd convert_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * WIRE LOADS

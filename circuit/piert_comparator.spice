@@ -73,9 +73,10 @@ xoutp cmp qb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436
 * TRIM BANK
 * Far plate k sits at VREF when tk = 0, so a higher code raises the trip point by one step.
 * The drivers are never gated, because a floating far plate would lose the trim.
-* Units are 0.78 fF vpp capacitors, since the smallest MIM (9.2 fF) is six LSBs. They follow
-* the MIM array over the cap corners, which keeps the step near 0.78 mV. Their first
-* terminal carries the substrate parasitic and goes on the driven side.
+* Units are 4.4 x 4.6 um vpp capacitors of 7.8 fF, one a bank LSB, which against
+* about 9.7 pF on inp gives a step near 0.96 mV (a 2 x 2 um MIM would be 9.3 fF and
+* shares no corner with the vpp). Their first terminal carries the substrate
+* parasitic and goes on the driven side.
 * bit 0 input buffer, minimum size
 xtin0n tbar0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size
@@ -84,13 +85,12 @@ xtin0p tbar0 t0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1
 xtbuf0n tbuf0 tbar0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size
 xtbuf0p tbuf0 tbar0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* bit 0 driver, minimum size settles 1.56 fF within a few ns
+* bit 0 driver, minimum size settles 7.81 fF within a few ns
 xtdrv0n far0 tbuf0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size, source and n-well at vref
 xtdrv0p far0 tbuf0 vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* bit 0: 2 units, binary with two units for the LSB
-xtrim0_0 far0 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim0_1 far0 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+* bit 0: 1 unit
+xtrim0_0 far0 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
 * bit 1 input buffer, minimum size
 xtin1n tbar1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size
@@ -99,15 +99,13 @@ xtin1p tbar1 t1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1
 xtbuf1n tbuf1 tbar1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size
 xtbuf1p tbuf1 tbar1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* bit 1 driver, minimum size settles 3.12 fF within a few ns
+* bit 1 driver, minimum size settles 15.6 fF within a few ns
 xtdrv1n far1 tbuf1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size, source and n-well at vref
 xtdrv1p far1 tbuf1 vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* bit 1: 4 units, binary with two units for the LSB
-xtrim1_0 far1 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim1_1 far1 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim1_2 far1 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim1_3 far1 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+* bit 1: 2 units
+xtrim1_0 far1 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim1_1 far1 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
 * bit 2 input buffer, minimum size
 xtin2n tbar2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size
@@ -116,19 +114,15 @@ xtin2p tbar2 t2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1
 xtbuf2n tbuf2 tbar2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size
 xtbuf2p tbuf2 tbar2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* bit 2 driver, minimum size settles 6.24 fF within a few ns
+* bit 2 driver, minimum size settles 31.2 fF within a few ns
 xtdrv2n far2 tbuf2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size, source and n-well at vref
 xtdrv2p far2 tbuf2 vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* bit 2: 8 units, binary with two units for the LSB
-xtrim2_0 far2 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim2_1 far2 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim2_2 far2 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim2_3 far2 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim2_4 far2 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim2_5 far2 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim2_6 far2 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim2_7 far2 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+* bit 2: 4 units
+xtrim2_0 far2 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim2_1 far2 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim2_2 far2 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim2_3 far2 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
 * bit 3 input buffer, minimum size
 xtin3n tbar3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size
@@ -137,27 +131,19 @@ xtin3p tbar3 t3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1
 xtbuf3n tbuf3 tbar3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size
 xtbuf3p tbuf3 tbar3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* bit 3 driver, minimum size settles 12.48 fF within a few ns
+* bit 3 driver, minimum size settles 62.5 fF within a few ns
 xtdrv3n far3 tbuf3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size, source and n-well at vref
 xtdrv3p far3 tbuf3 vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* bit 3: 16 units, binary with two units for the LSB
-xtrim3_0 far3 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim3_1 far3 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim3_2 far3 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim3_3 far3 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim3_4 far3 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim3_5 far3 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim3_6 far3 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim3_7 far3 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim3_8 far3 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim3_9 far3 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim3_10 far3 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim3_11 far3 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim3_12 far3 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim3_13 far3 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim3_14 far3 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim3_15 far3 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+* bit 3: 8 units
+xtrim3_0 far3 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim3_1 far3 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim3_2 far3 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim3_3 far3 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim3_4 far3 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim3_5 far3 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim3_6 far3 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim3_7 far3 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
 * bit 4 input buffer, minimum size
 xtin4n tbar4 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size
@@ -166,48 +152,94 @@ xtin4p tbar4 t4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1
 xtbuf4n tbuf4 tbar4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size
 xtbuf4p tbuf4 tbar4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* bit 4 driver, minimum size settles 24.96 fF within a few ns
+* bit 4 driver, minimum size settles 125 fF within a few ns
 xtdrv4n far4 tbuf4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size, source and n-well at vref
 xtdrv4p far4 tbuf4 vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* bit 4: 32 units, binary with two units for the LSB
-xtrim4_0 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_1 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_2 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_3 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_4 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_5 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_6 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_7 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_8 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_9 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_10 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_11 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_12 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_13 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_14 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_15 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_16 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_17 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_18 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_19 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_20 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_21 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_22 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_23 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_24 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_25 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_26 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_27 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_28 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_29 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_30 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xtrim4_31 far4 inp vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+* bit 4: 16 units
+xtrim4_0 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim4_1 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim4_2 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim4_3 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim4_4 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim4_5 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim4_6 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim4_7 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim4_8 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim4_9 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim4_10 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim4_11 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim4_12 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim4_13 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim4_14 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim4_15 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+
+* TRIM LOAD ON INN
+* A copy of the bank on inn, far plates held at code 10000 by copies of the
+* bank's driver inverters, so that the held plate carries the same capacitance
+* and the same driven impedance as the top plate.
+* copy of xtdrv0n, input tied so the far plate sits at vref
+xheldtdrv0n heldfar0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* copy of xtdrv0p
+xheldtdrv0p heldfar0 vss vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* copy of bit 0
+xheldtrim0_0 heldfar0 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+* copy of xtdrv1n, input tied so the far plate sits at vref
+xheldtdrv1n heldfar1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* copy of xtdrv1p
+xheldtdrv1p heldfar1 vss vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* copy of bit 1
+xheldtrim1_0 heldfar1 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim1_1 heldfar1 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+* copy of xtdrv2n, input tied so the far plate sits at vref
+xheldtdrv2n heldfar2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* copy of xtdrv2p
+xheldtdrv2p heldfar2 vss vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* copy of bit 2
+xheldtrim2_0 heldfar2 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim2_1 heldfar2 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim2_2 heldfar2 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim2_3 heldfar2 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+* copy of xtdrv3n, input tied so the far plate sits at vref
+xheldtdrv3n heldfar3 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* copy of xtdrv3p
+xheldtdrv3p heldfar3 vss vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* copy of bit 3
+xheldtrim3_0 heldfar3 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim3_1 heldfar3 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim3_2 heldfar3 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim3_3 heldfar3 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim3_4 heldfar3 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim3_5 heldfar3 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim3_6 heldfar3 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim3_7 heldfar3 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+* copy of xtdrv4n, input tied so the far plate sits at vss
+xheldtdrv4n heldfar4 vdda vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* copy of xtdrv4p
+xheldtdrv4p heldfar4 vdda vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* copy of bit 4
+xheldtrim4_0 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim4_1 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim4_2 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim4_3 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim4_4 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim4_5 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim4_6 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim4_7 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim4_8 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim4_9 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim4_10 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim4_11 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim4_12 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim4_13 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim4_14 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim4_15 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
 
 * WIRE LOADS
 * estimates for a compact cell beside the array
 cwinp inp vss 5f
-cwinn inn vss 2f
+* inn carries the copy of the bank, so its wiring matches inp's
+cwinn inn vss 5f
 cwclki clki vss 3f
 cwtail tail vss 1f
 cwxp xp vss 1f
@@ -217,10 +249,16 @@ cwon on vss 1f
 cwq q vss 0.5f
 cwqb qb vss 0.5f
 cwcmp cmp vss 2f
+* far plates span their units, about 5 um of met1 a unit
 cwfar0 far0 vss 0.5f
 cwfar1 far1 vss 1f
-cwfar2 far2 vss 1.5f
-cwfar3 far3 vss 2f
-cwfar4 far4 vss 2.5f
+cwfar2 far2 vss 2f
+cwfar3 far3 vss 4f
+cwfar4 far4 vss 8f
+cwheldfar0 heldfar0 vss 0.5f
+cwheldfar1 heldfar1 vss 1f
+cwheldfar2 heldfar2 vss 2f
+cwheldfar3 heldfar3 vss 4f
+cwheldfar4 heldfar4 vss 8f
 
 .ends piert_comparator

@@ -1,4 +1,4 @@
-"""Top-plate droop while converting, from the top_junction bench's table."""
+"""Droop of the top plate against the held plate while converting, from the top_junction bench's table."""
 
 from piert import bench
 from piert.waveform import WaveformError, crossings, read_table, value_at
@@ -8,11 +8,11 @@ TRIAL_LEVEL = 0.6       # dac = 10000000 against 1.2 V
 SETTLE = 100e-9         # after convert rises, past the DAC step
 READ_BEFORE_END = 10e-9
 
-COLUMNS = ("time", "v(vin_source)", "v(sample)", "v(convert)", "v(xdut.top)")
+COLUMNS = ("time", "v(vin_source)", "v(sample)", "v(convert)", "v(xdut.top)", "v(xdut.ref)")
 
 
 def droops(table):
-    """Drift of the held top plate over each convert window, referred to the input in LSB.
+    """Drift of v(top) - v(ref) over each convert window, referred to the input in LSB.
 
     The gain from input to top plate is taken from the first trial itself: with the
     input sampled at vin, the top plate moves from its tracking level by
@@ -23,6 +23,7 @@ def droops(table):
     time = table["time"]
     convert = table["v(convert)"]
     top = table["v(xdut.top)"]
+    held = table["v(xdut.ref)"]
     high = convert.max()
     if high < 0.5:
         raise WaveformError("convert never rises")
@@ -35,20 +36,21 @@ def droops(table):
     result = []
     for rise in rises:
         ends = [fall for fall in falls if fall > rise]
-        held = [fall for fall in samples if fall < rise]
-        if not ends or not held:
+        sampled = [fall for fall in samples if fall < rise]
+        if not ends or not sampled:
             raise WaveformError(f"the convert window at {rise:.4g} s has no sample before it or no end")
         start, stop = rise + SETTLE, ends[0] - READ_BEFORE_END
         if stop <= start:
             raise WaveformError(f"the convert window at {rise:.4g} s is too short")
-        level = value_at(time, table["v(vin_source)"], held[-1])
+        level = value_at(time, table["v(vin_source)"], sampled[-1])
         if abs(TRIAL_LEVEL - level) < 0.1:
             raise WaveformError(f"input {level:.3f} V too near the trial level to give the gain")
-        tracking = value_at(time, top, held[-1] - 2e-9)
+        tracking = value_at(time, top, sampled[-1] - 2e-9)
         gain = (value_at(time, top, start) - tracking) / (TRIAL_LEVEL - level)
         if not 0.5 < gain < 1.0:
             raise WaveformError(f"gain {gain:.3f} from input to top plate is not a capacitor ratio")
-        drift = value_at(time, top, stop) - value_at(time, top, start)
+        drift = (value_at(time, top, stop) - value_at(time, held, stop)) - (
+            value_at(time, top, start) - value_at(time, held, start))
         result.append(drift / gain / LSB)
     return result
 

@@ -2,19 +2,21 @@ import numpy as np
 import pytest
 
 from piert import droop
-from piert.waveform import WaveformError
+from piert.waveform import WaveformError, read_table
 
 HALF = 1 / 2.4e6
 LSB = 1.2 / 256
 
 
-def table(levels, drifts, gain=0.965, vdd=1.8):
-    """Events of 22 half cycles: sample h0-h3, convert h5-h20; the top plate drifts linearly."""
+def table(levels, drifts, gain=0.965, vdd=1.8, common=0.0):
+    """Events of 22 half cycles: sample h0-h3, convert h5-h20; the top plate drifts linearly
+    against the held plate, and both drift by common LSB as well."""
     time = np.arange(0, 22 * HALF * len(levels), 1e-9)
     vin = np.zeros_like(time)
     sample = np.zeros_like(time)
     convert = np.zeros_like(time)
     top = np.full_like(time, 0.9)
+    held = np.full_like(time, 0.9)
     for index, (level, drift) in enumerate(zip(levels, drifts)):
         start = index * 22 * HALF
         vin[time >= start] = level
@@ -24,13 +26,32 @@ def table(levels, drifts, gain=0.965, vdd=1.8):
         # the floating top plate follows the bottom plates' injection before convert
         top[(time >= start + 4 * HALF) & (time < start + 5 * HALF)] = 0.87
         elapsed = (time[window] - time[window][0]) / (16 * HALF)
-        top[window] = 0.9 + (0.6 - level) * gain + drift * LSB * gain * elapsed
-    return {"time": time, "v(vin_source)": vin, "v(sample)": sample, "v(convert)": convert, "v(xdut.top)": top}
+        top[window] = 0.9 + (0.6 - level) * gain + (drift + common) * LSB * gain * elapsed
+        held[window] = 0.9 + common * LSB * gain * elapsed
+    return {"time": time, "v(vin_source)": vin, "v(sample)": sample, "v(convert)": convert,
+            "v(xdut.top)": top, "v(xdut.ref)": held}
 
 
 def test_known_droop_with_sign():
     values = droop.droops(table([0.0, 1.2], [-0.4, 0.2]))
     assert values == pytest.approx([-0.4 * 0.9875, 0.2 * 0.9875], rel=0.02)
+
+
+def test_common_drift_of_both_plates_cancels():
+    values = droop.droops(table([0.0, 1.2], [0.0, 0.3], common=2.0))
+    assert values == pytest.approx([0.0, 0.3 * 0.9875], abs=0.01)
+
+
+def test_held_plate_drift_reads_with_opposite_sign():
+    values = droop.droops(table([0.0], [-0.5], common=0.5))
+    assert values[0] == pytest.approx(-0.5 * 0.9875, rel=0.02)
+
+
+def test_table_without_held_plate_fails(tmp_path):
+    path = tmp_path / "top_junction.txt"
+    path.write_text(" ".join(droop.COLUMNS[:-1]) + "\n" + "0 0 1.8 0 0.9\n1e-9 0 1.8 0 0.9\n")
+    with pytest.raises(WaveformError):
+        read_table(path, droop.COLUMNS)
 
 
 def test_worst_in_both_orders():
