@@ -5,7 +5,8 @@ xdriver b0 b1 b2 b3 b4 b5 b6 b7 bd d0 d1 d2 d3 d4 d5 d6 d7 convert vref vdda vss
 
 * HELD PLATE
 * A second array from the same drawing holds ref, so its capacitance and its
-* parasitics track the top plate's over the capacitor corners.
+* parasitics track the top plate's over the capacitor corners. Its own kT/C
+* noise is about 21 uV at 9.5 pF, 30 uV together with the top plate's.
 xheld ref held0 held1 held2 held3 held4 held5 held6 held7 heldd vss piert_cdac_array
 
 * HELD PLATE BIT LINES

@@ -5,7 +5,8 @@ from piert.waveform import WaveformError, crossings, read_table, value_at
 
 LSB = 1.2 / 256
 TRIAL_LEVEL = 0.6       # dac = 10000000 against 1.2 V
-SETTLE = 100e-9         # after convert rises, past the DAC step
+# after convert rises, just before the first decision at h6, so the MSB step has settled
+SETTLE = 400e-9
 READ_BEFORE_END = 10e-9
 
 COLUMNS = ("time", "v(vin_source)", "v(sample)", "v(convert)", "v(xdut.top)", "v(xdut.ref)")

@@ -6,6 +6,8 @@ from piert.waveform import WaveformError, read_table
 
 HALF = 1 / 2.4e6
 LSB = 1.2 / 256
+# share of the 16 half-cycle window between the two reads (400 ns after convert rises, 10 ns before it falls)
+FRACTION = (16 * HALF - 410e-9) / (16 * HALF)
 
 
 def table(levels, drifts, gain=0.965, vdd=1.8, common=0.0):
@@ -34,17 +36,17 @@ def table(levels, drifts, gain=0.965, vdd=1.8, common=0.0):
 
 def test_known_droop_with_sign():
     values = droop.droops(table([0.0, 1.2], [-0.4, 0.2]))
-    assert values == pytest.approx([-0.4 * 0.9875, 0.2 * 0.9875], rel=0.02)
+    assert values == pytest.approx([-0.4 * FRACTION, 0.2 * FRACTION], rel=0.02)
 
 
 def test_common_drift_of_both_plates_cancels():
     values = droop.droops(table([0.0, 1.2], [0.0, 0.3], common=2.0))
-    assert values == pytest.approx([0.0, 0.3 * 0.9875], abs=0.01)
+    assert values == pytest.approx([0.0, 0.3 * FRACTION], abs=0.01)
 
 
 def test_held_plate_drift_reads_with_opposite_sign():
     values = droop.droops(table([0.0], [-0.5], common=0.5))
-    assert values[0] == pytest.approx(-0.5 * 0.9875, rel=0.02)
+    assert values[0] == pytest.approx(-0.5 * FRACTION, rel=0.02)
 
 
 def test_table_without_held_plate_fails(tmp_path):
@@ -57,12 +59,12 @@ def test_table_without_held_plate_fails(tmp_path):
 def test_worst_in_both_orders():
     assert droop.worst([-0.4, 0.2]) == pytest.approx(0.4)
     assert droop.worst([0.2, -0.4]) == pytest.approx(0.4)
-    assert droop.worst(droop.droops(table([1.2, 0.0], [0.2, -0.4]))) == pytest.approx(0.395, rel=0.02)
+    assert droop.worst(droop.droops(table([1.2, 0.0], [0.2, -0.4]))) == pytest.approx(0.4 * FRACTION, rel=0.02)
 
 
 def test_gain_independent_of_capacitor_ratio():
     values = droop.droops(table([0.0], [1.0], gain=0.8))
-    assert values[0] == pytest.approx(0.9875, rel=0.02)
+    assert values[0] == pytest.approx(FRACTION, rel=0.02)
 
 
 def test_missing_convert_fails():
