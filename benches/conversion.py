@@ -1,6 +1,8 @@
 """Eight bench levels through the whole converter, logic in d_cosim, trim at mid-code."""
 
-from piert import bench, codes, logic, ngspice, power
+import os
+
+from piert import bench, codes, logic, ngspice, power, trim as trim_bank
 from piert.waveform import WaveformError, crossings, read_table, value_at
 
 RESET_RELEASE = 2.2e-6
@@ -25,12 +27,26 @@ def input_sources(first_edge):
     return bench.pwl(vin), bench.pwl(vtest)
 
 
-def deck(env, logic_subcircuit):
+def trim_code(environ):
+    """Trim code of the run: mid-code, or PIERT_TRIM_CODE for a one-off run at the code a trim bench found."""
+    text = environ.get("PIERT_TRIM_CODE", "").strip()
+    if not text:
+        return trim_bank.MID
+    try:
+        code = int(text)
+    except ValueError:
+        raise bench.BenchError(f"PIERT_TRIM_CODE is not a code: {text!r}") from None
+    if not 0 <= code <= trim_bank.TOP:
+        raise bench.BenchError(f"PIERT_TRIM_CODE {code} lies outside 0 to {trim_bank.TOP}")
+    return code
+
+
+def deck(env, logic_subcircuit, code=trim_bank.MID):
     vdd = env.vdd
     first_edge = bench.EDGE + 3 * bench.CLOCK_PERIOD  # first rising edge after reset release
     stop = first_edge + len(codes.LEVEL_CODES) * bench.CONVERSION + bench.HALF_CYCLE
     vin, vtest = input_sources(first_edge)
-    trim = [vdd if bit == 4 else 0 for bit in range(5)]
+    trim = [vdd if (code >> bit) & 1 else 0 for bit in range(trim_bank.BITS)]
     return "\n".join([
         "* PIERT conversion bench",
         bench.includes(env),
@@ -95,8 +111,11 @@ def evaluate(table, env):
 
 def main():
     env = bench.Environment()
+    code = trim_code(os.environ)
+    if code != trim_bank.MID:
+        print(f"trim code {code}, not mid-code: a one-off run, not a sign-off figure")
     subcircuit = logic.build(env.folder)
-    ngspice.run(env.folder, "conversion", deck(env, subcircuit))
+    ngspice.run(env.folder, "conversion", deck(env, subcircuit, code))
     table = read_table(env.folder / "conversion.txt", SAVED + list(bench.SUPPLY_COLUMNS))
     measured, watts, conversions = evaluate(table, env)
 
