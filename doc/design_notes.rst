@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each failure met while building the first circuit, with its cause and the fix.
-Figures are from schematic runs of the named bench.
+Each failure met while building the converter, with its cause and the fix.
+Figures are from runs of the named bench, on the schematic unless the extracted
+array is named.
 
 Circuits
 --------
@@ -40,6 +41,38 @@ Comparator tail in reset
    from -1.27 to -1.80 mV with it, and at mid-code trim the conversion now reads
    one code high at two of the eight levels at tt and four at ff, inside the
    1-code rows.
+
+Array layout
+------------
+
+Bit weights followed track length
+   The first drawing ran each row's met2 bit tracks bare under the met3
+   plates. Magic's extraction coupled a track to the top plates through the
+   plates by about 0.0012 fF/um, so a bit's weight followed the length of its
+   tracks and not its count of units. Taking the tracks under the plates on
+   met1 did not cure it. Two vss guard lines now flank every row's tracks
+   1.5 um from the row's centre, and the array bench reads 0.0005 LSB of DNL
+   on the nominal extracted array at tt.
+
+Top plate over the gaps
+   Where the met4 top fingers crossed the gaps between units, they coupled to
+   the tracks leaving the plates. A met4 vss strip in every plate-to-plate gap
+   and at both outer edges shields them. The top plate's spine is on met5
+   above the dummy row, because the shields take the array's whole height on
+   met4.
+
+Floating dummy units
+   The dummy ring's plates were first left unconnected. Both plates of every
+   dummy unit are now tied to vss, and the guard lines end on them.
+
+MIM mismatch in the sign-off models
+   The plan counted 2.8% over the square root of the area for a unit, which is
+   the kit's reference ngspice model. The sign-off simulates the kit's combined
+   models, whose MIM mismatch is 0.47% over the square root of the area. The
+   array bench reads a unit sigma of 0.10% (4 x 4 um) and array_dnl of 0.030
+   LSB on the worst of 20 seeded extracted instances, so the DNL margin seen in
+   sign-off is larger than the plan's estimate of about 0.3 LSB. The unit stays
+   at 4 x 4 um, which holds the 0.5 LSB row with either model.
 
 Benches
 -------
@@ -103,6 +136,18 @@ Control-language vectors
    Vectors made with let after an analysis live in that analysis's plot and are
    gone after the next one, which broke the search loop. They are made before
    the first analysis, in the const plot.
+
+Typical run for a new user
+   ``make typical`` printed the largest code error but no codes, and in a
+   clean clone it exited with an error, because the model_agreement row had
+   no figure and signoff's exit follows every row. The target now prints each
+   level with its code from the bench's own log and decides its exit on
+   whether the conversion ran.
+
+Sinking source in the power figure
+   The analog power clipped the VCM source's mean power at zero when it sank
+   charge (0.036 uW at tt). A sinking source stands for a buffer that burns
+   power to do it, so each source's mean power counts at its absolute value.
 
 Logic
 -----

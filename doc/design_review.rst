@@ -256,3 +256,102 @@ shown by conversions at levels a quarter LSB inside code edges, and case 14 by
        unit onto b6, whose 64 units change by 1.6%.
      - array_msb_unit_moved fault (LVS of the drawn array);
        fault_array_msb_short on signoff/pending
+
+Review of the held plate
+------------------------
+
+Before the held plate was built, a reviewer who had not worked on the circuit
+read the plan's changed blocks against the netlists of the first circuit
+(sampler, comparator, DAC driver, mux, array netlist and layout script, trim
+and conversion benches). Cases 19 and 22 to 26 were computed or simulated on
+its own decks with the schematic array and the old switch sizes at ss,
+-40 C and 1.62 V. It ran no sign-off bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The kick is only partly cancelled. With the held plate's bottom plates
+       on vss, top minus ref was -0.18 to -0.22 mV 10 to 30 ns after the clock
+       edge at trial 10000000 (against -0.61 mV with inn on vcm) and -0.08 to
+       -0.10 mV at trial 01000000. The top plate reaches the rails through
+       the drivers (PMOS 7.4 to 26 kohm, NMOS 1 to 2 kohm), the held plate
+       does not, so the residual depends on the code.
+     - moderate
+     - The held plate's bit lines reach the rails through copies of the
+       driver devices, so both plates see the same impedance during a
+       decision.
+     - trim bench trip points at 127 to 128 and 63 to 64 (trip_mid and
+       trip_quarter rows) at every corner
+   * - 20
+     - No row gated the in-situ trip point. The trim bench printed it, but a
+       residual of half an LSB would still have passed CI, and
+       levels_corners allows a code error of 1.
+     - serious
+     - Project rows hold the trip points at mid-code within 0.5 mV of zero
+       at every corner, and the conversion's code error at 0.
+     - trip_mid, trip_quarter and levels_exact rows of signoff/piert.toml
+   * - 21
+     - Droop and kick were checked only at the first two decisions, and the
+       top_junction bench read the top plate alone with the comparator
+       clock stopped. Junction leakage is negligible (about 1 fA), but the
+       difference of the two plates over eight decisions was not measured.
+     - moderate
+     - The top_junction bench reads v(top) - v(ref) with the comparator
+       clocked through all eight decisions.
+     - top_junction bench (top_plate_droop row)
+   * - 22
+     - The sample clock chain loses its order. A top switch sized for 15
+       kohm against 10.4 pF, with its copy on the same phase, loads the
+       early phases five to eight times more, and the top PMOS turns off
+       late in a slowed edge, against a margin of 0.25 ns at ff and 0.63 ns
+       at ss.
+     - serious
+     - The early stages grow with the switches, and the gap between the top
+       switch's turn-off and the bottom switches' start is measured at ss
+       and ff.
+     - settling bench at ss; conversion bench at every corner
+   * - 23
+     - A held plate drawn outside the array would not be extracted. It
+       would lack the top plate's 179 fF of parasitic (1.7%), sit on another
+       gradient with no dummy ring, and have no LVS.
+     - moderate
+     - The held plate is a second instance of the drawn array, so both
+       plates are simulated from the same extraction.
+     - array LVS and extraction; trim bench trip points
+   * - 24
+     - The trim bank and its copy. A 0.8 mV step on 10.6 pF needs about
+       7 fF a bank LSB, so the bank and its copy are about 220 fF each. A
+       copy tied straight to the rails would be stiffer in the kick than the
+       real bank behind its minimum inverters.
+     - minor
+     - The copy's far plates are driven by copies of the bank's inverters
+       held at 10000, with the same terminal orientation.
+     - trim bench (trim_step, trip points at codes 0, 16 and 31)
+   * - 25
+     - The held plate's kT/C (about 22 uV at 85 C, 31 uV for the pair with
+       the top plate) is missing from the noise figure, because
+       comparator_noise drives inn from an ideal source.
+     - minor
+     - The held plate stays as large as the array, and its kT/C is stated
+       beside the noise figure.
+     - comparator_noise bench, with the stated sum in the README
+   * - 26
+     - The VCM decoupling (2.4 pF) was sized for the old array. A full-scale
+       step at the start of tracking pushes about 12.5 pC into vcm, which the
+       bench's 100 ohm source hides.
+     - minor
+     - The decoupling is rescaled with the array or its size is argued.
+     - settling bench at ss; conversion bench at tt (analog_power)
+   * - 27
+     - The sizing comments of the resized blocks still quoted the 2 x 2 um
+       figures (1.44 pF, 55 kohm, 32 kohm, 0.44 fF a unit).
+     - minor
+     - Each reason is rewritten with its device.
+     - reading of the netlists
