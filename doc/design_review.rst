@@ -204,7 +204,7 @@ shown by conversions at levels a quarter LSB inside code edges, and case 14 by
      - moderate
      - The model-moving fault goes into a block that stays schematic: the
        MSB driver's pull-up on VDDA.
-     - fault_array_msb_short on signoff/pending until the model exists
+     - fault_msb_pullup_vdda on signoff/pending until the model exists
    * - 14
      - DNL on a mismatch six times too small. The kit's reference MIM model
        varies each unit by 2.8% over the square root of its area, 1.4% for
@@ -255,7 +255,7 @@ shown by conversions at levels a quarter LSB inside code edges, and case 14 by
        weighs about 1.5 times its value). The layout fault moves an MSB
        unit onto b6, whose 64 units change by 1.6%.
      - array_msb_unit_moved fault (LVS of the drawn array);
-       fault_array_msb_short on signoff/pending
+       fault_msb_pullup_vdda on signoff/pending
 
 Review of the held plate
 ------------------------
