@@ -10,6 +10,10 @@ from piert.waveform import WaveformError, read_table, value_at
 # mid-code offset, named by the sweep in doc/drift.rst.
 DRIFT_POINTS = ((-40.0, 1.62), (85.0, 1.98))
 
+# DAC patterns with every bit, or every bit but the MSB, pulled up to VREF: the
+# drivers' state at its extremes beside the MSB and quarter trials
+PATTERNS = (255, 127)
+
 FULL_SPAN = 0.016  # V either side of the transition, over 6 sigma of the input pair
 FULL_STEPS = 11  # 32 mV / 2^11 is 0.016 mV
 SHORT_SPAN = 0.002  # V either side of a trip already known nearby
@@ -75,6 +79,16 @@ def conversion(code, decision):
     return nodes
 
 
+def pattern_trial(pattern, code):
+    """A DAC pattern held from convert and decided at the first clock, which shows how the
+    trip point follows the bits that the drivers pull up."""
+    nodes = {**sampled(), "cmp_clk": [(0.0, 0), (DECIDE, 1), (DECIDE + bench.HALF_CYCLE, 0)], **bank([(CONVERT_RISE, code)])}
+    for bit in range(8):
+        if (pattern >> bit) & 1:
+            nodes[f"d{bit}"] = [(0.0, 0), (CONVERT_RISE, 1)]
+    return nodes
+
+
 def drive(nodes, vdd):
     """alter lines for every logic input, those not named held low."""
     return [
@@ -117,16 +131,20 @@ def bisection(name, level, span, steps, decision, vdd):
     ]
 
 
-def search(name, point, code, decision, center, vref, full=False):
+def search(name, point, code, decision, center, vref, full=False, pattern=None):
     """Control lines of a binary search for the input at which one decision flips.
 
     center is a control expression of the input to start from. A full search fails
     when the trip lies outside its span; a short one then runs once more over a wider
-    span, and fails only if that misses too. Either leaves trip_NAME behind.
+    span, and fails only if that misses too. Either leaves trip_NAME behind. With a
+    pattern, the first decision is taken on that DAC pattern instead of the MSB trial.
     """
-    level = trial(vref, decision)
+    if pattern is None:
+        level, nodes = trial(vref, decision), conversion(code, decision)
+    else:
+        level, nodes = vref * pattern / 256, pattern_trial(pattern, code)
     vdd = point[1]
-    lines = [*at_point(point, conversion(code, decision)), f"let center = {center}"]
+    lines = [*at_point(point, nodes), f"let center = {center}"]
     if full:
         lines += bisection(name, level, FULL_SPAN, FULL_STEPS, decision, vdd)
     else:
@@ -264,6 +282,9 @@ def main():
         plan["mid31"] = search("mid31", corner, trim.TOP, 1, "trip_mid16 - shift_zero * 15 / 16", env.vref)
         for code in (0, trim.MID, trim.TOP):
             plan[f"quarter{code}"] = search(f"quarter{code}", corner, code, 2, f"trip_mid{code} - {mid - quarter:g}", env.vref)
+        for pattern in PATTERNS:
+            plan[f"pattern{pattern}"] = search(f"pattern{pattern}", corner, trim.MID, 1,
+                                               f"trip_mid16 + {env.vref * pattern / 256 - mid:g}", env.vref, pattern=pattern)
         # the same conversion after a decision of 1, last because reset undoes every alter
         plan["after_one"] = ["alterparam prior_q=1.5", "reset", *search("after_one", corner, trim.MID, 1, "trip_mid16", env.vref)]
 
@@ -287,6 +308,10 @@ def main():
             print(f"trip_mid_code{code}_mv = {trips[f'mid{code}']:.4f}")
         for code in (0, trim.MID, trim.TOP):
             print(f"trip_quarter_code{code}_mv = {trips[f'quarter{code}']:.4f}")
+        for pattern in PATTERNS:
+            print(f"trip_pattern{pattern}_mv = {trips[f'pattern{pattern}']:.4f}")
+        spread = [trips["mid16"], trips["quarter16"], *(trips[f"pattern{pattern}"] for pattern in PATTERNS)]
+        print(f"trip_spread_mv = {trim.spread(spread):.4f}")
         print(f"hysteresis_mv = {trips['after_one'] - trips['mid16']:.4f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 

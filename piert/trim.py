@@ -85,3 +85,10 @@ def drift(reference, offsets):
     if not offsets:
         raise ValueError("no offsets to compare with the trim point's")
     return max(abs(offset - reference) for offset in offsets)
+
+
+def spread(trips):
+    """Largest less smallest of trip points taken at different DAC patterns."""
+    if not trips:
+        raise ValueError("no trip points to compare")
+    return max(trips) - min(trips)

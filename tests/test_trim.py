@@ -83,3 +83,10 @@ def test_drift_is_the_worst_absolute_change():
 def test_drift_needs_offsets():
     with pytest.raises(ValueError):
         trim.drift(0.0, [])
+
+
+def test_spread_of_trip_points():
+    assert trim.spread([0.2, -0.1, 0.4]) == pytest.approx(0.5)
+    assert trim.spread([0.4, -0.1, 0.2]) == pytest.approx(0.5)
+    with pytest.raises(ValueError):
+        trim.spread([])

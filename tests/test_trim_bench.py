@@ -57,7 +57,7 @@ def test_trial_levels():
 
 def steps_at(nodes, node, time):
     level = 0
-    for start, value in nodes[node]:
+    for start, value in nodes.get(node, []):
         if start <= time:
             level = value
     return level
@@ -100,3 +100,18 @@ def test_weights_read_at_the_schedule():
         top[time >= start] = 1.48 + shift * 1e-3 * gain
     top[time >= bench_trim.MSB_FALL] -= 0.6 * gain
     assert bench_trim.weights_from({"time": time, "v(xadc.top)": top}, 0.6) == pytest.approx(weights, rel=1e-3)
+
+
+def test_pattern_trial_holds_its_bits_from_convert():
+    nodes = bench_trim.pattern_trial(0b01000011, 3)
+    decide = bench_trim.DECIDE + 1e-9
+    assert [steps_at(nodes, f"d{bit}", decide) for bit in range(8)] == [1, 1, 0, 0, 0, 0, 1, 0]
+    assert [steps_at(nodes, f"d{bit}", bench_trim.SAMPLE_FALL) for bit in range(8)] == [0] * 8
+    assert [level for _, level in nodes["cmp_clk"]] == [0, 1, 0]
+    assert [steps_at(nodes, f"t{bit}", decide) for bit in range(5)] == [1, 1, 0, 0, 0]
+
+
+def test_pattern_search_is_referred_to_its_own_level():
+    lines = bench_trim.search("pattern255", (27.0, 1.8), 16, 1, "0.6", 1.2, pattern=255)
+    assert any(line.startswith("let low_mv = (low - 1.1953125) * 1e3") for line in lines)
+    assert "alter @vd7[pwl]" in " ".join(lines)
