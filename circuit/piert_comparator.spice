@@ -74,7 +74,7 @@ xoutp cmp qb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436
 * Far plate k sits at VREF when tk = 0, so a higher code raises the trip point by one step.
 * The drivers are never gated, because a floating far plate would lose the trim.
 * Units are 4.4 x 4.6 um vpp capacitors of 7.8 fF, one a bank LSB, which against
-* about 9.7 pF on inp gives a step near 0.96 mV (a 2 x 2 um MIM would be 9.3 fF and
+* about 9.4 pF on inp gives a step near 1.0 mV (a 2 x 2 um MIM would be 9.3 fF and
 * shares no corner with the vpp). Their first terminal carries the substrate
 * parasitic and goes on the driven side.
 * bit 0 input buffer, minimum size

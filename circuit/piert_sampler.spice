@@ -88,11 +88,13 @@ xbdn vs late_p bd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1
 xbdp vs late_n bd vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * VCM DECOUPLING
-* Eight 12 x 12 um MIM units, about 2.4 pF, kept from the smaller array. The
-* held plate samples vcm through a copy of the top switch at the same instant,
-* so an error left on vcm then reaches both comparator inputs alike, and the
-* 100 ohm source settles the node in about 0.25 ns. The decoupling only
-* smooths the switch edges. The met3 plate (c1) is on vss, away from vcm.
+* Eight 12 x 12 um MIM units, about 2.4 pF, kept from the smaller array. A
+* full-scale step at the start of tracking pushes about 12.5 pC into vcm, more
+* than any decoupling of this size could hold, so the vcm source supplies it
+* inside the sampling time constant. The held plate samples vcm through a copy
+* of the top switch at the same instant, so an error left on vcm then reaches
+* both comparator inputs alike. The decoupling only smooths the switch edges.
+* The met3 plate (c1) is on vss, away from vcm.
 xdc0 vcm vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xdc1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xdc2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
