@@ -3,7 +3,7 @@ PIERT comparator, resolve time at 1.2 mV about its own trip point
 * The top plate floats here as it does after sampling. The operating point sets inp to VCM
 * through 10 Gohm, which leaks under 10 uV in a 4 us run, and the nine bit lines of the array
 * move together from one source through 1 kohm. Steps on them reach inp through the array
-* (about 0.97 of the step), so inp keeps its real load: array, trim bank at 10000 and the
+* (about 0.96 of the step), so inp keeps its real load: array, trim bank at 10000 and the
 * comparator's own input.
 *
 * A binary search of single decisions finds the bit-line level at which cmp flips. Each of

@@ -44,24 +44,35 @@ xresetop op clki vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.
 xreseton on clki vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * SR LATCH
-* q = nand(on, qb) and qb = nand(op, q) hold the decision through reset.
-* All minimum size, so op and on see the same 1 fF of gate.
-* minimum, on input
-xsetpd q on vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* Inverters isolate op and on from the latch. A NAND latch driven straight from
+* them loaded each side with a gate whose channel followed the last decision,
+* which moved the next trip point by about 0.57 mV between a decision of 1
+* and one of 0.
+* minimum, buffers op
+xbufpn opb op vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* minimum, so op and on see the same small gate
+xbufpp opb op vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* matched to xbufpn
+xbufnn onb on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* matched to xbufpp
+xbufnp onb on vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* qb = nor(onb, q) and q = nor(opb, qb) hold the decision through reset.
+* series PMOS at twice the minimum for the rising edge, onb at the supply end
+xsetpd setm onb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* as xsetpd, feedback at the output end
+xsetpf qb q setm vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* minimum, onb input
+xsetnd qb onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum, feedback input
-xsetpf q qb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* minimum, on at the output end of the stack
-xsetnd q on sq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* minimum, feedback at the bottom
-xsetnf sq qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* minimum, op input
-xclearpd qb op vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xsetnf qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* as xsetpd, opb at the supply end
+xclearpd clearm opb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* as xsetpf
+xclearpf q qb clearm vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* minimum, opb input
+xclearnd q opb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum, feedback input
-xclearpf qb q vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* minimum, op at the output end of the stack
-xclearnd qb op sb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* minimum, feedback at the bottom
-xclearnf sb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xclearnf q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * OUTPUT BUFFER
 * cmp follows q, so it is 1 when inp was below inn
@@ -248,6 +259,8 @@ cwop op vss 1f
 cwon on vss 1f
 cwq q vss 0.5f
 cwqb qb vss 0.5f
+cwopb opb vss 0.5f
+cwonb onb vss 0.5f
 cwcmp cmp vss 2f
 * far plates span their units, about 5 um of met1 a unit
 cwfar0 far0 vss 0.5f
