@@ -14,10 +14,14 @@ DRIFT_POINTS = ((-40.0, 1.62), (85.0, 1.98))
 # drivers' state at its extremes beside the MSB and quarter trials
 PATTERNS = (255, 127)
 
-FULL_SPAN = 0.016  # V either side of the transition, over 6 sigma of the input pair
-FULL_STEPS = 11  # 32 mV / 2^11 is 0.016 mV
-SHORT_SPAN = 0.002  # V either side of a trip already known nearby
-SHORT_STEPS = 8
+FULL_SPAN = 0.016  # V either side of the transition, 5 sigma of the offset at ff
+FULL_STEPS = 10  # 32 mV / 2^10 is 0.031 mV
+SHORT_SPAN = 0.001  # V either side of a trip already known nearby
+SHORT_STEPS = 7  # 2 mV / 2^7 is 0.016 mV
+
+# Time steps of up to 5 ns find the same trip points as 2 ns steps, within one
+# step of the search, at tt, ss and ff, for 0.6 of the CPU time.
+STEP = "5n"
 WIDEN = 4  # a short search that ends at its bound runs again over four times the span
 
 # the operating point already holds the tracked input
@@ -112,7 +116,7 @@ def bisection(name, level, span, steps, decision, vdd):
         f"repeat {steps}",
         "  let middle = (low + high) / 2",
         "  alter vvin dc = $&middle",
-        f"  tran 2n {read + 5e-9:.9g}",
+        f"  tran {STEP} {read + 5e-9:.9g}",
         f"  meas tran decision find v(cmp) at={read:.9g}",
         *(f"  meas tran latch_{side} find v(xadc.xcomparator.o{side}) at={read:.9g}" for side in ("p", "n")),
         # cmp holds the last decision until the latch resolves, so the latch itself is checked
@@ -160,7 +164,7 @@ def weights_block(vref, shift):
     from mid-code, which centres the in-situ searches at the end codes."""
     lines = [
         *at_point(trim.TRIM_POINT, weights_sequence()),
-        f"tran 2n {WEIGHTS_STOP:.9g}",
+        f"tran {STEP} {WEIGHTS_STOP:.9g}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {WEIGHTS_TABLE} v(xadc.top)",

@@ -42,6 +42,37 @@ Comparator tail in reset
    one code high at two of the eight levels at tt and four at ff, inside the
    1-code rows.
 
+Droop read through the DAC step
+   With the 4 x 4 um array the MSB step was still moving the top plate by
+   about 0.4 mV 125 ns after convert rose, which the top_junction bench read
+   as 0.437 LSB of droop at tt. The bench now reads from 400 ns after
+   convert rises, just before the first decision, to the last decision, as
+   the difference of top and ref, so it measures what the comparator sees
+   over the conversion and no longer the DAC's settling. It reads 0.0003 LSB
+   at tt on the extracted array.
+
+Sample clock order with the larger switches
+   The top switch grew to 9 um and gained a copy on ref, and the gap between
+   both top gates reaching their rail and the first bottom gate leaving its
+   rail fell to 0.24 ns at ff and 0.65 ns at ss. The slow stage's channels
+   went from 1 to 2 um, which gives 0.61 ns at ff and 1.73 ns at ss
+   (extracted array, 0.9 V input, own deck).
+
+Comparator memory
+   The NAND SR latch loaded op and on with gates whose state followed the
+   last decision. The trip point moved by 0.40 mV (ss), 0.57 mV (tt) and 0.84
+   mV (ff) between a prior decision of 1 and one of 0, and put the 63 to 64
+   trip point at up to +0.48 mV at ff. Inverters now isolate the latch
+   outputs from the SR latch, which is built of NOR gates. The trim bench
+   reads a hysteresis of 0.008 mV at each corner. The inverters' crowbar
+   current costs 0.03 uW at tt and 0.25 uW at ff.
+
+Held plate driver copy
+   A full copy of piert_cdac_driver on the held plate's bit lines added 85
+   devices to every run. Only the output pairs are copied, in the state of
+   the first trial (10000000), with their gates on the rails and the off
+   devices kept for their junctions.
+
 Array layout
 ------------
 
