@@ -1,4 +1,4 @@
-"""Mid-code offset of the nominal instance at each point of the supply and temperature box."""
+"""Mid-code offset of one instance at each point of the supply and temperature box."""
 
 from benches import trim as trim_bench
 from piert import bench, drift, ngspice, trim
@@ -6,8 +6,6 @@ from piert import bench, drift, ngspice, trim
 
 def main():
     env = bench.Environment()
-    if env.seed:
-        raise bench.BenchError("the drift sweep runs on the nominal instance only")
     mid = trim_bench.trial(env.vref, 1)
     reference = drift.point_name(trim.TRIM_POINT)
 

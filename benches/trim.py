@@ -8,16 +8,16 @@ from piert.waveform import WaveformError, read_table, value_at
 
 # The two points of the supply and temperature box that bound the drift of the
 # mid-code offset, named by the sweep in doc/drift.rst.
-DRIFT_POINTS = ((-40.0, 1.62), (85.0, 1.98))
+DRIFT_POINTS = ((-40.0, 1.62), (85.0, 1.8))
 
 # DAC patterns with every bit, or every bit but the MSB, pulled up to VREF: the
 # drivers' state at its extremes beside the MSB and quarter trials
 PATTERNS = (255, 127)
 
 FULL_SPAN = 0.016  # V either side of the transition, 5 sigma of the offset at ff
-FULL_STEPS = 10  # 32 mV / 2^10 is 0.031 mV
+FULL_STEPS = 9  # 32 mV / 2^9 is 0.063 mV
 SHORT_SPAN = 0.001  # V either side of a trip already known nearby
-SHORT_STEPS = 7  # 2 mV / 2^7 is 0.016 mV
+SHORT_STEPS = 6  # 2 mV / 2^6 is 0.031 mV
 
 # Time steps of up to 5 ns find the same trip points as 2 ns steps, within one
 # step of the search, at tt, ss and ff, for 0.6 of the CPU time.
@@ -28,13 +28,16 @@ WIDEN = 4  # a short search that ends at its bound runs again over four times th
 SAMPLE_FALL = 50e-9
 CONVERT_RISE = SAMPLE_FALL + bench.HALF_CYCLE
 DECIDE = CONVERT_RISE + bench.HALF_CYCLE
-# The decision is read 300 ns into its 417 ns half cycle, and the transient stops
-# there to save time. A comparator still undecided then fails the run.
-READ_AFTER = 300e-9
+# The decision is read 120 ns into its 417 ns half cycle, about three times the
+# 33 ns that a 1.2 mV input takes at ss, and the transient stops there to save
+# time. A comparator still undecided then fails the run.
+READ_AFTER = 120e-9
 
-HOLD = 200e-9  # each bank code while the weights are read
+# The MSB step settles for a whole half cycle before the bank moves, because
+# each weight is the difference of two readings a hold apart.
+HOLD = 100e-9  # each bank code while the weights are read
 READ_BEFORE = 5e-9
-TOGGLE_START = CONVERT_RISE + HOLD
+TOGGLE_START = CONVERT_RISE + bench.HALF_CYCLE
 MSB_FALL = TOGGLE_START + len(trim.TOGGLES) * HOLD
 WEIGHTS_STOP = MSB_FALL + HOLD
 WEIGHTS_TABLE = "weights.txt"

@@ -260,12 +260,16 @@ shown by conversions at levels a quarter LSB inside code edges, and case 14 by
 Review of the held plate
 ------------------------
 
-Before the held plate was built, a reviewer who had not worked on the circuit
-read the plan's changed blocks against the netlists of the first circuit
-(sampler, comparator, DAC driver, mux, array netlist and layout script, trim
-and conversion benches). Cases 19 and 22 to 26 were computed or simulated on
-its own decks with the schematic array and the old switch sizes at ss,
--40 C and 1.62 V. It ran no sign-off bench.
+Before the held plate was built, two reviewers who had not worked on the
+circuit read the plan's changed blocks, each on its own, against the netlists
+of the first circuit (sampler, comparator, DAC driver, mux, array netlist and
+layout script, trim and conversion benches). Cases 19 to 27 come from the
+first and cases 28 to 31 from the second, where they add to the first's. The
+first simulated case 19 on its own deck with the schematic array and the old
+switch sizes at ss, -40 C and 1.62 V. The second simulated cases 28 and 29 on
+a lumped stand-in for the array (two bit groups with driver resistors and the
+extracted top-plate parasitic) with the real comparator. Neither ran a
+sign-off bench.
 
 .. list-table::
    :header-rows: 1
@@ -304,7 +308,8 @@ its own decks with the schematic array and the old switch sizes at ss,
        difference of the two plates over eight decisions was not measured.
      - moderate
      - The top_junction bench reads v(top) - v(ref) with the comparator
-       clocked through all eight decisions.
+       clocked through all eight decisions, from just before the first
+       decision to the last.
      - top_junction bench (top_plate_droop row)
    * - 22
      - The sample clock chain loses its order. A top switch sized for 15
@@ -313,9 +318,10 @@ its own decks with the schematic array and the old switch sizes at ss,
        late in a slowed edge, against a margin of 0.25 ns at ff and 0.63 ns
        at ss.
      - serious
-     - The early stages grow with the switches, and the gap between the top
-       switch's turn-off and the bottom switches' start is measured at ss
-       and ff.
+     - The early stages grow with the switches and the slow stage's
+       channels go to 2 um. Both top gates reach their rail 0.61 ns (ff) and
+       1.73 ns (ss) before the first bottom gate leaves its rail, measured on
+       an own deck with the extracted array.
      - settling bench at ss; conversion bench at every corner
    * - 23
      - A held plate drawn outside the array would not be extracted. It
@@ -332,22 +338,27 @@ its own decks with the schematic array and the old switch sizes at ss,
        real bank behind its minimum inverters.
      - minor
      - The copy's far plates are driven by copies of the bank's inverters
-       held at 10000, with the same terminal orientation.
+       held at 10000, with the same terminal orientation. The bank's LSB is
+       one 7.81 fF vpp unit, a step of 1.0 mV at tt, because with 0.8 mV
+       steps the ideal code's mean less 3 sigma would fall near code 2 at ff
+       (offset sigma 3.1 mV).
      - trim bench (trim_step, trip points at codes 0, 16 and 31)
    * - 25
      - The held plate's kT/C (about 22 uV at 85 C, 31 uV for the pair with
        the top plate) is missing from the noise figure, because
        comparator_noise drives inn from an ideal source.
      - minor
-     - The held plate stays as large as the array, and its kT/C is stated
-       beside the noise figure.
+     - The held plate is a whole second array, and its kT/C is stated in
+       piert_cdac and beside the noise figure in the README.
      - comparator_noise bench, with the stated sum in the README
    * - 26
      - The VCM decoupling (2.4 pF) was sized for the old array. A full-scale
        step at the start of tracking pushes about 12.5 pC into vcm, which the
        bench's 100 ohm source hides.
      - minor
-     - The decoupling is rescaled with the array or its size is argued.
+     - Kept at 2.4 pF. An error on vcm at the sampling instant reaches the
+       top plate and the held plate alike, and vcm has settled long before
+       the first decision.
      - settling bench at ss; conversion bench at tt (analog_power)
    * - 27
      - The sizing comments of the resized blocks still quoted the 2 x 2 um
@@ -355,3 +366,41 @@ its own decks with the schematic array and the old switch sizes at ss,
      - minor
      - Each reason is rewritten with its device.
      - reading of the netlists
+   * - 28
+     - Kickback follows the drivers' state. With PMOS pull-ups at the 9 kohm
+       MSB budget the top plate holds only about 0.6 pF on the kick's time
+       scale, so the trip point at tt moved from 0.29 mV with every bit
+       down to 1.29 mV with every bit up, against a held plate that always
+       shows its whole capacitance. This is a code-dependent threshold, which
+       the trim cannot remove.
+     - serious
+     - The held plate's bit lines sit on copies of the drivers' output
+       pairs, and the trim bench measures the trip point on DAC patterns 255
+       and 127 beside the MSB and quarter trials.
+     - trip_spread row (trim bench, nominal instance, every corner)
+   * - 29
+     - The top switch's copy keeps another share of the channel charge than
+       the top switch: top minus ref moved by -0.004 to -0.165 mV over the
+       supply and temperature box at tt and ff, a pure offset whose spread
+       counts against the drift.
+     - moderate
+     - Both switches are driven from the same gate nets and both plates are
+       the same extracted array, so the shares match. The trim bench's drift
+       searches measure what remains.
+     - offset_drift row (every seeded instance, every corner)
+   * - 30
+     - The in-situ searches covered only the MSB and quarter trials, each
+       with one bit up, which is the mild case of case 28, and the
+       conversion's levels at code centres leave 2.3 mV of margin.
+     - moderate
+     - Searches on DAC patterns 255 and 127, and the spread of all four.
+     - trip_spread row
+   * - 31
+     - The comparator bench keeps inn on the 100 ohm VCM source, so the trip
+       point it prints is not that of the held plate. resolve_ns is not
+       affected.
+     - minor
+     - None in the comparator bench, which judges resolve time and noise of
+       the comparator alone. The trim bench measures the trip point with the
+       held plate.
+     - trip_mid and trip_quarter rows

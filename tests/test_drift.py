@@ -86,3 +86,11 @@ def test_document_names_the_pair_and_its_source():
     assert "holds the same two points" in text
     moved = drift.render(offsets, "schematic", (COLD_LOW, HOT_HIGH), ((-40.0, 1.98), HOT_HIGH))
     assert "must be changed" in moved
+
+
+def test_columns_within_the_resolution_are_not_judged():
+    flat = drift.changes(sweep(m40c_1v62=-0.52, **{"85c_1v98": -0.48}))
+    moved = drift.changes(sweep(m40c_1v62=-0.9, **{"85c_1v98": -0.2}))
+    assert list(drift.judged({"tt": flat, "tt_sample_1": moved})) == ["tt_sample_1"]
+    assert list(drift.judged({"tt_sample_1": moved, "tt": flat})) == ["tt_sample_1"]
+    assert list(drift.judged({"tt": flat, "ff": flat})) == ["tt", "ff"]
