@@ -73,6 +73,43 @@ Held plate driver copy
    the first trial (10000000), with their gates on the rails and the off
    devices kept for their junctions.
 
+Trim step against the offset spread
+   The bank was to keep a step of about 0.8 mV on the larger array. Seeded
+   runs at ff showed 3.1 mV of offset sigma, and with 0.8 mV steps the ideal
+   code's mean less 3 sigma would fall near code 2, outside the 4 to 27 that
+   the trim_centre row holds. The bank's LSB is one 7.81 fF vpp unit, a step
+   of 1.01 mV at tt, 1.11 mV at ss and 0.91 mV at ff (trim bench, nominal,
+   extracted array). Half a step then takes 0.55 mV of the trimmed-offset
+   budget instead of 0.4 mV, out of its 0.5 mV margin.
+
+Trim bench run time on the larger circuit
+   With the held plate's second array and its driver copies, one search
+   transient took about 4.4 s of CPU on an idle core, most of it in loading
+   the 220 transistors, and the trim bench about 700 s on the nominal instance
+   and 150 to 200 s on a seeded one. Three attempts were made:
+
+   - The KLU solver halved the time of one test transient but not of a whole
+     run (332 s against 329 s at tt).
+   - Steps of up to 5 ns instead of 2 ns found the same trip points within
+     one search step (0.016 mV) at tt, ss and ff, and took 35 s instead of
+     55 s for an 11-step search. Steps of 10 ns saved nothing more.
+   - The decision is read 120 ns after the clock instead of 300 ns, the bank
+     is held 100 ns a code while its weights are read, and the searches stop
+     at 0.063 mV (full) and 0.031 mV (short).
+
+   A seeded run now takes 78 to 142 s and the nominal one 260 to 310 s with
+   eight runs at a time, so the 90 s aim stays open on the pending list.
+
+
+Top switch leakage at fast, hot and low supply
+   The crossings run found top_plate_droop at 2.37 LSB at ff, 85 C and 1.62
+   V with the input at 0 V (doc/crossings.rst). The MSB trial lifts the top
+   plate to 1.47 V, and the 9 um LVT top switch, whose gate is only 0.15 V
+   above it at 1.62 V, leaks about 2 mV/us, while ref stays at vcm. At 1.98 V
+   the same corner reads 0.0004 LSB. A stacked or longer top switch must
+   still keep the sampling path under 15 kohm at ss, and this is not mended
+   yet, so the case is held open on the pending list.
+
 Array layout
 ------------
 

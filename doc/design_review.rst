@@ -385,8 +385,9 @@ sign-off bench.
        counts against the drift.
      - moderate
      - Both switches are driven from the same gate nets and both plates are
-       the same extracted array, so the shares match. The trim bench's drift
-       searches measure what remains.
+       the same extracted array. The nominal instance's drift over the nine
+       points of the box is 0.047 mV or less at tt, ss and ff (doc/drift.rst),
+       and the trim bench's drift searches measure every seeded instance.
      - offset_drift row (every seeded instance, every corner)
    * - 30
      - The in-situ searches covered only the MSB and quarter trials, each

@@ -18,47 +18,76 @@ d_cosim with Icarus in the benches.
 
 ```
  vin ---+  piert_amux  vs   piert_sampler    b0..b7, bd   piert_cdac_array   top
- vtest -+--[TG mux]---------[TG per bit]---------+-------[256 x MIM 2x2 um]----+----> inp  piert_comparator
+ vtest -+--[TG mux]---------[TG per bit]---------+-------[256 x MIM 4x4 um]----+----> inp  piert_comparator
  test --+                   [top TG to vcm]      |                             |           [StrongARM, NMOS pair]
-                            sample               +--[piert_cdac_driver]        +--[trim bank, 5 bit, VREF]
-                                                     VREF/GND, split gates            inn <---- vcm
-                                                     dac[7:0], convert                cmp_clk, tdrv[4:0] --> cmp
+                            [copy TG to vcm]--+  +--[piert_cdac_driver]        +--[trim bank, 5 bit, VREF]
+                            sample            |      VREF/GND, split gates
+                                              +--[held plate: second piert_cdac_array,   ref --> inn
+                                                  bit lines on driver copies, trim load copy]
+                                                                               cmp_clk, tdrv[4:0] --> cmp
  piert_sar (sequencer, trim register) <--------------------------------------------------------------------+
    --> sample, convert, dac[7:0], cmp_clk, tdrv[4:0], data[7:0], done
 ```
 
+The comparator's inn sits on a held plate that is sampled on vcm by a copy of
+the top switch and floats while converting, so the kick of each comparator
+clock, the channel charge and the top switch's injection reach both inputs
+alike. The held plate is a second instance of the drawn array, so both plates
+are simulated from the same extraction.
+
 ## Results
 
-Every figure below comes from `signoff run signoff/piert.toml` in the CI run of
-this commit, on the schematic: transistor netlists of the five blocks with
-junction areas and estimated wire loads, no layout. Rows marked as waiting are
-on `signoff/pending` and have no figure yet.
+The figures come from `signoff sim` runs of each bench on the circuit of this
+commit, with both arrays simulated from the array's extracted layout
+(capacitance only) and the other blocks from their schematics, with junction
+areas and estimated wire loads. The array rows come from
+`signoff/cdac_array.toml`. Rows marked as waiting are on `signoff/pending`.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| levels_typical, largest code error of 8 levels, trim at mid-code | 1 code | 1 | tt_27C_1v80 | schematic, conversion bench |
-| levels_corners, the same at every corner | 1 code | 1, 0, 1 | tt, ss, ff | schematic, conversion bench |
-| analog_power (VDDA, VREF and VCM) | 5 uW (stretch 3) | 0.70 uW | tt_27C_1v80 | schematic, conversion bench |
-| sampling_settling, worst of six steps after 1.67 us | 0.25 LSB | 0.0004 LSB | ss_n40C_1v62 | schematic, settling bench |
+| levels_typical, largest code error of 8 levels at code centres, trim at mid-code | 1 code | 0 | tt_27C_1v80 | extracted array, conversion bench |
+| levels_corners and levels_exact (own row, 0), the same at every corner | 1 code (0) | 0, 0, 0 | tt, ss, ff | extracted array, conversion bench |
+| analog_power (VDDA, VREF and VCM) | 5 uW (stretch 3) | 1.86 uW | tt_27C_1v80 | extracted array, conversion bench |
+| sampling_settling, worst of six steps after 1.67 us | 0.25 LSB | 0.0002 LSB | ss_n40C_1v62 | extracted array, settling bench |
 | comparator_resolve, 1.2 mV either sign | 200 ns | 33.2 ns | ss_n40C_1v62 | schematic, comparator bench |
 | comparator_noise, estimate from .noise | 1.4 mV rms | 0.159 mV | ss_n40C_1v62 | schematic, comparator_noise bench |
-| trim_step, largest of 20 mismatch samples | 2 mV | 0.84 mV | worst of tt, ss, ff | schematic, trim bench |
-| trim_range, ideal code mean and 3 sigma of 20 samples | 0 to 31 | 1.5 to 22.8 | worst of tt, ss, ff | schematic, trim bench |
-| top_plate_droop (own row), held top plate over a conversion | 0.05 LSB | 0.0027 LSB | ff_85C_1v98 | schematic, top_junction bench |
+| trim_step, largest of 20 mismatch samples | 2 mV | 1.16 mV | worst of tt, ss, ff | extracted array, trim bench |
+| trim_range, ideal code mean and 3 sigma of 20 samples | 0 to 31 | 4.83 to 25.40 | worst of tt, ss, ff | extracted array, trim bench |
+| trim_centre (own row), the same kept inside | 4 to 27 | as above | worst of tt, ss, ff | extracted array, trim bench |
+| offset_drift (own row), worst of 20 samples | 0.8 mV | 0.45 mV | worst of tt, ss, ff | extracted array, trim bench |
+| trip_mid (own row), 127 to 128 at code 16, nominal | 0.5 mV | -0.016, -0.016, -0.016 mV | tt, ss, ff | extracted array, trim bench |
+| trip_quarter (own row), 63 to 64 at code 16, nominal | 0.5 mV | 0.094, 0.031, 0.063 mV | tt, ss, ff | extracted array, trim bench |
+| trip_spread (own row), over the two trials and DAC patterns 255 and 127 | 0.5 mV | 0.281, 0.250, 0.250 mV | tt, ss, ff | extracted array, trim bench |
+| top_plate_droop (own row), top minus ref over a conversion | 0.05 LSB | 0.0004 LSB | worst of tt, ss, ff | extracted array, top_junction bench |
+| array_dnl, worst of 20 samples | 0.5 LSB | 0.030 LSB | worst of tt, ss, ff | extracted array, array bench |
+| unit_sigma (own row), mean over 20 samples | 0.05 to 0.2% | 0.10% | tt, ss, ff | extracted array, array bench |
 | logic_bench, failed checks of the sequencer alone | 0 | 0 | none | RTL, logic bench |
 | logic_reset, unknown outputs after reset | 0 | 0 | none | RTL, reset bench |
 | offset_trimmed, offset_untrimmed, dnl, model_agreement, bist_agreement | | waiting | | model not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | | waiting | | flow not set up |
-| array_dnl (signoff/cdac_array.toml) | 0.5 LSB | waiting | | array not drawn |
 
-The trim bench also prints the transistor offset at mid-code. Over 20 mismatch
-samples it is -2.7 mV mean with 2.6 mV sigma at tt, and the same within 0.2 mV
-at ss and ff.
+The runs were `signoff sim signoff/piert.toml BENCH --corner CORNER` for the
+nominal figures and `signoff sim signoff/piert.toml trim --samples 20` for
+the seeded ones. The trim bench measures the nominal instance's trip points
+with 0.031 mV resolution. The held plate and the top plate each add about
+21 uV of kT/C noise at 85 C, 30 uV together, which is not in the
+comparator_noise figure; the sum stays under 0.3 mV at every corner. At ff the
+analog power is 3.31 uW, where no row applies.
+
+A trim run costs 78 to 142 s of CPU (median 104 s) for a seeded instance and
+260 to 310 s for the nominal one, which adds ten in-situ searches (the trim
+bench's cpu_s, eight runs at a time on eight cores). The 90 s aim for a trim
+run is not met yet, which signoff/pending records. The drift of the offset over supply and temperature is in
+doc/drift.rst, the crossings beyond the sign-off corners in doc/crossings.rst,
+and the levels at the trim code found for the nominal instance in
+doc/levels.rst.
 
 ## Use
 
 ```
 make typical    # converts the 8 bench levels on transistors at typical and prints the codes
+make drift      # offset drift sweep, outside CI; writes doc/drift.rst
+make crossings  # each block's shortest bench at the crossings, outside CI; writes doc/crossings.rst
 make test       # the test command: build, unit tests, signoff run on each configuration
 ```
 
@@ -78,7 +107,8 @@ error until their parts are built.
   in `$PDK_ROOT`, and Yosys with read_slang.
 - Magic 8.3 with the kit's `sky130A.magicrc`, which draws the array (`make layout`).
 - Python 3 with NumPy, and pytest for the unit tests. `make picture` renders
-  `doc/piert_cdac_array.png` with the `klayout` Python package.
+  `doc/piert_cdac_array.png` with the `klayout` Python package, which `.ci/run`
+  installs.
 
 ## Layout of the repository
 
@@ -91,5 +121,6 @@ error until their parts are built.
 | `piert/` | measurement code used by the benches |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `tools/` | the generator of the array netlist, and the script that draws the layout picture |
-| `doc/` | design review and design notes |
+| `tools/` | the generator of the array netlist, the script that draws the layout picture, and the writer of doc/crossings.rst |
+| `sweeps/`, `crossings/` | configurations run outside CI by `make drift` and `make crossings` |
+| `doc/` | design review, design notes, drift, crossings and levels at the found trim code |
