@@ -292,7 +292,8 @@ sign-off bench.
        driver devices, so both plates see the same impedance during a
        decision.
      - trim bench trip points at 127 to 128 and 63 to 64 (trip_mid and
-       trip_quarter rows) at every corner
+       trip_quarter rows) at every corner: -0.016 mV and at most 0.094 mV
+       on the extracted array
    * - 20
      - No row gated the in-situ trip point. The trim bench printed it, but a
        residual of half an LSB would still have passed CI, and
@@ -310,7 +311,9 @@ sign-off bench.
      - The top_junction bench reads v(top) - v(ref) with the comparator
        clocked through all eight decisions, from just before the first
        decision to the last.
-     - top_junction bench (top_plate_droop row)
+     - top_junction bench (top_plate_droop row): 0.0004 LSB or less at tt,
+       ss and ff; 2.37 LSB at the ff, 85 C, 1.62 V crossing, held open on
+       signoff/pending
    * - 22
      - The sample clock chain loses its order. A top switch sized for 15
        kohm against 10.4 pF, with its copy on the same phase, loads the
@@ -377,7 +380,8 @@ sign-off bench.
      - The held plate's bit lines sit on copies of the drivers' output
        pairs, and the trim bench measures the trip point on DAC patterns 255
        and 127 beside the MSB and quarter trials.
-     - trip_spread row (trim bench, nominal instance, every corner)
+     - trip_spread row (trim bench, nominal instance, every corner): 0.28,
+       0.25 and 0.25 mV at tt, ss and ff on the extracted array
    * - 29
      - The top switch's copy keeps another share of the channel charge than
        the top switch: top minus ref moved by -0.004 to -0.165 mV over the
