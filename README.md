@@ -42,6 +42,10 @@ commit, with both arrays simulated from the array's extracted layout
 (capacitance only) and the other blocks from their schematics, with junction
 areas and estimated wire loads. The array rows come from
 `signoff/cdac_array.toml`. Rows marked as waiting are on `signoff/pending`.
+The CI run of this circuit (`make test` in a clean clone, 1231 s on eight
+cores) gave the same figures. signoff labels a row "met on the schematic"
+whenever any block of its netlist is a schematic, which every block but the
+array is.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
