@@ -69,8 +69,8 @@ test:
 
 # SWEEPS
 
-# the nominal instance over the supply and temperature box at each corner; run
-# outside CI after a circuit change, it rewrites doc/drift.rst
+# the nominal instance at each corner and three seeded ones at tt over the supply
+# and temperature box; run outside CI after a circuit change, it rewrites doc/drift.rst
 drift:
 	$(PYTHON) -m piert.drift
 

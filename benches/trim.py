@@ -65,6 +65,11 @@ def toggle_schedule():
     return [(TOGGLE_START + index * HOLD, code) for index, code in enumerate(trim.TOGGLES)]
 
 
+def toggle_reads():
+    """Where the top plate is read at the end of each bank code's hold; the last is where the MSB falls."""
+    return [start + HOLD - READ_BEFORE for start, _ in toggle_schedule()]
+
+
 def sampled():
     return {"sample": [(0.0, 1), (SAMPLE_FALL, 0)], "convert": [(0.0, 0), (CONVERT_RISE, 1)]}
 
@@ -174,13 +179,13 @@ def weights_block(vref, shift):
     ]
     if shift:
         reads = {
-            "top_mid": toggle_schedule()[10][0] + HOLD - READ_BEFORE,
-            "top_zero": toggle_schedule()[9][0] + HOLD - READ_BEFORE,
-            "top_msb": MSB_FALL - READ_BEFORE,
+            "top_mid": toggle_reads()[10],
+            "top_zero": toggle_reads()[9],
             "top_dropped": WEIGHTS_STOP - READ_BEFORE,
         }
         lines += [f"meas tran {name} find v(xadc.top) at={time:.9g}" for name, time in reads.items()]
-        lines += [f"let shift_zero = (top_zero - top_mid) * {trial(vref, 1):g} / (top_msb - top_dropped)"]
+        # the last mid-code reading is also the top plate just before the MSB falls
+        lines += [f"let shift_zero = (top_zero - top_mid) * {trial(vref, 1):g} / (top_mid - top_dropped)"]
     return lines
 
 
@@ -230,9 +235,8 @@ def deck(env, title, lines):
 def weights_from(table, msb_trial):
     """Bank weights in mV from the weights transient's top-plate table."""
     time, top = table["time"], table["v(xadc.top)"]
-    ends = [TOGGLE_START + (index + 1) * HOLD - READ_BEFORE for index in range(len(trim.TOGGLES))]
-    top_levels = [value_at(time, top, end) for end in ends]
-    msb_step = value_at(time, top, WEIGHTS_STOP - READ_BEFORE) - value_at(time, top, MSB_FALL - READ_BEFORE)
+    top_levels = [value_at(time, top, end) for end in toggle_reads()]
+    msb_step = value_at(time, top, WEIGHTS_STOP - READ_BEFORE) - top_levels[-1]
     return trim.bank_weights(top_levels, msb_step, msb_trial)
 
 
