@@ -63,6 +63,7 @@ signoff:
 test:
 	@start=$$(date +%s); status=0; \
 	$(MAKE) --no-print-directory build unit signoff || status=1; \
+	$(PYTHON) tools/datasheet.py --out $(BUILD)/datasheet || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	echo; echo "make test took $$(( $$(date +%s) - start )) s"; \
 	exit $$status
@@ -83,8 +84,18 @@ crossings: build
 
 # NOT BUILT YET
 
-trim bist datasheet:
+trim bist:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+
+# DATASHEET
+
+# every figure of the last sign-off run; with none in build/, the sign-off runs first
+datasheet:
+	@if [ ! -f $(BUILD)/signoff/piert/report.json ] || [ ! -f $(BUILD)/signoff/cdac_array/report.json ]; then \
+		echo "make datasheet: no sign-off run in $(BUILD)/signoff, so make signoff runs first (about 25 minutes on 8 cores)"; \
+		$(MAKE) --no-print-directory build signoff || true; \
+	fi
+	$(PYTHON) tools/datasheet.py
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,165 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import datasheet  # noqa: E402
+
+LSB = 1.2 / 256
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write_run(folder, values, items=(), notes=(), verdict="OPEN"):
+    (folder / "spec").mkdir(parents=True)
+    report = {"verdict": verdict, "figures": {}, "checks": {"spec": {"items": list(items), "notes": list(notes)}}}
+    (folder / "report.json").write_text(json.dumps(report))
+    (folder / "spec" / "values.csv").write_text(HEADER + values)
+    return folder
+
+
+def write_transitions(folder, wide_code=None, extra=0.0):
+    """Ideal transitions, with the code wide_code made extra LSB wider."""
+    folder.mkdir(parents=True)
+    lines = []
+    for code in range(1, 256):
+        level = code * LSB + (extra * LSB if wide_code is not None and code > wide_code else 0.0)
+        lines.append(f"transition {code} {level:.9f}")
+    (folder / "transitions.log").write_text("\n".join(lines + ["tb_transitions summary: 255"]) + "\n")
+
+
+# READING A RUN
+
+def test_run_values_are_numbers(tmp_path):
+    run = write_run(tmp_path / "run", "dnl,tt_27C_1v80 sample 1,0.125,LSB,schematic\n")
+    report, values = datasheet.read_run(run)
+    assert report["verdict"] == "OPEN"
+    assert values[0]["value"] == pytest.approx(0.125)
+
+
+def test_garbled_value_fails(tmp_path):
+    run = write_run(tmp_path / "run", "dnl,tt_27C_1v80,abc,LSB,schematic\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_run(run)
+
+
+def test_short_line_fails(tmp_path):
+    run = write_run(tmp_path / "run", "dnl,tt_27C_1v80\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_run(run)
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_run(tmp_path / "nothing")
+
+
+def test_report_without_spec_fails(tmp_path):
+    run = write_run(tmp_path / "run", "")
+    (run / "report.json").write_text(json.dumps({"verdict": "PASS", "checks": {}}))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_run(run)
+
+
+# VERDICTS AND WHERE
+
+def test_pending_and_stretch_verdicts():
+    report = {"checks": {"spec": {
+        "items": [
+            {"name": "dnl", "status": "fail", "text": "no bench", "pending": "not built"},
+            {"name": "analog_power", "status": "pass", "text": "1.86 uW (at most 5) at tt_27C_1v80"},
+        ],
+        "notes": ["stretch row dnl_stretch, not measured: no bench"],
+    }}}
+    found = datasheet.verdicts(report)
+    assert found["dnl"][0] == "pending"
+    assert "not built" in found["dnl"][1]
+    assert found["analog_power"][0] == "pass"
+    assert found["dnl_stretch"] == ("stretch, not measured", "no bench")
+
+
+def test_where_follows_the_limit():
+    text = "4.83 code (at least 0, at most 31) at ff_85C_1v98, 3sigma of 20 samples; 6 values from 4.8 to 25.4"
+    assert datasheet.ITEM_WHERE.search(text).group(1) == "ff_85C_1v98, 3sigma of 20 samples"
+
+
+# DNL
+
+def test_dnl_of_a_wide_code():
+    transitions = {code: code * LSB for code in range(1, 256)}
+    for code in range(101, 256):
+        transitions[code] += 0.5 * LSB
+    dnl = dict(datasheet.dnl_of(transitions, LSB))
+    assert dnl[100] == pytest.approx(0.5)
+    assert dnl[99] == pytest.approx(0.0)
+
+
+def test_dnl_of_a_narrow_code_is_negative():
+    transitions = {code: code * LSB for code in range(1, 256)}
+    for code in range(101, 256):
+        transitions[code] -= 0.25 * LSB
+    assert dict(datasheet.dnl_of(transitions, LSB))[100] == pytest.approx(-0.25)
+
+
+def test_dnl_of_missing_codes_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.dnl_of({code: code * LSB for code in range(1, 200)}, LSB)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_dnl_plot_takes_the_worst_run(tmp_path, order):
+    run = tmp_path / "run"
+    write_transitions(run / "spec" / "dnl" / "tt_27C_1v80_sample_1", wide_code=50, extra=0.1)
+    write_transitions(run / "spec" / "dnl" / "ss_n40C_1v62_sample_2", wide_code=80, extra=0.3)
+    rows = [
+        {"row": "dnl", "where": "tt_27C_1v80 sample 1", "value": 0.1},
+        {"row": "dnl", "where": "ss_n40C_1v62 sample 2", "value": 0.3},
+    ]
+    if order:
+        rows.reverse()
+    caption = datasheet.plot_dnl(run, rows, tmp_path / "dnl.png")
+    assert "ss_n40C_1v62_sample_2" in caption
+    assert (tmp_path / "dnl.png").stat().st_size > 0
+
+
+# TRIM BANK
+
+def test_bank_of_a_trim_log():
+    log = "bank weights at 27 C, 1.8 V: -1.0, -2.0, -4.0, -8.0, -16.0 mV\noffset_mid_27c_mv = 3.25\n"
+    weights, offset = datasheet.bank_of(log)
+    assert weights == [-1.0, -2.0, -4.0, -8.0, -16.0]
+    assert offset == pytest.approx(3.25)
+
+
+def test_bank_of_a_log_without_weights_is_none():
+    assert datasheet.bank_of("offset_mid_27c_mv = 3.25\n") is None
+
+
+def test_garbled_bank_weights_fail():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.bank_of("bank weights at 27 C, 1.8 V: -1.0, x, -4.0 mV\noffset_mid_27c_mv = 3.25\n")
+
+
+# SOURCES
+
+def test_netlist_source_names_the_extracted_cell(tmp_path):
+    run = tmp_path / "tt_27C_1v80"
+    run.mkdir()
+    (run / "cells.spice").write_text("* The cells\n* piert_cdac_array, extracted by Magic\n.subckt x\n* piert_amux\n")
+    assert datasheet.netlist_source([run]) == "schematic, piert_cdac_array extracted"
+
+
+def test_netlist_source_without_extraction(tmp_path):
+    run = tmp_path / "tt_27C_1v80"
+    run.mkdir()
+    (run / "cells.spice").write_text("* The cells\n* piert_comparator\n")
+    assert datasheet.netlist_source([run]) == "schematic"
+    assert datasheet.netlist_source([]) == "not run"
+
+
+def test_model_rows_are_marked_model():
+    row = {"name": "dnl", "figure": "dnl.dnl_max_lsb"}
+    assert datasheet.source_of("piert", row, None) == "model"

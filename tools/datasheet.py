@@ -1,0 +1,435 @@
+"""Writes doc/datasheet.md and its plots from the last sign-off run; it is the generator of those files."""
+
+import csv
+import datetime
+import json
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "signoff"
+DOC = ROOT / "doc"
+DATASHEET = DOC / "datasheet.md"
+CONFIGS = ("signoff/piert.toml", "signoff/cdac_array.toml")
+
+# figures that the real-number model makes, from block runs of the same bench
+MODEL_FIGURES = {
+    "conversion.model_code_diff_max": "model beside transistors",
+    "trim.offset_trimmed_lsb": "model",
+    "trim.offset_untrimmed_lsb": "model",
+    "dnl.dnl_max_lsb": "model",
+    "bist.verdict_match": "model",
+}
+LOGIC_SOURCES = {
+    "logic": "RTL in Icarus, around the model",
+    "reset": "RTL in Icarus",
+    "flow": "logic placed and routed by OpenROAD",
+}
+
+ITEM_WHERE = re.compile(r"\) at (.+?)(?:;|$)")
+STRETCH_NOTE = re.compile(r"^stretch row (\w+), ([^:]+): (.*)$")
+TRANSITION = re.compile(r"^transition (\d+) (\S+)$", re.M)
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# READING THE RUN
+
+def load_config(path):
+    """A configuration with its included files, as one dictionary of lists and tables."""
+    path = ROOT / path
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    merged = {}
+    include = data.pop("include", None)
+    if include:
+        merged = load_config(include)
+    for key, value in data.items():
+        if isinstance(value, list) and isinstance(merged.get(key), list):
+            merged[key] = merged[key] + value
+        else:
+            merged[key] = value
+    return merged
+
+
+def read_run(folder):
+    """report.json and the values of every row from one sign-off run folder."""
+    folder = pathlib.Path(folder)
+    try:
+        report = json.loads((folder / "report.json").read_text())
+        with (folder / "spec" / "values.csv").open() as handle:
+            values = list(csv.DictReader(handle))
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"no readable sign-off run in {folder}: {error}") from None
+    if "spec" not in report.get("checks", {}) or "verdict" not in report:
+        raise DatasheetError(f"{folder / 'report.json'} has no verdict or no spec check")
+    for row in values:
+        if set(row) != {"row", "where", "value", "unit", "netlist"} or None in row.values():
+            raise DatasheetError(f"garbled line in {folder / 'spec' / 'values.csv'}: {row}")
+        try:
+            row["value"] = float(row["value"])
+        except ValueError:
+            raise DatasheetError(f"garbled value in {folder / 'spec' / 'values.csv'}: {row}") from None
+    return report, values
+
+
+def verdicts(report):
+    """{row: (status, text)} from the spec check's items and its notes on stretch rows."""
+    spec = report["checks"]["spec"]
+    found = {}
+    for item in spec.get("items", []):
+        status = "pending" if item["status"] == "fail" and "pending" in item else item["status"]
+        text = item.get("text", "")
+        if "pending" in item:
+            text = f"{text} (pending: {item['pending']})"
+        found[item["name"]] = (status, text)
+    for note in spec.get("notes", []):
+        match = STRETCH_NOTE.match(note)
+        if match:
+            name, said, text = match.groups()
+            found[name] = ("stretch, " + said, text)
+    return found
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return ", ".join(parts) or "printed"
+
+
+def figure_text(value):
+    if value is None:
+        return "none"
+    if value == 0 or 0.01 <= abs(value) < 1e4:
+        return f"{value:.4g}"
+    return f"{value:.3g}"
+
+
+# SOURCE OF EACH FIGURE
+
+def run_folders(run, bench):
+    return sorted(path for path in (run / "spec" / bench).glob("*") if path.is_dir())
+
+
+def netlist_source(folders):
+    """What the transistor benches simulated, read from the cells of their first run."""
+    for folder in folders:
+        cells = folder / "cells.spice"
+        if cells.is_file():
+            text = cells.read_text()
+            extracted = re.findall(r"^\* (\w+), extracted by Magic", text, re.M)
+            if extracted:
+                return f"schematic, {', '.join(extracted)} extracted"
+            return "schematic"
+    return "not run"
+
+
+def source_of(config_name, row, run):
+    bench = row["figure"].split(".")[0]
+    if row["figure"] in MODEL_FIGURES:
+        return MODEL_FIGURES[row["figure"]]
+    if bench in LOGIC_SOURCES:
+        return LOGIC_SOURCES[bench]
+    if config_name == "cdac_array":
+        return "extracted layout"
+    return netlist_source(run_folders(run, bench))
+
+
+def runs_text(config, row):
+    """The bench, and the corners and samples it ran for the row."""
+    bench = row["figure"].split(".")[0]
+    corners = row.get("corners") or [corner["name"] for corner in config.get("corner", [])]
+    if row["figure"].split(".")[0] in LOGIC_SOURCES and row.get("corners"):
+        return f"{bench} bench, once"
+    samples = f"{row['samples']} seeded samples at each of " if row.get("samples") else ""
+    return f"{bench} bench, {samples}{', '.join(corners)}"
+
+
+def spread_text(values, name):
+    numbers = [row["value"] for row in values if row["row"] == name]
+    if len(numbers) < 2:
+        return ""
+    return f"{figure_text(min(numbers))} to {figure_text(max(numbers))}"
+
+
+# PLOTS
+
+def transitions_of(folder):
+    """{k: volts} from the first file of a run folder that prints transition lines."""
+    for path in sorted(folder.glob("*")):
+        if path.is_file() and path.suffix in (".log", ".txt"):
+            found = TRANSITION.findall(path.read_text(errors="replace"))
+            if found:
+                return {int(code): float(volts) for code, volts in found}
+    return {}
+
+
+def dnl_of(transitions, lsb):
+    codes = sorted(transitions)
+    if codes != list(range(1, 256)):
+        raise DatasheetError(f"{len(codes)} transitions, not codes 1 to 255")
+    return [(code, (transitions[code + 1] - transitions[code]) / lsb - 1) for code in codes[:-1]]
+
+
+def plot_dnl(run, values, picture):
+    """DNL over codes of the dnl bench's worst run and of its nominal runs."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    rows = [row for row in values if row["row"] == "dnl"]
+    if not rows:
+        return None
+    worst = max(rows, key=lambda row: row["value"])
+    folders = {folder.name: folder for folder in run_folders(run, "dnl")}
+    chosen = [worst["where"].replace(" sample ", "_sample_")]
+    figure, axes = plt.subplots(figsize=(7, 3), dpi=100)
+    drawn = 0
+    for name in chosen:
+        folder = folders.get(name)
+        if folder is None:
+            continue
+        transitions = transitions_of(folder)
+        if not transitions:
+            continue
+        points = dnl_of(transitions, 1.2 / 256)
+        axes.plot([code for code, _ in points], [dnl for _, dnl in points], lw=0.8, label=name)
+        drawn += 1
+    if not drawn:
+        plt.close(figure)
+        return None
+    axes.axhline(0.5, color="grey", ls="--", lw=0.8)
+    axes.axhline(-0.5, color="grey", ls="--", lw=0.8)
+    axes.set_xlabel("code")
+    axes.set_ylabel("DNL (LSB)")
+    axes.set_xlim(0, 256)
+    axes.legend(loc="upper right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(picture)
+    plt.close(figure)
+    return f"DNL over codes, model with the extracted array's weights, worst run of the dnl bench ({chosen[0]})"
+
+
+def bank_of(log):
+    """Bank weights (mV) and mid-code offset (mV) that a trim run printed."""
+    weights = re.search(r"^bank weights at 27 C, 1\.8 V: (.*) mV$", log, re.M)
+    offset = re.search(r"^offset_mid_27c_mv = (\S+)$", log, re.M)
+    if not weights or not offset:
+        return None
+    try:
+        return [float(weight) for weight in weights.group(1).split(",")], float(offset.group(1))
+    except ValueError:
+        raise DatasheetError("garbled bank weights in a trim run") from None
+
+
+def plot_trim(run, picture):
+    """Mid-code offset plus the bank's shift, codes 0 to 31, nominal instance at each corner."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    sys.path.insert(0, str(ROOT))
+    from piert import trim
+
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    drawn = 0
+    for folder in run_folders(run, "trim"):
+        if "_sample_" in folder.name or not (folder / "command.log").is_file():
+            continue
+        found = bank_of((folder / "command.log").read_text())
+        if found is None:
+            continue
+        weights, offset = found
+        codes = list(range(trim.TOP + 1))
+        process = folder.name.split("_")[0]
+        axes.plot(codes, [trim.offset_at(code, offset, weights) for code in codes], marker=".", lw=0.8,
+                  label=f"{process} ({folder.name})")
+        drawn += 1
+    if not drawn:
+        plt.close(figure)
+        return None
+    axes.axhline(0, color="grey", lw=0.6)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("offset (mV)")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(picture)
+    plt.close(figure)
+    return ("Trim characteristic: the nominal instance's offset at each trim code, at 27 C and 1.8 V with each"
+            " corner's process and passives, from the trim bench's mid-code search and charge-domain reading of the"
+            " bank (transistors, extracted array)")
+
+
+# THE DOCUMENT
+
+DESIGN = """\
+PIERT is an 8-bit, 100 kS/s successive-approximation ADC hard macro for SKY130. It
+samples 0 to 1.2 V single-ended on the bottom plates of a binary array of 256
+MIM units of 4 x 4 um, drawn common-centroid, against a 1.2 V reference, with a
+1.2 MHz clock and 12 cycles a conversion (1 LSB = 4.6875 mV). The comparator is
+a StrongARM latch whose inn sits on a held plate, a second instance of the
+array, and its offset is trimmed in the charge domain by a 5-bit capacitor bank
+on the top plate. Production sets the trim code at 27 C and 1.8 V and screens
+the part with a ramp-driven static self-test built into the logic.
+
+The design has no feedback amplifier and no self-biased block, so no stability
+or start-up row applies."""
+
+CONDITIONS = [
+    ("Supply VDDA", "1.62 to 1.98 V"),
+    ("Temperature", "-40 to 85 C"),
+    ("Reference VREF, from outside", "1.2 V"),
+    ("Common mode VCM, from outside", "0.9 V"),
+    ("Clock", "1.2 MHz, 12 cycles a conversion"),
+    ("Input range", "0 to 1.2 V single-ended, 1 LSB = 4.6875 mV"),
+    ("Sign-off corners", "tt 27 C 1.8 V, ss -40 C 1.62 V, ff 85 C 1.98 V"),
+]
+
+
+def git_state():
+    def git(*arguments):
+        done = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+        return done.stdout.strip() if done.returncode == 0 else ""
+    commit = git("rev-parse", "--short", "HEAD") or "unknown"
+    dirty = git("status", "--porcelain", "--untracked-files=no")
+    return commit + (" with uncommitted changes" if dirty else "")
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def row_table(config_name, config, run, report, values):
+    found = verdicts(report)
+    figures = report.get("figures", {})
+    lines = []
+    for row in config.get("spec", []):
+        name = row["name"]
+        status, text = found.get(name, ("not judged", ""))
+        where = ITEM_WHERE.search(text.split(" (pending:")[0])
+        value = figures.get(f"spec.{name}")
+        lines.append([
+            name + (" (stretch)" if row.get("stretch") else ""),
+            row.get("about", ""),
+            limit_text(row),
+            figure_text(value) if value is not None else "none",
+            row.get("unit", ""),
+            where.group(1) if where and value is not None else "",
+            spread_text(values, name),
+            source_of(config_name, row, run),
+            runs_text(config, row),
+            status,
+        ])
+    return lines
+
+
+def fault_lines(report):
+    faults = report["checks"].get("faults", {}).get("items", [])
+    return [[item["name"], item["status"], item.get("text", "")] for item in faults]
+
+
+def pending_rows():
+    path = ROOT / "signoff" / "pending"
+    rows = []
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.partition(" ")
+            rows.append([key, reason.strip()])
+    return rows
+
+
+def render(sections, stamp, plots):
+    out = [
+        "<!-- Generated by make datasheet (tools/datasheet.py) from the last sign-off run; edit the generator, not this file. -->",
+        "",
+        "# PIERT datasheet",
+        "",
+        DESIGN,
+        "",
+        "## Operating conditions",
+        "",
+        table(["Condition", "Value"], CONDITIONS),
+        "",
+        "## Figures",
+        "",
+        f"Every figure below comes from the sign-off run {stamp}. Source says what made it:"
+        " the schematic (blocks simulated from their SPICE netlists, with the blocks named as"
+        " extracted taken from the layout with capacitance only), the extracted layout, the"
+        " real-number model (its parameters taken from block runs of the same bench at the same"
+        " corner and sample), or the logic. Runs names the row's bench with its corners and"
+        " seeded samples, and Spread gives the least and greatest value that they printed. A row"
+        " marked pending is on signoff/pending with its reason.",
+        "",
+    ]
+    for title, config_name, rows, faults, verdict in sections:
+        out += [f"### {title}", "", f"Verdict of `signoff run signoff/{config_name}.toml`: {verdict}.", ""]
+        out.append(table(["Row", "What", "Limit", "Figure", "Unit", "Where", "Spread", "Source", "Runs", "Status"], rows))
+        out.append("")
+        if faults:
+            out += ["Planted faults, each a patch applied to a copy:", ""]
+            out.append(table(["Fault", "Status", "Result"], faults))
+            out.append("")
+    out += ["## Open items", "", "These are listed in signoff/pending, with their reasons.", ""]
+    out.append(table(["Item", "Reason"], pending_rows()))
+    out.append("")
+    if plots:
+        out += ["## Plots", ""]
+        for picture, caption in plots:
+            out += [f"![{caption}]({picture})", "", caption + ".", ""]
+    return "\n".join(out)
+
+
+def main(arguments):
+    out = pathlib.Path(arguments[arguments.index("--out") + 1]) if "--out" in arguments else DOC
+    out.mkdir(parents=True, exist_ok=True)
+    sections = []
+    stamps = []
+    runs = {}
+    for config_path in CONFIGS:
+        config_name = pathlib.Path(config_path).stem
+        run = BUILD / config_name
+        if not (run / "report.json").is_file():
+            raise DatasheetError(f"no sign-off run of {config_path} in {run}: run make signoff (or make test) first")
+        report, values = read_run(run)
+        config = load_config(config_path)
+        made = datetime.datetime.fromtimestamp((run / "report.json").stat().st_mtime, datetime.timezone.utc)
+        stamps.append(made)
+        runs[config_name] = (run, values)
+        title = "Converter" if config_name == "piert" else "Drawn array"
+        sections.append((title, config_name, row_table(config_name, config, run, report, values),
+                         fault_lines(report), report["verdict"]))
+
+    stamp = f"of {min(stamps):%Y-%m-%d %H:%M} UTC on commit {git_state()}"
+    plots = []
+    run, values = runs["piert"]
+    for picture, maker in (("datasheet_dnl.png", lambda path: plot_dnl(run, values, path)),
+                           ("datasheet_trim.png", lambda path: plot_trim(run, path))):
+        caption = maker(out / picture)
+        if caption:
+            plots.append((picture, caption))
+    layout = DOC / "piert_cdac_array.png"
+    if layout.is_file():
+        plots.append((os.path.relpath(layout, out), "Layout of the array, 16 x 16 units in a ring of dummies (make picture)"))
+    sheet = out / DATASHEET.name
+    sheet.write_text(render(sections, stamp, plots))
+    print(f"wrote {os.path.relpath(sheet, ROOT)} from the sign-off run {stamp}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except DatasheetError as error:
+        sys.exit(f"make datasheet: {error}")
