@@ -35,16 +35,19 @@ module piert_analog_model (
   real held;                             // input at the sampling instant
   real offset;                           // at (temp, vdd), trim at mid-code
 
+  // Unrolled sums: loops in automatic functions cost Icarus most of a fine ramp's run time.
   function automatic real trim_shift(logic [4:0] code);
-    trim_shift = 0.0;
-    for (int bit_index = 0; bit_index < 5; bit_index++)
-      trim_shift += (real'(code[bit_index]) - real'(TRIM_MID[bit_index])) * trim_weight[bit_index];
+    trim_shift = (real'(code[0]) - real'(TRIM_MID[0])) * trim_weight[0]
+               + (real'(code[1]) - real'(TRIM_MID[1])) * trim_weight[1]
+               + (real'(code[2]) - real'(TRIM_MID[2])) * trim_weight[2]
+               + (real'(code[3]) - real'(TRIM_MID[3])) * trim_weight[3]
+               + (real'(code[4]) - real'(TRIM_MID[4])) * trim_weight[4];
   endfunction
 
   function automatic real trial(logic [7:0] bits);
-    trial = 0.0;
-    for (int bit_index = 0; bit_index < 8; bit_index++)
-      if (bits[bit_index]) trial += weight[bit_index];
+    trial = (bits[0] ? weight[0] : 0.0) + (bits[1] ? weight[1] : 0.0) + (bits[2] ? weight[2] : 0.0)
+          + (bits[3] ? weight[3] : 0.0) + (bits[4] ? weight[4] : 0.0) + (bits[5] ? weight[5] : 0.0)
+          + (bits[6] ? weight[6] : 0.0) + (bits[7] ? weight[7] : 0.0);
   endfunction
 
   // Offset drift is a plane in temperature and supply through the three

@@ -1,0 +1,95 @@
+// Static transition levels of the SAR logic around the analog model, from a noise-free fine ramp.
+`timescale 1ns / 1ps
+
+module tb_transitions;
+
+  localparam real HALF = 1.0e3 / 2.4;    // ns, half a cycle of 1.2 MHz
+  localparam int STEPS_PER_LSB = 64;     // ramp step 1/64 LSB, the resolution of every transition
+  localparam int START_LSB = -16;        // far below the first transition at any trimmed or untrimmed offset
+  localparam int STOP_LSB = 512;         // 2 VREF, past the top transition of any positive weights
+  localparam int CODES = 256;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       test = 1'b0;
+  logic [4:0] trim;
+  logic       cmp;
+  logic       sample, convert, cmp_clk, done;
+  logic [7:0] dac, data;
+  logic [4:0] tdrv;
+  real        vin = 0.0;
+  real        vtest = 0.0;
+
+  piert_sar sar (.*);
+  piert_analog_model analog (.*);
+
+  always #(HALF) clk = ~clk;
+
+  // RAMP
+  // The level moves half a cycle after each sampling instant, well clear of
+  // the model's own sampling on the same edge.
+  real lsb;
+  int  step_index = START_LSB * STEPS_PER_LSB;
+  real sampled_level;
+  bit  sampled_once = 1'b0;
+
+  function automatic real level_at(int index);
+    level_at = real'(index) * lsb / real'(STEPS_PER_LSB);
+  endfunction
+
+  always @(negedge sample) if (rst_n) begin
+    sampled_level = vin;
+    sampled_once = 1'b1;
+    #(HALF) begin
+      step_index++;
+      vin = level_at(step_index);
+    end
+  end
+
+  // TRANSITIONS
+  // transition[k] is the first level that converts to code k or above, so a
+  // missing code takes the level of the next code present.
+  real transition [CODES];
+  int  reached = 0;
+  int  conversions = 0;
+  int  backward = 0;
+  int  last_code = 0;
+
+  always @(posedge done) if (sampled_once) begin
+    conversions++;
+    if (conversions == 1 && data != 8'd0)
+      $fatal(1, "tb_transitions: the ramp starts at %0d LSB on code %0d, not 0", START_LSB, data);
+    if (int'(data) < last_code) backward++;
+    last_code = int'(data);
+    while (reached < int'(data)) begin
+      reached++;
+      transition[reached] = sampled_level;
+    end
+  end
+
+  initial begin
+    int trim_code;
+
+    if (!$value$plusargs("trim=%d", trim_code)) $fatal(1, "tb_transitions: no +trim=CODE");
+    if (trim_code < 0 || trim_code > 31) $fatal(1, "tb_transitions: trim code %0d outside 0 to 31", trim_code);
+    trim = 5'(trim_code);
+
+    // the model loads its parameters at time 0
+    #1;
+    if (analog.noise_rms != 0.0) $fatal(1, "tb_transitions: noise_rms is %g, the ramp needs a noise-free model", analog.noise_rms);
+    lsb = analog.vref / real'(CODES);
+    vin = level_at(step_index);
+
+    #(4 * HALF) rst_n = 1'b1;
+    wait (reached == CODES - 1 || step_index > STOP_LSB * STEPS_PER_LSB);
+    if (reached != CODES - 1)
+      $fatal(1, "tb_transitions: code %0d is the highest reached at %0d LSB", reached, STOP_LSB);
+
+    for (int code = 1; code < CODES; code++)
+      $display("transition %0d %.9f", code, transition[code]);
+    $display("tb_transitions summary: transitions %0d trim %0d step_lsb %.6f conversions %0d backward %0d",
+             reached, trim_code, 1.0 / real'(STEPS_PER_LSB), conversions, backward);
+    $finish;
+  end
+
+endmodule
