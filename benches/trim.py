@@ -189,6 +189,23 @@ def weights_block(vref, shift):
     return lines
 
 
+# the trim point first, then the drift points in order
+OFFSET_SEARCHES = ("trim", *(f"drift{index}" for index in range(len(DRIFT_POINTS))))
+
+
+def offset_points():
+    return (trim.TRIM_POINT, *DRIFT_POINTS)
+
+
+def offset_plan(vref):
+    """The full search at the trim point and the short ones from its trip at the drift points, all at mid-code."""
+    mid = trial(vref, 1)
+    plan = {"trim": search("trim", trim.TRIM_POINT, trim.MID, 1, f"{mid:g}", vref, full=True)}
+    for index, point in enumerate(DRIFT_POINTS):
+        plan[f"drift{index}"] = search(f"drift{index}", point, trim.MID, 1, "trip_trim", vref)
+    return plan
+
+
 def control(plan, before=()):
     """Declarations, then the given lines, then each search of plan {name: lines}."""
     declared = [f"let {name} = 0" for name in VECTORS] + [f"let trip_{name} = 0" for name in plan]
@@ -280,9 +297,7 @@ def main():
     mid, quarter = trial(env.vref, 1), trial(env.vref, 2)
 
     # MID-CODE OFFSET AND ITS DRIFT
-    plan = {"trim": search("trim", trim.TRIM_POINT, trim.MID, 1, f"{mid:g}", env.vref, full=True)}
-    for index, point in enumerate(DRIFT_POINTS):
-        plan[f"drift{index}"] = search(f"drift{index}", point, trim.MID, 1, "trip_trim", env.vref)
+    plan = offset_plan(env.vref)
 
     # IN-SITU TRIP POINTS AT THE CORNER
     corner = (env.temp, env.vdd)

@@ -25,6 +25,13 @@ module tb_transitions;
 
   always #(HALF) clk = ~clk;
 
+  // A sequencer that stops converting ends the run, since the ramp moves only with sample.
+  int cycles = 0;
+  always @(posedge clk) begin
+    cycles++;
+    if (cycles > 12 * ((STOP_LSB - START_LSB) * STEPS_PER_LSB + 3)) $fatal(1, "tb_transitions: the ramp did not finish");
+  end
+
   // RAMP
   // The level moves half a cycle after each sampling instant, well clear of
   // the model's own sampling on the same edge.

@@ -1,0 +1,86 @@
+// Codes of the SAR logic around the analog model at a list of input levels, one conversion each.
+`timescale 1ns / 1ps
+
+module tb_levels;
+
+  localparam real HALF = 1.0e3 / 2.4;    // ns, half a cycle of 1.2 MHz
+  localparam int LEVEL_LIMIT = 1024;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       test = 1'b0;
+  logic [4:0] trim;
+  logic       cmp;
+  logic       sample, convert, cmp_clk, done;
+  logic [7:0] dac, data;
+  logic [4:0] tdrv;
+  real        vin = 0.0;
+  real        vtest = 0.0;
+
+  piert_sar sar (.*);
+  piert_analog_model analog (.*);
+
+  always #(HALF) clk = ~clk;
+
+  // LEVELS
+  real levels [LEVEL_LIMIT];
+  int  count = 0;
+
+  task automatic read_levels(string path);
+    int file, found;
+    real value;
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "tb_levels: cannot open %s", path);
+    while (!$feof(file)) begin
+      found = $fscanf(file, "%f\n", value);
+      if (found == -1) break;
+      if (found != 1) $fatal(1, "tb_levels: garbled line %0d in %s", count + 1, path);
+      if (count == LEVEL_LIMIT) $fatal(1, "tb_levels: more than %0d levels in %s", LEVEL_LIMIT, path);
+      levels[count] = value;
+      count++;
+    end
+    $fclose(file);
+    if (count == 0) $fatal(1, "tb_levels: no levels in %s", path);
+  endtask
+
+  // CONVERSIONS
+  // The level moves half a cycle after each sampling instant, so each
+  // conversion holds the next level from the list.
+  int sampled = 0;
+  int converted = 0;
+
+  always @(negedge sample) if (rst_n) begin
+    sampled++;
+    #(HALF) vin = (sampled < count) ? levels[sampled] : 0.0;
+  end
+
+  always @(posedge done) if (sampled > 0 && converted < count) begin
+    $display("level %0d %.9f code %0d", converted, levels[converted], data);
+    converted++;
+  end
+
+  // A sequencer that stops converting ends the run after two spare conversions.
+  int cycles = 0;
+  always @(posedge clk) begin
+    cycles++;
+    if (count > 0 && cycles > 12 * (count + 3)) $fatal(1, "tb_levels: %0d of %0d levels converted", converted, count);
+  end
+
+  initial begin
+    string path;
+    int trim_code;
+
+    if (!$value$plusargs("levels=%s", path)) $fatal(1, "tb_levels: no +levels=PATH");
+    if (!$value$plusargs("trim=%d", trim_code)) $fatal(1, "tb_levels: no +trim=CODE");
+    if (trim_code < 0 || trim_code > 31) $fatal(1, "tb_levels: trim code %0d outside 0 to 31", trim_code);
+    trim = 5'(trim_code);
+    read_levels(path);
+    vin = levels[0];
+
+    #(4 * HALF) rst_n = 1'b1;
+    wait (converted == count);
+    $display("tb_levels summary: levels %0d trim %0d", count, trim_code);
+    $finish;
+  end
+
+endmodule
