@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import resource
 import sys
 
 from piert.ngspice import SimulationError
@@ -29,6 +30,12 @@ def run_folder(environ=None):
     if not folder:
         raise BenchError("SIGNOFF_DIR is not set")
     return pathlib.Path(folder)
+
+
+def cpu_seconds():
+    """CPU time of this process and of the simulators it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def script(main, name):

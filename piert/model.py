@@ -243,15 +243,17 @@ def weights_sources(vdd):
     return [f"v{node} {node} 0 {bench.pwl([(time, level * vdd) for time, level in nodes[node]])}" for node in LOGIC]
 
 
-def weights_deck(env):
+def weights_deck(env, point=None):
+    """The weights transient at the run's corner, or at point (temperature, supply) on the corner's process."""
+    temp, vdd = (env.temp, env.vdd) if point is None else point
     mid = env.vref / 2
     return "\n".join([
         "* PIERT DAC weights and top-plate attenuation",
         bench.includes(env),
         "",
         "* BENCH SOURCES",
-        bench.supplies(env.vdd, env.vref),
-        *weights_sources(env.vdd),
+        bench.supplies(vdd, env.vref),
+        *weights_sources(vdd),
         "vtestsel test 0 0",
         # sampled at mid-scale, so the first trial leaves the top plate at VCM and no toggle takes it past 0.3 to 1.2 V
         f"vvin vin_source 0 dc {mid:g}",
@@ -264,11 +266,12 @@ def weights_deck(env):
         " cmp_clk t0 t1 t2 t3 t4 cmp vcm vref vdda 0 piert_analog",
         "",
         # The default reltol of 1e-3 moves a floating plate by up to 0.2 mV. Time steps
-        # of up to 20 ns read the same weights as 5 ns steps within 1e-4 LSB, for 0.7 of the CPU.
+        # of up to 20 ns read the same weights as 5 ns steps within 0.0005 LSB at tt, ss and ff, for 0.7 of the CPU.
         ".option reltol=1e-4",
         ".save " + " ".join(WEIGHTS_COLUMNS),
         f".tran 20n {weights_stop():.9g}",
         ".control",
+        f"option temp={temp:g}",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -328,9 +331,9 @@ def weights_from(table):
     return DacWeights([value / attenuation for value in steps], attenuation, steps)
 
 
-def dac_weights(env):
-    """Bit weights and attenuation of this run's instance at its corner, drivers and extracted array."""
-    ngspice.run(env.folder, "dac_weights", weights_deck(env))
+def dac_weights(env, point=None):
+    """Bit weights and attenuation of this run's instance at its corner (or at point), drivers and extracted array."""
+    ngspice.run(env.folder, "dac_weights", weights_deck(env, point))
     return weights_from(read_table(env.folder / WEIGHTS_TABLE, WEIGHTS_COLUMNS))
 
 
@@ -349,6 +352,14 @@ def nominal_header(text):
     return MISMATCH_SWITCH.sub(".param MC_MM_SWITCH=0", text)
 
 
+def at_point(method, point):
+    """The noise deck moved to another temperature and supply before its first analysis."""
+    if method.count(".control\n") != 1:
+        raise ModelError("the noise deck has no single .control block")
+    temp, vdd = point
+    return method.replace(".control\n", f".control\nalterparam vdd={vdd:g}\nreset\noption temp={temp:g}\n")
+
+
 def noise_from(log):
     values = NOISE.findall(log)
     if len(values) != 1:
@@ -362,11 +373,14 @@ def noise_from(log):
     return value * 1e-3
 
 
-def comparator_noise(env):
-    """Input-referred rms noise of the nominal comparator at this run's corner, V."""
+def comparator_noise(env, point=None):
+    """Input-referred rms noise of the nominal comparator at this run's corner, or at point
+    (temperature, supply) on the corner's process, V."""
     header = env.folder / "nominal_header.spice"
     header.write_text(nominal_header(env.header.read_text()))
     method = (bench.ROOT / "benches" / "comparator_noise.sp").read_text().split("\n", 1)[1]
+    if point is not None:
+        method = at_point(method, point)
     deck = "\n".join(["* PIERT comparator noise, nominal instance", f".include {header}", f".include {env.netlist}", method])
     return noise_from(ngspice.run(env.folder, "noise", deck))
 
@@ -409,16 +423,17 @@ def offsets(env, weight_msb):
                              [trips[name] for name in trim_bench.OFFSET_SEARCHES], bank)
 
 
-def parameters(env, dac, offset_values, noise_rms):
-    """A complete parameter set at the run's temperature and supply."""
+def parameters(env, dac, offset_values, noise_rms, point=None):
+    """A complete parameter set at the run's temperature and supply, or at point."""
+    temp, vdd = (env.temp, env.vdd) if point is None else point
     return {
         "vref": env.vref,
         **{f"weight_b{bit}": weight for bit, weight in enumerate(dac.weights)},
         "attenuation": dac.attenuation,
         **offset_values,
         "noise_rms": noise_rms,
-        "temp": env.temp,
-        "vdd": env.vdd,
+        "temp": temp,
+        "vdd": vdd,
         "seed": noise_seed(env),
     }
 

@@ -306,3 +306,25 @@ def test_model_fatal_fails_the_run(tmp_path):
     (tmp_path / "levels.txt").write_text("0.3\n")
     with pytest.raises(model.ModelError):
         model.run_testbench(tmp_path, "tb_levels", [f"+model={path.name}", "+levels=levels.txt", "+trim=16"])
+
+
+def test_noise_deck_moves_to_the_point_before_its_analyses():
+    method = "vdd supply 0 {vdd}\n.control\nlet a = 1\ntran 0.05n 200n\n.endc\n"
+    moved = model.at_point(method, (27.0, 1.8)).splitlines()
+    assert moved[1:5] == [".control", "alterparam vdd=1.8", "reset", "option temp=27"]
+    assert moved[5:] == ["let a = 1", "tran 0.05n 200n", ".endc"]
+    with pytest.raises(model.ModelError):
+        model.at_point("vdd supply 0 {vdd}\n", (27.0, 1.8))
+
+
+def test_parameters_at_a_point(tmp_path):
+    class Run:
+        vref, temp, vdd, seed = 1.2, -40.0, 1.62, "7"
+
+    dac = model.DacWeights([2**bit * LSB for bit in range(8)], 0.95, [0.0] * 8)
+    offsets = {name: value for name, value in ideal_parameters().items() if name.startswith(("offset", "trim_w"))}
+    at_corner = model.parameters(Run, dac, offsets, 2e-4)
+    at_point = model.parameters(Run, dac, offsets, 2e-4, (27.0, 1.8))
+    assert (at_corner["temp"], at_corner["vdd"], at_corner["seed"]) == (-40.0, 1.62, 7)
+    assert (at_point["temp"], at_point["vdd"]) == (27.0, 1.8)
+    assert model.write_parameters(tmp_path / "model.params", at_point)["weight_b7"] == pytest.approx(0.6)
