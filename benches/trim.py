@@ -3,7 +3,7 @@
 import re
 import resource
 
-from piert import bench, ngspice, trim
+from piert import bench, model, ngspice, trim
 from piert.waveform import WaveformError, read_table, value_at
 
 # The two points of the supply and temperature box that bound the drift of the
@@ -339,6 +339,15 @@ def main():
         spread = [trips["mid16"], trips["quarter16"], *(trips[f"pattern{pattern}"] for pattern in PATTERNS)]
         print(f"trip_spread_mv = {trim.spread(spread):.4f}")
         print(f"hysteresis_mv = {trips['after_one'] - trips['mid16']:.4f}")
+
+    # MODEL PARAMETERS AT THE TRIM POINT
+    searches_cpu = cpu_seconds()
+    dac = model.dac_weights(env, trim.TRIM_POINT)
+    noise = model.comparator_noise(env, trim.TRIM_POINT)
+    values = model.offset_parameters(env.vref, dac.weights[-1], offset_points(), [trips[name] for name in OFFSET_SEARCHES], weights)
+    model.write_parameters(env.folder / "model.params", model.parameters(env, dac, values, noise, trim.TRIM_POINT))
+    print(f"model parameters at {trim.TRIM_POINT[0]:g} C, {trim.TRIM_POINT[1]:g} V written to model.params,"
+          f" block runs {cpu_seconds() - searches_cpu:.1f} s of CPU")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 
