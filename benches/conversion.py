@@ -2,7 +2,7 @@
 
 import os
 
-from piert import bench, codes, logic, ngspice, power, trim as trim_bank
+from piert import bench, codes, logic, model, ngspice, power, trim as trim_bank
 from piert.waveform import WaveformError, crossings, read_table, value_at
 
 RESET_RELEASE = 2.2e-6
@@ -109,6 +109,16 @@ def evaluate(table, env):
     return measured, watts, len(whole) - 1
 
 
+def model_codes(env, code):
+    """The model's codes at the bench levels, with parameters from this run's own block runs."""
+    dac = model.dac_weights(env)
+    offsets = model.offsets(env, dac.weights[-1])
+    noise = model.comparator_noise(env)
+    parameters = model.parameters(env, dac, offsets, noise)
+    levels = [codes.level_volts(level) for level in codes.LEVEL_CODES]
+    return model.level_codes(env.folder, parameters, levels, code), dac, parameters
+
+
 def main():
     env = bench.Environment()
     code = trim_code(os.environ)
@@ -119,11 +129,28 @@ def main():
     table = read_table(env.folder / "conversion.txt", SAVED + list(bench.SUPPLY_COLUMNS))
     measured, watts, conversions = evaluate(table, env)
 
-    for code, got in zip(codes.LEVEL_CODES, measured):
-        print(f"level {code}.5 LSB ({codes.level_volts(code) * 1e3:.2f} mV): code {got}, error {got - code:+d}")
+    for level, got in zip(codes.LEVEL_CODES, measured):
+        print(f"level {level}.5 LSB ({codes.level_volts(level) * 1e3:.2f} mV): code {got}, error {got - level:+d}")
     print(f"power window: {conversions} whole conversions after the first")
     print(f"code_error_max = {codes.code_error_max(codes.LEVEL_CODES, measured)}")
     print(f"analog_power_uw = {watts * 1e6:.4f}")
+    transistors_cpu = bench.cpu_seconds()
+
+    # MODEL AT THE SAME LEVELS
+    modelled, dac, parameters = model_codes(env, code)
+    for line in model.describe(dac, env.vref):
+        print(f"model {line}")
+    for index in range(3):
+        print(f"model offset {parameters[f'offset{index}'] * 1e3:.4f} mV at"
+              f" {parameters[f'offset{index}_temp']:g} C, {parameters[f'offset{index}_vdd']:g} V")
+    bank = ", ".join(f"{parameters[f'trim_w{bit}'] * 1e3:.4f}" for bit in range(trim_bank.BITS))
+    print(f"model trim bank: {bank} mV")
+    print(f"model noise: {parameters['noise_rms'] * 1e3:.4f} mV rms, seed {parameters['seed']}")
+    for level, got, other in zip(codes.LEVEL_CODES, measured, modelled):
+        print(f"model level {level}.5 LSB: transistors {got}, model {other}")
+    print(f"model_code_diff_max = {codes.code_error_max(measured, modelled)}")
+    print(f"model block runs: {bench.cpu_seconds() - transistors_cpu:.1f} s of CPU")
+    print(f"cpu_s = {bench.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
