@@ -412,6 +412,7 @@ def offset_parameters(vref, weight_msb, points, trips_mv, bank_mv):
 def offsets(env, weight_msb):
     """The trim bench's three mid-code searches and its bank reading on this run's instance,
     in the model's terms."""
+    # imported here, because the trim bench imports this module
     from benches import trim as trim_bench
 
     plan = trim_bench.offset_plan(env.vref)

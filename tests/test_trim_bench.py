@@ -115,3 +115,12 @@ def test_pattern_search_is_referred_to_its_own_level():
     lines = bench_trim.search("pattern255", (27.0, 1.8), 16, 1, "0.6", 1.2, pattern=255)
     assert any(line.startswith("let low_mv = (low - 1.1953125) * 1e3") for line in lines)
     assert "alter @vd7[pwl]" in " ".join(lines)
+
+
+def test_offset_plan_searches_the_trim_point_then_each_drift_point():
+    plan = bench_trim.offset_plan(1.2)
+    assert tuple(plan) == bench_trim.OFFSET_SEARCHES == ("trim", "drift0", "drift1")
+    assert bench_trim.offset_points() == ((27.0, 1.8), (-40.0, 1.62), (85.0, 1.8))
+    assert "option temp=27" in plan["trim"] and "let center = 0.6" in plan["trim"]
+    assert "option temp=-40" in plan["drift0"] and "let center = trip_trim" in plan["drift0"]
+    assert "alter vvdda dc = 1.8" in plan["drift1"] and "option temp=85" in plan["drift1"]
