@@ -3,7 +3,7 @@
 import re
 import resource
 
-from piert import bench, ngspice, trim
+from piert import bench, model, ngspice, trim
 from piert.waveform import WaveformError, read_table, value_at
 
 # The two points of the supply and temperature box that bound the drift of the
@@ -189,6 +189,23 @@ def weights_block(vref, shift):
     return lines
 
 
+# the trim point first, then the drift points in order
+OFFSET_SEARCHES = ("trim", *(f"drift{index}" for index in range(len(DRIFT_POINTS))))
+
+
+def offset_points():
+    return (trim.TRIM_POINT, *DRIFT_POINTS)
+
+
+def offset_plan(vref):
+    """The full search at the trim point and the short ones from its trip at the drift points, all at mid-code."""
+    mid = trial(vref, 1)
+    plan = {"trim": search("trim", trim.TRIM_POINT, trim.MID, 1, f"{mid:g}", vref, full=True)}
+    for index, point in enumerate(DRIFT_POINTS):
+        plan[f"drift{index}"] = search(f"drift{index}", point, trim.MID, 1, "trip_trim", vref)
+    return plan
+
+
 def control(plan, before=()):
     """Declarations, then the given lines, then each search of plan {name: lines}."""
     declared = [f"let {name} = 0" for name in VECTORS] + [f"let trip_{name} = 0" for name in plan]
@@ -280,9 +297,7 @@ def main():
     mid, quarter = trial(env.vref, 1), trial(env.vref, 2)
 
     # MID-CODE OFFSET AND ITS DRIFT
-    plan = {"trim": search("trim", trim.TRIM_POINT, trim.MID, 1, f"{mid:g}", env.vref, full=True)}
-    for index, point in enumerate(DRIFT_POINTS):
-        plan[f"drift{index}"] = search(f"drift{index}", point, trim.MID, 1, "trip_trim", env.vref)
+    plan = offset_plan(env.vref)
 
     # IN-SITU TRIP POINTS AT THE CORNER
     corner = (env.temp, env.vdd)
@@ -324,6 +339,15 @@ def main():
         spread = [trips["mid16"], trips["quarter16"], *(trips[f"pattern{pattern}"] for pattern in PATTERNS)]
         print(f"trip_spread_mv = {trim.spread(spread):.4f}")
         print(f"hysteresis_mv = {trips['after_one'] - trips['mid16']:.4f}")
+
+    # MODEL PARAMETERS AT THE TRIM POINT
+    searches_cpu = cpu_seconds()
+    dac = model.dac_weights(env, trim.TRIM_POINT)
+    noise = model.comparator_noise(env, trim.TRIM_POINT)
+    values = model.offset_parameters(env.vref, dac.weights[-1], offset_points(), [trips[name] for name in OFFSET_SEARCHES], weights)
+    model.write_parameters(env.folder / "model.params", model.parameters(env, dac, values, noise, trim.TRIM_POINT))
+    print(f"model parameters at {trim.TRIM_POINT[0]:g} C, {trim.TRIM_POINT[1]:g} V written to model.params,"
+          f" block runs {cpu_seconds() - searches_cpu:.1f} s of CPU")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 
