@@ -1,0 +1,57 @@
+// Logic of the PIERT macro: the SAR sequencer and the static self-test.
+
+module piert_logic (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       test,            // 1 selects vtest at the mux
+    input  logic [4:0] trim,
+    input  logic       cmp,             // 1 keeps the trial bit
+    input  logic       ramp_start,
+    input  logic       ramp_full,
+    output logic       sample,
+    output logic       convert,
+    output logic [7:0] dac,
+    output logic       cmp_clk,
+    output logic [4:0] tdrv,
+    output logic [7:0] data,
+    output logic       done,
+    output logic       flag_ifo,        // 1 = fail
+    output logic       flag_transition,
+    output logic       flag_inl,
+    output logic       flag_dnl,
+    output logic [5:0] first_position,
+    output logic       test_done
+);
+
+  piert_sar sar (
+      .clk,
+      .rst_n,
+      .test,
+      .trim,
+      .cmp,
+      .sample,
+      .convert,
+      .dac,
+      .cmp_clk,
+      .tdrv,
+      .data,
+      .done
+  );
+
+  piert_selftest selftest (
+      .clk,
+      .rst_n,
+      .ramp_start,
+      .ramp_full,
+      .sample,
+      .data,
+      .done,
+      .flag_ifo,
+      .flag_transition,
+      .flag_inl,
+      .flag_dnl,
+      .first_position,
+      .test_done
+  );
+
+endmodule
