@@ -24,12 +24,14 @@ typical: build
 
 build: rtl array layout
 
-rtl: $(BUILD)/rtl/piert_sar_cosim.vvp
+RTL := rtl/piert_sar.sv rtl/piert_selftest.sv rtl/piert_logic.sv
 
-$(BUILD)/rtl/piert_sar_cosim.vvp: rtl/piert_sar.sv rtl/piert_sar_cosim.sv
+rtl: $(BUILD)/rtl/piert_logic_cosim.vvp
+
+$(BUILD)/rtl/piert_logic_cosim.vvp: $(RTL) rtl/piert_logic_cosim.sv
 	mkdir -p $(@D)
-	iverilog -g2012 -s piert_sar_cosim -o $@ $^
-	TMPDIR=/tmp yosys -q -p "read_slang rtl/piert_sar.sv; synth -top piert_sar; check -assert"
+	iverilog -g2012 -s piert_logic_cosim -o $@ $^
+	TMPDIR=/tmp yosys -q -p "read_slang $(RTL); synth -top piert_logic; check -assert"
 
 # the committed array netlist must be what its generator writes
 array:

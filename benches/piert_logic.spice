@@ -1,8 +1,9 @@
-* SAR sequencer in d_cosim for the benches. @VVP@ is replaced by the path of
+* PIERT logic in d_cosim for the benches. @VVP@ is replaced by the path of
 * the program built with
-*   iverilog -g2012 -s piert_sar_cosim -o piert_logic.vvp rtl/piert_sar.sv rtl/piert_sar_cosim.sv
+*   iverilog -g2012 -s piert_logic_cosim -o piert_logic_cosim.vvp rtl/piert_sar.sv
+*     rtl/piert_selftest.sv rtl/piert_logic.sv rtl/piert_logic_cosim.sv
 * Bridge order of the d_cosim vectors, leftmost bit first:
-*   in:  clk rst_n test trim4 trim3 trim2 trim1 trim0 cmp
+*   in:  clk rst_n test trim4 trim3 trim2 trim1 trim0 cmp ramp_start ramp_full
 *   out: sample convert dac7 .. dac0 cmp_clk tdrv4 .. tdrv0 data7 .. data0 done
 * The bench defines .param vdd.
 
@@ -31,12 +32,16 @@ ain [%vd(clk vss) %vd(rst_n vss) %vd(test vss) %vd(trim4 vss) %vd(trim3 vss)
 + %vd(trim2 vss) %vd(trim1 vss) %vd(trim0 vss) %vd(cmp vss)]
 + [d_clk d_rst_n d_test d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cmp] piert_logic_in
 
-* SEQUENCER
-.model piert_sar_vvp d_cosim simulation="ivlng" sim_args=["@VVP@"]
-asar [d_clk d_rst_n d_test d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cmp]
+* SELF-TEST INPUTS
+* held at 0: the transistor benches only convert
+aramp [%vd(vss vss) %vd(vss vss)] [d_ramp_start d_ramp_full] piert_logic_in
+
+* SEQUENCER AND SELF-TEST
+.model piert_logic_vvp d_cosim simulation="ivlng" sim_args=["@VVP@"]
+alogic [d_clk d_rst_n d_test d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cmp d_ramp_start d_ramp_full]
 + [d_sample d_convert d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
 + d_cmp_clk d_tdrv4 d_tdrv3 d_tdrv2 d_tdrv1 d_tdrv0
-+ d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0 d_done] piert_sar_vvp
++ d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0 d_done] piert_logic_vvp
 
 * OUTPUT BRIDGES
 .model piert_logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}

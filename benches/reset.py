@@ -3,14 +3,14 @@ import re
 from benches.logic import LogicBenchError, echo, run_folder, run_testbench, summary_counts
 from piert import bench
 
-OUTPUT_BITS = 25
+OUTPUT_BITS = 36
 SUMMARY = re.compile(r"tb_reset summary: checks (\d+) unknown outputs (\d+)")
 
 
 def parse_unknown_outputs(log):
     _, unknown = summary_counts(log, "tb_reset summary:", SUMMARY)
     if unknown > OUTPUT_BITS:
-        raise LogicBenchError(f"{unknown} unknown outputs, but the sequencer has {OUTPUT_BITS} output bits")
+        raise LogicBenchError(f"{unknown} unknown outputs, but the logic has {OUTPUT_BITS} output bits")
     return unknown
 
 

@@ -1,4 +1,4 @@
-// Reset testbench of the SAR sequencer, counting output bits left unknown.
+// Reset testbench of the PIERT logic, counting output bits left unknown.
 `timescale 1ns / 1ps
 
 module tb_reset;
@@ -8,6 +8,7 @@ module tb_reset;
   localparam real RESOLVE = 150.0;       // ns from cmp_clk rising to a valid cmp
   localparam real LEVEL = 77.5;          // LSB, input seen by the comparator
   localparam int POWER_UP_PROBES = 20;
+  localparam int RAMP_CONVERSIONS = 35;  // a short ramp of 32 and the conversion in flight
 
   // every input starts unknown, as at power-up
   logic       clk = 1'bx;
@@ -15,11 +16,15 @@ module tb_reset;
   logic       test = 1'bx;
   logic [4:0] trim = 5'bx;
   logic       cmp = 1'bx;
+  logic       ramp_start = 1'bx;
+  logic       ramp_full = 1'bx;
   logic       sample, convert, cmp_clk, done;
   logic [7:0] dac, data;
   logic [4:0] tdrv;
+  logic       flag_ifo, flag_transition, flag_inl, flag_dnl, test_done;
+  logic [5:0] first_position;
 
-  piert_sar dut (.*);
+  piert_logic dut (.*);
 
   // COMPARATOR
   // Unknown until its first decision and again while it regenerates.
@@ -29,21 +34,28 @@ module tb_reset;
   end
 
   // PROBES
-  localparam int OUTPUT_BITS = 25;
+  localparam int OUTPUT_BITS = 36;
   logic [OUTPUT_BITS-1:0] outputs;
   logic [OUTPUT_BITS-1:0] ever_unknown = '0;
   int checks = 0;
 
-  assign outputs = {sample, convert, dac, cmp_clk, tdrv, data, done};
+  assign outputs = {sample, convert, dac, cmp_clk, tdrv, data, done,
+                    flag_ifo, flag_transition, flag_inl, flag_dnl, first_position, test_done};
 
   function automatic string bit_name(int position);
-    if (position == 24) return "sample";
-    if (position == 23) return "convert";
-    if (position >= 15) return $sformatf("dac[%0d]", position - 15);
-    if (position == 14) return "cmp_clk";
-    if (position >= 9) return $sformatf("tdrv[%0d]", position - 9);
-    if (position >= 1) return $sformatf("data[%0d]", position - 1);
-    return "done";
+    if (position == 35) return "sample";
+    if (position == 34) return "convert";
+    if (position >= 26) return $sformatf("dac[%0d]", position - 26);
+    if (position == 25) return "cmp_clk";
+    if (position >= 20) return $sformatf("tdrv[%0d]", position - 20);
+    if (position >= 12) return $sformatf("data[%0d]", position - 12);
+    if (position == 11) return "done";
+    if (position == 10) return "flag_ifo";
+    if (position == 9) return "flag_transition";
+    if (position == 8) return "flag_inl";
+    if (position == 7) return "flag_dnl";
+    if (position >= 1) return $sformatf("first_position[%0d]", position - 1);
+    return "test_done";
   endfunction
 
   task automatic probe(string where);
@@ -87,6 +99,8 @@ module tb_reset;
     #(HALF / 2);
     rst_n = 1'b1;
     test = 1'b0;
+    ramp_start = 1'b0;
+    ramp_full = 1'b0;
     #(PROBE) probe("released");
     @(negedge clk);
     probe_half("released, clock low");
@@ -96,6 +110,15 @@ module tb_reset;
     for (int h = 0; h < 30; h++) begin
       if (h == 2) trim = 5'b01011;
       probe_half($sformatf("h%0d after release", h));
+      @(clk);
+    end
+
+    // a short ramp on a steady input, through to test_done
+    #(PROBE);
+    test = 1'b1;
+    ramp_start = 1'b1;
+    for (int h = 0; h < 24 * RAMP_CONVERSIONS; h++) begin
+      probe_half($sformatf("h%0d of the ramp", h));
       @(clk);
     end
 

@@ -1,4 +1,4 @@
-// Self-checking testbench of the SAR sequencer with an ideal comparator.
+// Self-checking testbench of the SAR sequencer and the self-test's ramp handling.
 `timescale 1ns / 1ps
 
 module tb_sar;
@@ -14,27 +14,52 @@ module tb_sar;
   logic       rst_n;
   logic       test = 1'b0;
   logic [4:0] trim = TRIM_ZERO;
-  logic       cmp = 1'b0;
+  logic       cmp;
+  logic       ramp_start = 1'b0;
+  logic       ramp_full = 1'b0;
   logic       sample, convert, cmp_clk, done;
   logic [7:0] dac, data;
   logic [4:0] tdrv;
+  logic       flag_ifo, flag_transition, flag_inl, flag_dnl, test_done;
+  logic [5:0] first_position;
 
-  piert_sar dut (.*);
+  piert_logic dut (.*);
 
   always #(HALF) clk = ~clk;
 
   // COMPARATOR
   // Its output is unknown while it regenerates, so a decision read too
-  // early turns into an X that the checks count.
-  real input_level = 0.0;                // LSB
-  real held_level = 0.0;
+  // early turns into an X that the checks count. The self-test's ramps
+  // run on the model instead.
+  real  input_level = 0.0;               // LSB
+  real  held_level = 0.0;
+  logic ideal_cmp = 1'b0;
+  logic model_cmp;
+  bit   on_model = 1'b0;
+
+  assign cmp = on_model ? model_cmp : ideal_cmp;
 
   always @(negedge sample) held_level = input_level;
 
   always @(posedge cmp_clk) begin
-    cmp = 1'bx;
-    #(RESOLVE) cmp = held_level > real'(dac);
+    ideal_cmp = 1'bx;
+    #(RESOLVE) ideal_cmp = held_level > real'(dac);
   end
+
+  real vin = 0.0;
+  real vtest = 0.0;
+
+  piert_analog_model analog (
+      .vin,
+      .vtest,
+      .test,
+      .sample,
+      .convert,
+      .dac,
+      .cmp_clk,
+      .tdrv,
+      .cmp(model_cmp)
+  );
 
   // CHECKS
   int checks = 0;
@@ -70,6 +95,14 @@ module tb_sar;
     check_field(where, "dac", dac, want_dac);
     check_field(where, "done", done, h == 21 || h == 22);
     check_field(where, "data", data, (h == 21 || h == 22 || h == 23) ? code : data_before);
+    check_self_test_idle(where);
+  endtask
+
+  // without a rise of ramp_start the self-test never starts
+  task automatic check_self_test_idle(string where);
+    check_field(where, "self-test flags", {flag_ifo, flag_transition, flag_inl, flag_dnl}, 4'b0000);
+    check_field(where, "first_position", first_position, 6'd0);
+    check_field(where, "test_done", test_done, 1'b0);
   endtask
 
   task automatic check_reset_state(string when);
@@ -80,6 +113,7 @@ module tb_sar;
     check_field(when, "dac", dac, 8'd0);
     check_field(when, "done", done, 1'b0);
     check_field(when, "data", data, 8'd0);
+    check_self_test_idle(when);
   endtask
 
   // EDGE COUNTS
@@ -161,6 +195,71 @@ module tb_sar;
     @(posedge clk);
   endtask
 
+  // SELF-TEST ON THE MODEL
+  // The model file gives a 0.2 LSB offset and nothing else, so transition k
+  // lies at k + 0.2 LSB and first shows on sample 4k + 13 of a clean ramp.
+  localparam int SHORT_SAMPLES = 32;
+  localparam int FULL_SAMPLES = 1035;
+  localparam real SETTLE = 1.0;          // ns after the sampling instant before vtest moves
+  localparam real OUTSIDE_LEVEL = 100.5; // LSB, sampled by the conversions before a ramp
+  localparam real EARLY = 0.25;          // LSB added at the sample on level k
+  localparam real LATE = 0.1;            // LSB taken off the sample after it
+
+  typedef enum int {CLEAN, NOISY, FLAT} ramp_shape;
+
+  int completions = 0;
+  always @(posedge test_done) completions++;
+
+  // Noise at a code edge is played back without model noise: the sample on
+  // level k reads k, the next one k - 1, the one after k again. Counted once,
+  // every code first shows on sample 4k + 12, one sample from its DNL limits.
+  function automatic real ramp_volts(int index, ramp_shape shape);
+    real level;
+    level = (shape == FLAT) ? -3.0 : (index - 12) / 4.0;
+    if (shape == NOISY && index >= 12 && index % 4 == 0) level += EARLY;
+    if (shape == NOISY && index >= 13 && index % 4 == 1) level -= LATE;
+    return level * analog.vref / 256.0;
+  endfunction
+
+  // ramp_start rises lead ns ahead of a sampling instant, or after it for a
+  // negative lead. The first conversion sampled after the rise must be the
+  // ramp's first sample, and every conversion before it samples OUTSIDE_LEVEL.
+  task automatic model_ramp(string name, real lead, bit full, ramp_shape shape,
+                            logic [5:0] want_position, logic [3:0] want_flags);
+    int samples, finished, edges;
+
+    samples = full ? FULL_SAMPLES : SHORT_SAMPLES;
+    finished = completions;
+    ramp_full = full;
+    @(posedge sample);
+    #(SETTLE) vtest = OUTSIDE_LEVEL * analog.vref / 256.0;
+    @(posedge sample);
+    if (lead > 0.0) begin
+      #(SETTLE) vtest = ramp_volts(0, shape);
+      #(4 * HALF - SETTLE - lead) ramp_start = 1'b1;
+    end else begin
+      #(4 * HALF - lead) ramp_start = 1'b1;
+      vtest = ramp_volts(0, shape);
+    end
+
+    for (int step = 1; step < samples; step++) begin
+      @(negedge sample);
+      #(SETTLE) vtest = ramp_volts(step, shape);
+    end
+
+    edges = 0;
+    while (completions == finished && edges < 24 * 3) begin
+      @(posedge clk);
+      edges++;
+    end
+    checks++;
+    if (completions == finished) fail_check($sformatf("%s: the ramp did not complete", name));
+    #(PROBE);
+    check_field(name, "first_position", first_position, want_position);
+    check_field(name, "flags ifo transition inl dnl", {flag_ifo, flag_transition, flag_inl, flag_dnl}, want_flags);
+    ramp_start = 1'b0;
+  endtask
+
   // STIMULUS
   initial begin
     int seed;
@@ -194,13 +293,24 @@ module tb_sar;
       convert_level(37.5 + 23 * index, 5'(31 - index));
     end
 
+    // self-test ramps on the model, the first of them a whole conversion later
+    on_model = 1'b1;
+    test = 1'b1;
+    trim = TRIM_ZERO;
+    model_ramp("ramp_start 30 ns before sampling", 30.0, 1'b0, CLEAN, 6'd17, 4'b0000);
+    model_ramp("ramp_start 30 ns after sampling", -30.0, 1'b0, CLEAN, 6'd17, 4'b0000);
+    model_ramp("noise at every code edge, short ramp", 30.0, 1'b0, NOISY, 6'd16, 4'b0000);
+    model_ramp("noise at every code edge, full ramp", 30.0, 1'b1, NOISY, 6'd16, 4'b0000);
+    // no transition at all: the position saturates and does not wrap
+    model_ramp("full ramp held at -3 LSB", 30.0, 1'b1, FLAT, 6'd63, 4'b1000);
+
     $display("tb_sar summary: checks %0d failures %0d", checks, failures);
     $finish;
   end
 
   // a hung bench never prints its summary
   initial begin
-    #(24.0 * HALF * 600.0);
+    #(24.0 * HALF * 2600.0);
     $display("tb_sar stopped at the time limit");
     $finish;
   end

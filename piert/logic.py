@@ -1,17 +1,17 @@
-"""The SAR logic built for ngspice's d_cosim with Icarus."""
+"""The PIERT logic built for ngspice's d_cosim with Icarus."""
 
 import subprocess
 
 from piert.bench import ROOT, BenchError
 
-SOURCES = ("rtl/piert_sar.sv", "rtl/piert_sar_cosim.sv")
+SOURCES = ("rtl/piert_sar.sv", "rtl/piert_selftest.sv", "rtl/piert_logic.sv", "rtl/piert_logic_cosim.sv")
 
 
 def build(folder):
     """Compile the logic into the run folder and return the bench subcircuit text for it."""
-    vvp = folder / "piert_sar_cosim.vvp"
+    vvp = folder / "piert_logic_cosim.vvp"
     done = subprocess.run(
-        ["iverilog", "-g2012", "-s", "piert_sar_cosim", "-o", str(vvp)] + [str(ROOT / source) for source in SOURCES],
+        ["iverilog", "-g2012", "-s", "piert_logic_cosim", "-o", str(vvp)] + [str(ROOT / source) for source in SOURCES],
         capture_output=True, text=True,
     )
     if done.returncode != 0 or not vvp.is_file():

@@ -61,7 +61,7 @@ def test_reset_missing_fails():
 
 def test_reset_more_unknown_than_outputs_fails():
     with pytest.raises(LogicBenchError):
-        parse_unknown_outputs("tb_reset summary: checks 93 unknown outputs 26\n")
+        parse_unknown_outputs("tb_reset summary: checks 93 unknown outputs 37\n")
 
 
 @pytest.mark.parametrize("bench", ["benches.logic", "benches.reset"])
@@ -71,3 +71,22 @@ def test_script_without_run_folder_exits_nonzero(bench):
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "= " not in result.stdout
+
+
+def test_judge_lists_a_miss_and_refuses_an_unplanned_ramp():
+    from benches import logic
+    from piert import ramp
+
+    found = ramp.parse_ramps(case("ramp_pass.log"))
+    planned = logic.Case("two ramps", (logic.short(logic.failing(position=17)),
+                                       ((0, "full", 0.5), logic.failing("ifo", "inl", position=30))))
+    assert logic.judge(planned, found) == []
+    strict = logic.Case("two ramps", (logic.short(logic.failing(position=17)),
+                                      ((0, "full", 0.5), logic.failing("ifo", position=30))))
+    assert logic.judge(strict, found) == ["miss: two ramps, ramp 1 (full, trim 0): inl 1, expected 0"]
+    other = logic.Case("two ramps", (logic.short(logic.failing(position=17)),
+                                     ((31, "full", 0.5), logic.failing("ifo", "inl", position=30))))
+    with pytest.raises(LogicBenchError):
+        logic.judge(other, found)
+    with pytest.raises(LogicBenchError):
+        logic.judge(planned, found[:1])

@@ -1,4 +1,4 @@
-* PIERT SAR sequencer in d_cosim, three conversions against an ideal stand-in
+* PIERT logic in d_cosim, three conversions against an ideal stand-in
 * Run from a folder that holds piert_logic.spice with @VVP@ replaced.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
