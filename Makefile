@@ -24,7 +24,7 @@ typical: build
 
 build: rtl array layout
 
-RTL := rtl/piert_sar.sv rtl/piert_selftest.sv rtl/piert_logic.sv
+RTL := rtl/piert_clock_gate.sv rtl/piert_sar.sv rtl/piert_selftest.sv rtl/piert_logic.sv
 
 rtl: $(BUILD)/rtl/piert_logic_cosim.vvp
 

@@ -4,7 +4,7 @@ import subprocess
 
 from piert import bench, ramp
 
-RTL = ["rtl/piert_sar.sv", "rtl/piert_selftest.sv", "rtl/piert_logic.sv"]
+RTL = ["rtl/piert_clock_gate.sv", "rtl/piert_sar.sv", "rtl/piert_selftest.sv", "rtl/piert_logic.sv"]
 MODEL = ["model/piert_analog_model.sv"]
 TIMEOUT = 600
 

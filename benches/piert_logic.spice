@@ -1,7 +1,7 @@
 * PIERT logic in d_cosim for the benches. @VVP@ is replaced by the path of
 * the program built with
-*   iverilog -g2012 -s piert_logic_cosim -o piert_logic_cosim.vvp rtl/piert_sar.sv
-*     rtl/piert_selftest.sv rtl/piert_logic.sv rtl/piert_logic_cosim.sv
+*   iverilog -g2012 -s piert_logic_cosim -o piert_logic_cosim.vvp rtl/piert_clock_gate.sv
+*     rtl/piert_sar.sv rtl/piert_selftest.sv rtl/piert_logic.sv rtl/piert_logic_cosim.sv
 * Bridge order of the d_cosim vectors, leftmost bit first:
 *   in:  clk rst_n test trim4 trim3 trim2 trim1 trim0 cmp ramp_start ramp_full
 *   out: sample convert dac7 .. dac0 cmp_clk tdrv4 .. tdrv0 data7 .. data0 done

@@ -4,7 +4,13 @@ import subprocess
 
 from piert.bench import ROOT, BenchError
 
-SOURCES = ("rtl/piert_sar.sv", "rtl/piert_selftest.sv", "rtl/piert_logic.sv", "rtl/piert_logic_cosim.sv")
+SOURCES = (
+    "rtl/piert_clock_gate.sv",
+    "rtl/piert_sar.sv",
+    "rtl/piert_selftest.sv",
+    "rtl/piert_logic.sv",
+    "rtl/piert_logic_cosim.sv",
+)
 
 
 def build(folder):

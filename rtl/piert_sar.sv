@@ -80,6 +80,11 @@ module piert_sar (
   // reaches the comparator clock or the drivers.
   assign convert = convert_from_h5 & convert_to_h21;
   assign tdrv    = convert ? trim_held : TRIM_ZERO;
-  assign cmp_clk = clk & deciding;
+
+  piert_clock_gate comparator_clock (
+      .clk,
+      .enable(deciding),
+      .gated (cmp_clk)
+  );
 
 endmodule

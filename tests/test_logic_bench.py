@@ -64,7 +64,7 @@ def test_reset_more_unknown_than_outputs_fails():
         parse_unknown_outputs("tb_reset summary: checks 93 unknown outputs 37\n")
 
 
-@pytest.mark.parametrize("bench", ["benches.logic", "benches.reset"])
+@pytest.mark.parametrize("bench", ["benches.logic", "benches.reset", "benches.flow"])
 def test_script_without_run_folder_exits_nonzero(bench):
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     result = subprocess.run([sys.executable, "-m", bench], cwd=ROOT, env=environment,

@@ -1,0 +1,85 @@
+import pathlib
+
+import pytest
+
+from piert import flow
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def test_slack_known_answer():
+    slack = flow.parse_slack(case("flow_timing.log"))
+    assert slack[("setup", "slow")] == pytest.approx(215.439545)
+    assert slack[("hold", "fast")] == pytest.approx(0.264111)
+    assert flow.worst(slack, "setup") == pytest.approx(215.439545)
+    assert flow.worst(slack, "hold") == pytest.approx(0.264111)
+
+
+def test_worst_slack_found_at_either_corner():
+    slow_worse = {("hold", "slow"): -0.2, ("hold", "fast"): 0.3}
+    fast_worse = {("hold", "slow"): 0.3, ("hold", "fast"): -0.2}
+    assert flow.worst(slow_worse, "hold") == -0.2
+    assert flow.worst(fast_worse, "hold") == -0.2
+
+
+@pytest.mark.parametrize("name", ["flow_timing_no_fast_hold.log", "flow_timing_garbled.log"])
+def test_bad_timing_report_fails(name):
+    with pytest.raises(flow.FlowError):
+        flow.parse_slack(case(name))
+
+
+def test_repeated_slack_fails():
+    with pytest.raises(flow.FlowError):
+        flow.parse_slack(case("flow_timing.log") + "slack hold fast 0.5\n")
+
+
+def test_empty_timing_report_fails():
+    with pytest.raises(flow.FlowError):
+        flow.parse_slack("")
+
+
+def test_clock_gate_is_one_and2():
+    assert flow.parse_clock_gate(case("flow_timing.log")) == ("sar.comparator_clock/_0_", "sky130_fd_sc_hd__and2_1")
+    with pytest.raises(flow.FlowError):
+        flow.parse_clock_gate(case("flow_timing_split_gate.log"))
+    with pytest.raises(flow.FlowError):
+        flow.parse_clock_gate("clock_gate sar.comparator_clock/_0_ sky130_fd_sc_hd__or2_1\n")
+    with pytest.raises(flow.FlowError):
+        flow.parse_clock_gate(case("flow_timing.log").replace("clock_gate", "no_gate"))
+
+
+def test_route_violations_count_drc_and_antenna():
+    assert flow.route_violations(case("flow_route.json")) == 5
+
+
+@pytest.mark.parametrize("text", [case("flow_route_no_drc.json"), "not json", '{"detailedroute__route__drc_errors": -1,'
+                                  ' "detailedroute__antenna__violating__nets": 0}',
+                                  '{"detailedroute__route__drc_errors": "none", "detailedroute__antenna__violating__nets": 0}'])
+def test_bad_route_metrics_fail(text):
+    with pytest.raises(flow.FlowError):
+        flow.route_violations(text)
+
+
+def test_chip_area_known_answer_and_missing_module():
+    assert flow.chip_area(case("flow_stat.txt"), "piert_selftest") == pytest.approx(1694.1248)
+    with pytest.raises(flow.FlowError):
+        flow.chip_area(case("flow_stat.txt"), "piert_logic")
+
+
+def test_cell_area_from_liberty():
+    liberty = (
+        'cell ("sky130_fd_sc_hd__nand2_1") {\n  area : 3.7536;\n  pin ("A") { }\n}\n'
+        'cell ("sky130_fd_sc_hd__nand2_2") {\n  area : 6.256;\n}\n'
+        'cell ("sky130_fd_sc_hd__inv_1") {\n  pin ("A") { }\n}\n'
+        'cell ("sky130_fd_sc_hd__buf_1") {\n  area : 3.75;\n}\n'
+    )
+    assert flow.cell_area(liberty, "sky130_fd_sc_hd__nand2_1") == pytest.approx(3.7536)
+    assert flow.cell_area(liberty, "sky130_fd_sc_hd__nand2_2") == pytest.approx(6.256)
+    with pytest.raises(flow.FlowError):
+        flow.cell_area(liberty, "sky130_fd_sc_hd__inv_1")
+    with pytest.raises(flow.FlowError):
+        flow.cell_area(liberty, "sky130_fd_sc_hd__nor2_1")
