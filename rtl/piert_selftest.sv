@@ -78,9 +78,9 @@ module piert_selftest (
   // TRANSITION DETECTOR
   // Against the last counted code, the two LSBs may stay, step back one code
   // (noise at a code edge) or reach the next code, which counts a transition
-  // and moves the detection counter on. A code toggling at its edge is so
-  // counted once. flag_transition marks two LSBs that are two codes ahead of
-  // the last counted code: a missing code, or an output that fell back three.
+  // and moves the detection counter on, so a code toggling at its edge counts
+  // once. flag_transition marks two LSBs that are two codes ahead of the last
+  // counted code: a missing code, or an output that fell back three.
   assign transition = data[1:0] == expected;
   assign skip = data[1:0] == expected + 2'd1;
 
