@@ -14,10 +14,14 @@ module tb_levels;
   logic       sample, convert, cmp_clk, done;
   logic [7:0] dac, data;
   logic [4:0] tdrv;
+  logic       ramp_start = 1'b0;     // self-test idle, as in the transistor benches
+  logic       ramp_full = 1'b0;
+  logic       flag_ifo, flag_transition, flag_inl, flag_dnl, test_done;
+  logic [5:0] first_position;
   real        vin = 0.0;
   real        vtest = 0.0;
 
-  piert_sar sar (.*);
+  piert_logic logic_top (.*);
   piert_analog_model analog (.*);
 
   always #(HALF) clk = ~clk;

@@ -23,7 +23,10 @@ NAMES = (
 )
 
 # Icarus testbenches, compiled with the logic and the model
-SOURCES = ("rtl/piert_sar.sv", "model/piert_analog_model.sv")
+SOURCES = (
+    "rtl/piert_clock_gate.sv", "rtl/piert_sar.sv", "rtl/piert_selftest.sv", "rtl/piert_logic.sv",
+    "model/piert_analog_model.sv",
+)
 IVERILOG_FLAGS = ("-g2012", "-Wall", "-Wno-timescale")
 SEED_LIMIT = 2**31
 
