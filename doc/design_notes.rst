@@ -227,3 +227,51 @@ Reset test blind to unreset registers
    cycle counter, so the reset test releases in the high phase and the logic
    bench in both. rst_n now starts at X, as at power-up, because a declared 0
    gives no falling edge.
+
+Wide cosimulation output
+   d_cosim with Icarus hung when the logic's output vector was wider than 32
+   bits (32 ran, 33 hung). The wrapper for ngspice keeps the sequencer's 25
+   outputs, and the self-test's outputs stay inside the logic in the
+   transistor benches, where the self-test is idle.
+
+Ramp runner never reset
+   The first ramp runner released reset before the first clock edge, so the
+   asynchronous reset never acted and the runner waited forever on X. Reset is
+   now held over two rising edges, and a whole plan has a limit counted in
+   conversions.
+
+Ramp start on a clock edge
+   The reset test raised ramp_start exactly on a clock edge and the rise was
+   lost in the race. The testbench drives it 20 ns after the edge, and the
+   logic bench raises it 30 ns before and 30 ns after a sampling instant.
+
+INL reference counter aliasing
+   The 4-bit reference counter reads a first transition 4 LSB late as inside
+   its window. The offset check uses the sample counter, which does not wrap
+   over the ramp, and accepts the first non-zero code on samples 15 to 18
+   only.
+
+Clock gate renamed in synthesis
+   read_slang names a module after each instance, so the flow's list of kept
+   modules could not name the comparator's clock gate. The gate is its own
+   module with a keep-hierarchy attribute, and the flow places it as one
+   and2 cell.
+
+Model
+-----
+
+Model run time in Icarus
+   Loops inside automatic functions of the model cost Icarus about 29 us a
+   decision, so one fine ramp of the dnl bench took 5.5 s. The bit and trim
+   sums are written out, which takes it to 3.0 s with the same transitions.
+
+Weights transient run time
+   The CPU time of the DAC weights transient follows its number of edges, so
+   shorter holds saved nothing (6.3 s either way). A 20 ns largest time step
+   takes it to 4.4 s, with weights within 0.0005 LSB of those at 5 ns at tt,
+   ss and ff.
+
+Trim code reused in the conversion bench
+   The loop over the model's levels reused the name of the trim code, which
+   would have run the model at trim 253. It was found on reading, before any
+   run, and the loop variable was renamed.
