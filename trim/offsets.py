@@ -1,0 +1,93 @@
+import pathlib
+import re
+import subprocess
+
+from piert.bench import ROOT
+from trim.ramps import RampError
+from trim.runner import replaced
+
+SOURCES = ("rtl/piert_sar.sv", "model/piert_analog_model.sv", "trim/tb_first_transition.sv")
+TIMEOUT = 120
+PROBES = 30
+
+# SUPPLY AND TEMPERATURE BOX
+# The model's offset is a plane in temperature and supply, so its extremes lie
+# at the four corners of the box. The trim point is read too.
+TRIM_POINT = (27.0, 1.8)
+BOX = (TRIM_POINT, (-40.0, 1.62), (-40.0, 1.98), (85.0, 1.62), (85.0, 1.98))
+
+LINE = re.compile(r"first_transition (\S+)")
+SUMMARY = re.compile(r"tb_first_transition summary: trim (\d+) vref (\S+) temp (\S+) vdd (\S+) conversions (\d+)")
+
+
+def parse_first_transition(log, code, point):
+    """First transition level in volts and VREF from the bench's output, checked against its run."""
+    lines = [line.strip() for line in log.splitlines()]
+    levels = [LINE.fullmatch(line) for line in lines if line.startswith("first_transition")]
+    summaries = [SUMMARY.fullmatch(line) for line in lines if line.startswith("tb_first_transition summary")]
+    if len(levels) != 1 or levels[0] is None or len(summaries) != 1 or summaries[0] is None:
+        raise RampError("the first-transition bench printed no single readable result")
+    try:
+        level = float(levels[0].group(1))
+        vref, temp, vdd = (float(field) for field in summaries[0].group(2, 3, 4))
+    except ValueError:
+        raise RampError("garbled first-transition result") from None
+    if int(summaries[0].group(1)) != code or abs(temp - point[0]) > 1e-3 or abs(vdd - point[1]) > 1e-3:
+        raise RampError(f"first-transition run at code {summaries[0].group(1)}, {temp} C, {vdd} V, "
+                        f"not code {code}, {point[0]} C, {point[1]} V")
+    if int(summaries[0].group(5)) != PROBES + 2:
+        raise RampError(f"first-transition run took {summaries[0].group(5)} conversions, not {PROBES + 2}")
+    if not vref > 0:
+        raise RampError(f"VREF {vref} V")
+    return level, vref
+
+
+def offset_lsb(level, vref):
+    """First transition less 1 LSB, in LSB of VREF/256."""
+    return level / (vref / 256) - 1
+
+
+def worst(offsets):
+    """The offset of largest magnitude and where it lies."""
+    if not offsets:
+        raise RampError("no offsets to compare")
+    point = max(offsets, key=lambda key: abs(offsets[key]))
+    return point, offsets[point]
+
+
+class FirstTransition:
+    """The bisection bench compiled once into a folder, run once a point and code."""
+
+    def __init__(self, folder):
+        self.folder = pathlib.Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.program = self.folder / "tb_first_transition.vvp"
+        self.runs = 0
+        self._call(["iverilog", "-g2012", "-s", "tb_first_transition", "-o", str(self.program),
+                    *(str(ROOT / source) for source in SOURCES)], "tb_first_transition_compile")
+
+    def _call(self, command, name):
+        log_path = self.folder / f"{name}.log"
+        try:
+            done = subprocess.run(command, cwd=self.folder, capture_output=True, text=True, timeout=TIMEOUT)
+        except FileNotFoundError:
+            raise RampError(f"{command[0]} is not installed") from None
+        except subprocess.TimeoutExpired:
+            raise RampError(f"{command[0]} ran past {TIMEOUT} s; see {log_path}") from None
+        log = done.stdout + done.stderr
+        log_path.write_text(log)
+        if done.returncode != 0 or "FATAL" in log.upper():
+            raise RampError(f"{command[0]} failed with {done.returncode}; see {log_path}")
+        return log
+
+    def offset(self, params, point, code):
+        """Noise-free offset in LSB at a point (temp, vdd) and trim code, from model parameter text."""
+        name = f"first{self.runs}"
+        self.runs += 1
+        path = self.folder / f"{name}.params"
+        path.write_text(replaced(params, {"temp": f"{point[0]:g}", "vdd": f"{point[1]:g}", "noise_rms": "0"}))
+        log = self._call(["vvp", "-n", self.program.name, f"+model={path.name}", f"+trim={code}"], name)
+        return offset_lsb(*parse_first_transition(log, code, point))
+
+    def over_box(self, params, code):
+        return {point: self.offset(params, point, code) for point in BOX}
