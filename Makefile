@@ -81,9 +81,32 @@ crossings: build
 	tail -n 1 $(BUILD)/crossings.log
 	$(PYTHON) tools/crossings_report.py $(BUILD)/signoff/crossings doc/crossings.rst
 
+# PRODUCTION TRIM AND SELF-TEST
+
+# CORNER and TEMP are taken from the command line only, since TEMP is often set in
+# the environment as a folder name
+TRIM_CORNER := $(if $(filter command line,$(origin CORNER)),$(CORNER),tt)
+TRIM_TEMP := $(if $(filter command line,$(origin TEMP)),$(TEMP),27)
+
+# the arguments are checked before anything is built or simulated
+trim:
+	@$(PYTHON) -m trim.oneoff --check --corner "$(TRIM_CORNER)" --temp "$(TRIM_TEMP)"
+	@mkdir -p $(BUILD)
+	@$(MAKE) --no-print-directory build >$(BUILD)/trim_build.log 2>&1 || { cat $(BUILD)/trim_build.log; exit 1; }
+	@$(PYTHON) -m trim.oneoff --corner "$(TRIM_CORNER)" --temp "$(TRIM_TEMP)"
+
+bist: build
+	@signoff sim signoff/piert.toml bist --corner tt_27C_1v80 --samples 0 --out $(BUILD)/bist > $(BUILD)/bist.log 2>&1 || true
+	@if grep -q '^verdict_match = ' $(BUILD)/bist/spec/bist/*/command.log 2>/dev/null; then \
+		grep -hE '^(instance|full self-test|flag_|direct|verdict_match|miss:)' $(BUILD)/bist/spec/bist/*/command.log; \
+	else \
+		cat $(BUILD)/bist.log; \
+		echo "make bist: the self-test bench did not run; see $(BUILD)/bist" >&2; exit 1; \
+	fi
+
 # NOT BUILT YET
 
-trim bist datasheet:
+datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 clean:
