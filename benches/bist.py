@@ -1,9 +1,16 @@
+import copy
 import math
+import resource
 from dataclasses import dataclass, field
 
 import numpy as np
 
-from piert import trim as bank
+from benches import trim as trim_bench
+from piert import bench, model, ngspice, trim as bank, verdict
+from piert.waveform import read_table
+from trim.ramps import FLAGS, Ramp
+from trim.runner import RampRunner
+from trim.search import production_trim
 
 BITS = 8
 CODES = 256
@@ -99,3 +106,133 @@ def instance_parameters(instance, nominal, noise_seed):
         values[f"offset{point}"] += shift
     values["seed"] = noise_seed
     return values
+
+
+# BLOCK RUNS
+# The nominal offset only centres the drawn offsets, which the trim then cancels, so
+# its search takes three steps of 0.25 mV and not the trim bench's full search, which
+# saves about 50 s a run. The trip_mid row holds the nominal trip within 0.5 mV of the
+# MSB trial, and a search that ends at its bound runs again over a wider span.
+OFFSET_SPAN = 1e-3           # V either side of the MSB trial
+OFFSET_STEPS = 3
+WIDE_SPAN = 4e-3
+WIDE_STEPS = 5
+
+def nominal_environment(env):
+    """The run's environment with device mismatch switched off in its header."""
+    header = env.folder / "nominal_header.spice"
+    header.write_text(model.nominal_header(env.header.read_text()))
+    nominal = copy.copy(env)
+    nominal.header = header
+    return nominal
+
+
+def offset_plan(vref, vdd):
+    mid = trim_bench.trial(vref, 1)
+    lines = [*trim_bench.at_point(bank.TRIM_POINT, trim_bench.conversion(bank.MID, 1)), f"let center = {mid:g}"]
+    lines += trim_bench.bisection("trim", mid, OFFSET_SPAN, OFFSET_STEPS, 1, vdd)
+    lines += ["if (low = floor) | (high = ceiling)"]
+    lines += ["  " + line for line in trim_bench.bisection("trim", mid, WIDE_SPAN, WIDE_STEPS, 1, vdd)]
+    return {"trim": lines + ["end"]}
+
+
+def offsets(env, weight_msb):
+    """Mid-code offset at the trim point and the bank's weights, in the model's terms. The
+    bench runs at 27 C and 1.8 V only, so the offset's drift is not searched and the
+    model's offset plane is flat."""
+    plan = offset_plan(env.vref, bank.TRIM_POINT[1])
+    log = ngspice.run(env.folder, "offsets", trim_bench.deck(
+        env, "* PIERT offset and trim bank for the bist bench", trim_bench.control(plan, trim_bench.weights_block(env.vref, False))))
+    weights = trim_bench.weights_from(read_table(env.folder / trim_bench.WEIGHTS_TABLE, ["v(xadc.top)"]),
+                                      trim_bench.trial(env.vref, 1))
+    trip = trim_bench.searches_from(log, plan)["trim"]
+    return model.offset_parameters(env.vref, weight_msb, trim_bench.offset_points(), [trip] * 3, weights)
+
+
+def block_runs(env):
+    """Model parameters of the nominal instance at the run's corner."""
+    nominal = nominal_environment(env)
+    dac = model.dac_weights(nominal)
+    offset_values = offsets(nominal, dac.weights[-1])
+    noise = model.comparator_noise(env)
+    return model.parameters(env, dac, offset_values, noise)
+
+
+# JUDGING
+
+def direct_at(folder, values, code):
+    """Direct INL and DNL from the noise-free static transitions at a trim code."""
+    folder.mkdir(parents=True, exist_ok=True)
+    levels = model.static_transitions(folder, {**values, "noise_rms": 0.0}, code)
+    return verdict.direct(levels, values["vref"])
+
+
+def direct_lines(name, code, found):
+    inl_code, inl = found.inl_worst
+    dnl_code, dnl = found.dnl_worst
+    appear = "first and last codes appear" if found.first_code and found.last_code else (
+        "first code missing" if not found.first_code else "last code missing")
+    return [f"direct at code {code} ({name}): INL {inl:+.3f} LSB at code {inl_code}, "
+            f"DNL {dnl:+.3f} LSB at code {dnl_code}, {appear}: {'pass' if found.passed else 'fail'}"]
+
+
+def failed_flags(result):
+    return " ".join(name for name in FLAGS if result.flags[name]) or "none"
+
+
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def seed_of(env):
+    if not env.seed:
+        return None
+    try:
+        return int(env.seed)
+    except ValueError:
+        raise bench.BenchError(f"SIGNOFF_SEED is not a whole number: {env.seed!r}") from None
+
+
+def main():
+    env = bench.Environment()
+    instance = draw(seed_of(env))
+    print(instance.describe())
+
+    nominal = block_runs(env)
+    blocks_cpu = cpu_seconds()
+    values = instance_parameters(instance, nominal, model.noise_seed(env))
+    model.write_parameters(env.folder / "instance.params", values)
+    print(f"model: noise {values['noise_rms'] * 1e3:.4f} mV rms, offset {values['offset0'] * 1e3:+.3f} mV at mid-code, "
+          f"bank " + ", ".join(f"{values[f'trim_w{bit}'] * 1e3:.3f}" for bit in range(bank.BITS)) + " mV")
+
+    # PRODUCTION TRIM AND SELF-TEST
+    runner = RampRunner(env.folder / "ramps", values)
+    trimmed = production_trim(runner)
+    print("\n".join(trimmed.lines()))
+    print("\n".join(trimmed.figures()))
+    found = direct_at(env.folder / "trimmed", values, trimmed.code)
+    print("\n".join(direct_lines("trimmed", trimmed.code, found)))
+    selftest_pass = not trimmed.test.failed
+    match = selftest_pass == found.passed
+    print(f"direct_inl_max_lsb = {abs(found.inl_worst[1]):.4f}")
+    print(f"direct_dnl_max_lsb = {abs(found.dnl_worst[1]):.4f}")
+    print(f"verdict_match = {int(match)}")
+    if not match:
+        print(f"miss: {instance.describe()}; self-test {'pass' if selftest_pass else 'fail'} "
+              f"(flags {failed_flags(trimmed.test)}), direct {'pass' if found.passed else 'fail'}")
+
+    # UNTRIMMED, AS INFORMATION
+    # Near the window edges noise decides the untrimmed verdicts, so they are printed and not judged.
+    untrimmed = runner([Ramp(bank.MID, "full")])[0]
+    found_mid = direct_at(env.folder / "untrimmed", values, bank.MID)
+    print("\n".join(direct_lines("untrimmed", bank.MID, found_mid)))
+    print(f"untrimmed self-test at code {bank.MID}: flags {failed_flags(untrimmed)}; "
+          f"{'pass' if not untrimmed.failed else 'fail'} against direct {'pass' if found_mid.passed else 'fail'}")
+    print(f"untrimmed_verdict_match = {int((not untrimmed.failed) == found_mid.passed)}")
+    print(f"block_runs_cpu_s = {blocks_cpu:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    bench.script(main, "bist bench failed")

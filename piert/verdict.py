@@ -1,12 +1,9 @@
 import math
 from dataclasses import dataclass
 
-CODES = 256
+from piert.linearity import CODES, LinearityError, dnl
+
 LIMIT = 0.5  # LSB, the self-test's tolerance either way
-
-
-class VerdictError(ValueError):
-    pass
 
 
 @dataclass
@@ -38,13 +35,9 @@ class Linearity:
 def direct(levels, vref):
     """INL(k) = T(k) - k LSB and DNL(k) = T(k+1) - T(k) - 1 LSB. A missing code
     carries the next code's level, so its DNL is -1 LSB."""
-    if len(levels) != CODES - 1:
-        raise VerdictError(f"{len(levels)} transition levels, not {CODES - 1}")
-    if not all(math.isfinite(level) for level in levels):
-        raise VerdictError("a transition level is not a number")
-    if not vref > 0:
-        raise VerdictError(f"VREF {vref} V")
+    if not (math.isfinite(vref) and vref > 0):
+        raise LinearityError(f"VREF {vref!r} is not a positive number")
     lsb = vref / CODES
+    widths = [float(value) for value in dnl(levels, lsb)]
     inl = [level / lsb - code for code, level in enumerate(levels, start=1)]
-    dnl = [(high - low) / lsb - 1 for low, high in zip(levels, levels[1:])]
-    return Linearity(inl, dnl, levels[0] > 0, levels[-1] < vref)
+    return Linearity(inl, widths, levels[0] > 0, levels[-1] < vref)

@@ -2,6 +2,7 @@ import pathlib
 
 import pytest
 
+from piert import model
 from trim import offsets
 from trim.ramps import RampError
 
@@ -46,7 +47,7 @@ def test_box_holds_its_four_corners_and_the_trim_point():
 
 def test_model_offset_plane_and_trim_shift(tmp_path):
     # offset 2 mV at 27 C, 2.5 mV at -40 C 1.62 V, 1.5 mV at 85 C 1.8 V, bank -1, -2, -4, -8, -16 mV
-    params = (CASES / "model_offset_2mv.params").read_text()
+    params = model.read_parameters(CASES / "model_offset_2mv.params")
     bench = offsets.FirstTransition(tmp_path)
     assert bench.offset(params, (27.0, 1.8), 16) == pytest.approx(2.0 / LSB_MV, abs=1e-6)
     assert bench.offset(params, (27.0, 1.8), 21) == pytest.approx(-3.0 / LSB_MV, abs=1e-6)
@@ -56,9 +57,9 @@ def test_model_offset_plane_and_trim_shift(tmp_path):
 
 
 def test_noise_switched_off_and_missing_parameter_fails(tmp_path):
-    params = (CASES / "model_offset_2mv.params").read_text()
+    params = model.read_parameters(CASES / "model_offset_2mv.params")
     bench = offsets.FirstTransition(tmp_path)
-    noisy = params.replace("noise_rms 0", "noise_rms 0.0003")
-    assert bench.offset(noisy, (27.0, 1.8), 16) == pytest.approx(2.0 / LSB_MV, abs=1e-6)
-    with pytest.raises(RampError):
-        bench.offset(params.replace("seed 1\n", ""), (27.0, 1.8), 16)
+    assert bench.offset({**params, "noise_rms": 3e-4}, (27.0, 1.8), 16) == pytest.approx(2.0 / LSB_MV, abs=1e-6)
+    del params["seed"]
+    with pytest.raises(model.ModelError):
+        bench.offset(params, (27.0, 1.8), 16)

@@ -1,7 +1,7 @@
 import pytest
 
 from piert import verdict
-from piert.verdict import VerdictError
+from piert.linearity import LinearityError
 
 VREF = 1.2
 LSB = VREF / 256
@@ -76,14 +76,14 @@ def test_first_and_last_codes_must_appear():
 
 
 def test_wrong_count_or_reference_fails():
-    with pytest.raises(VerdictError):
+    with pytest.raises(LinearityError):
         verdict.direct(ideal()[:200], VREF)
-    with pytest.raises(VerdictError):
+    with pytest.raises(LinearityError):
         verdict.direct(ideal(), 0.0)
 
 
 def test_level_not_a_number_fails():
     levels = ideal()
     levels[17] = float("nan")
-    with pytest.raises(VerdictError):
+    with pytest.raises(LinearityError):
         verdict.direct(levels, VREF)

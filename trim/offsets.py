@@ -2,9 +2,9 @@ import pathlib
 import re
 import subprocess
 
+from piert import model
 from piert.bench import ROOT
 from trim.ramps import RampError
-from trim.runner import replaced
 
 SOURCES = ("rtl/piert_sar.sv", "model/piert_analog_model.sv", "trim/tb_first_transition.sv")
 TIMEOUT = 120
@@ -80,14 +80,14 @@ class FirstTransition:
             raise RampError(f"{command[0]} failed with {done.returncode}; see {log_path}")
         return log
 
-    def offset(self, params, point, code):
-        """Noise-free offset in LSB at a point (temp, vdd) and trim code, from model parameter text."""
+    def offset(self, values, point, code):
+        """Noise-free offset in LSB at a point (temp, vdd) and trim code, from model parameters."""
         name = f"first{self.runs}"
         self.runs += 1
         path = self.folder / f"{name}.params"
-        path.write_text(replaced(params, {"temp": f"{point[0]:g}", "vdd": f"{point[1]:g}", "noise_rms": "0"}))
+        model.write_parameters(path, {**values, "temp": point[0], "vdd": point[1], "noise_rms": 0.0})
         log = self._call(["vvp", "-n", self.program.name, f"+model={path.name}", f"+trim={code}"], name)
         return offset_lsb(*parse_first_transition(log, code, point))
 
-    def over_box(self, params, code):
-        return {point: self.offset(params, point, code) for point in BOX}
+    def over_box(self, values, code):
+        return {point: self.offset(values, point, code) for point in BOX}

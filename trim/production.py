@@ -1,11 +1,10 @@
 import os
-import pathlib
 
 from piert.bench import BenchError
 from piert.trim import MID
 from trim import offsets
 from trim.oneoff import TEMP_RANGE, VARIABLE
-from trim.runner import RampRunner, replaced
+from trim.runner import RampRunner
 from trim.search import production_trim
 
 TRIM_POINT = offsets.TRIM_POINT
@@ -25,23 +24,18 @@ def one_off_temperature(environ=None):
     return temp
 
 
-def trim_part(folder, params_path, point=TRIM_POINT):
+def trim_part(folder, values, point=TRIM_POINT):
     """The production trim on the model with its noise, at an operating point (temp, vdd)."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    params = folder / "production.params"
-    params.write_text(replaced(pathlib.Path(params_path).read_text(), {"temp": f"{point[0]:g}", "vdd": f"{point[1]:g}"}))
-    return production_trim(RampRunner(folder, params))
+    return production_trim(RampRunner(folder, {**values, "temp": point[0], "vdd": point[1]}))
 
 
-def offset_lines(folder, params_path, code):
+def offset_lines(folder, values, code):
     """Noise-free offset over the supply and temperature box at mid-code and at the trimmed code."""
-    params = pathlib.Path(params_path).read_text()
     bench = offsets.FirstTransition(folder)
     lines = []
     worst = {}
     for name, at in (("untrimmed", MID), ("trimmed", code)):
-        found = bench.over_box(params, at)
+        found = bench.over_box(values, at)
         for (temp, vdd), value in found.items():
             lines.append(f"offset at code {at}, {temp:g} C, {vdd:g} V: {value:+.4f} LSB")
         worst[name] = offsets.worst(found)

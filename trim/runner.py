@@ -1,6 +1,7 @@
 import pathlib
 import subprocess
 
+from piert import model
 from piert.bench import ROOT
 from trim.ramps import RampError, parse_results, plan_text
 
@@ -8,35 +9,13 @@ SOURCES = ("model/piert_analog_model.sv", "model/tb_ramp.sv")
 TIMEOUT = 600
 
 
-def replaced(params, values):
-    """A model parameter file's text with the named values replaced; each name must be there once."""
-    lines = params.splitlines()
-    for name, value in values.items():
-        hits = [index for index, line in enumerate(lines) if line.split()[:1] == [name]]
-        if len(hits) != 1:
-            raise RampError(f"model parameters name {name} {len(hits)} times")
-        lines[hits[0]] = f"{name} {value}"
-    return "\n".join(lines) + "\n"
-
-
-def seed_of(params):
-    seeds = [line.split() for line in params.splitlines() if line.split()[:1] == ["seed"]]
-    if len(seeds) != 1 or len(seeds[0]) != 2:
-        raise RampError("model parameters carry no single seed line")
-    try:
-        return int(float(seeds[0][1]))
-    except ValueError:
-        raise RampError(f"garbled seed {seeds[0][1]!r}") from None
-
-
 class RampRunner:
     """The ramp runner compiled once into a folder, run once a plan."""
 
-    def __init__(self, folder, params):
+    def __init__(self, folder, values):
         self.folder = pathlib.Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.params = pathlib.Path(params).read_text()
-        self.seed = seed_of(self.params)
+        self.values = model.check_parameters(values)
         self.runs = 0
         rtl = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
         if not rtl:
@@ -64,7 +43,7 @@ class RampRunner:
         name = f"ramps{self.runs}"
         params = self.folder / f"{name}.params"
         # Each run draws its noise from its own seed, so that two runs do not repeat one sequence.
-        params.write_text(replaced(self.params, {"seed": self.seed + self.runs}))
+        model.write_parameters(params, {**self.values, "seed": self.values["seed"] + self.runs})
         plan = self.folder / f"{name}.plan"
         plan.write_text(plan_text(ramps))
         self.runs += 1
