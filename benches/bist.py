@@ -110,11 +110,11 @@ def instance_parameters(instance, nominal, noise_seed):
 
 # BLOCK RUNS
 # The nominal offset only centres the drawn offsets, which the trim then cancels, so
-# its search takes three steps of 0.25 mV and not the trim bench's full search, which
-# saves about 50 s a run. The trip_mid row holds the nominal trip within 0.5 mV of the
+# its search takes two steps to 0.5 mV and not the trim bench's full search, which
+# saves about 55 s a run. The trip_mid row holds the nominal trip within 0.5 mV of the
 # MSB trial, and a search that ends at its bound runs again over a wider span.
 OFFSET_SPAN = 1e-3           # V either side of the MSB trial
-OFFSET_STEPS = 3
+OFFSET_STEPS = 2
 WIDE_SPAN = 4e-3
 WIDE_STEPS = 5
 
