@@ -150,12 +150,12 @@ def offsets(env, weight_msb):
 
 
 def block_runs(env):
-    """Model parameters of the nominal instance at the run's corner."""
+    """Model parameters of the nominal instance at the run's process, 27 C and 1.8 V."""
     nominal = nominal_environment(env)
-    dac = model.dac_weights(nominal)
+    dac = model.dac_weights(nominal, bank.TRIM_POINT)
     offset_values = offsets(nominal, dac.weights[-1])
-    noise = model.comparator_noise(env)
-    return model.parameters(env, dac, offset_values, noise)
+    noise = model.comparator_noise(env, bank.TRIM_POINT)
+    return model.parameters(env, dac, offset_values, noise, bank.TRIM_POINT)
 
 
 # JUDGING

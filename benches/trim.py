@@ -5,6 +5,7 @@ import resource
 
 from piert import bench, model, ngspice, trim
 from piert.waveform import WaveformError, read_table, value_at
+from trim import production
 
 # The two points of the supply and temperature box that bound the drift of the
 # mid-code offset, named by the sweep in doc/drift.rst.
@@ -292,8 +293,13 @@ def cpu_seconds():
 
 def main():
     env = bench.Environment()
+    one_off = production.one_off_temperature()
     nominal = not env.seed
     print("instance: nominal" if nominal else f"instance: mismatch sample, seed {env.seed}")
+    if one_off is not None:
+        print(f"one-off production trim at {one_off:g} C and {trim.TRIM_POINT[1]:g} V on this corner's model, "
+              "not a sign-off figure; the in-situ trip searches are skipped")
+    in_situ = nominal and one_off is None
     mid, quarter = trial(env.vref, 1), trial(env.vref, 2)
 
     # MID-CODE OFFSET AND ITS DRIFT
@@ -301,7 +307,7 @@ def main():
 
     # IN-SITU TRIP POINTS AT THE CORNER
     corner = (env.temp, env.vdd)
-    if nominal:
+    if in_situ:
         plan["mid16"] = search("mid16", corner, trim.MID, 1, "trip_trim", env.vref)
         plan["mid0"] = search("mid0", corner, 0, 1, "trip_mid16 + shift_zero", env.vref)
         # the bank is binary, so code 31 sits 15/16 of code 0's shift away on the other side
@@ -314,7 +320,7 @@ def main():
         # the same conversion after a decision of 1, last because reset undoes every alter
         plan["after_one"] = ["alterparam prior_q=1.5", "reset", *search("after_one", corner, trim.MID, 1, "trip_mid16", env.vref)]
 
-    log = ngspice.run(env.folder, "trim", deck(env, "* PIERT trim bench", control(plan, weights_block(env.vref, nominal))))
+    log = ngspice.run(env.folder, "trim", deck(env, "* PIERT trim bench", control(plan, weights_block(env.vref, in_situ))))
     weights = weights_from(read_table(env.folder / WEIGHTS_TABLE, ["v(xadc.top)"]), mid)
     trips = searches_from(log, plan)
     offset = trips["trim"]
@@ -327,7 +333,7 @@ def main():
     print(f"offset_mid_27c_mv = {offset:.4f}")
     print(f"ideal_code = {trim.ideal_code(offset, weights):.4f}")
     print(f"offset_drift_mv = {trim.drift(offset, drifts):.4f}")
-    if nominal:
+    if in_situ:
         print(f"in-situ trip points at {env.temp:g} C, {env.vdd:g} V, mid-code transition 127 to 128 at code 16:")
         print(f"trip_mid_mv = {trips['mid16']:.4f}")
         for code in (0, trim.TOP):
@@ -345,9 +351,20 @@ def main():
     dac = model.dac_weights(env, trim.TRIM_POINT)
     noise = model.comparator_noise(env, trim.TRIM_POINT)
     values = model.offset_parameters(env.vref, dac.weights[-1], offset_points(), [trips[name] for name in OFFSET_SEARCHES], weights)
-    model.write_parameters(env.folder / "model.params", model.parameters(env, dac, values, noise, trim.TRIM_POINT))
+    parameters = model.write_parameters(env.folder / "model.params", model.parameters(env, dac, values, noise, trim.TRIM_POINT))
     print(f"model parameters at {trim.TRIM_POINT[0]:g} C, {trim.TRIM_POINT[1]:g} V written to model.params,"
           f" block runs {cpu_seconds() - searches_cpu:.1f} s of CPU")
+
+    # PRODUCTION TRIM ON THE MODEL
+    # with the model's noise at the trim point, or at the one-off temperature
+    production_cpu = cpu_seconds()
+    point = trim.TRIM_POINT if one_off is None else (one_off, trim.TRIM_POINT[1])
+    trimmed = production.trim_part(env.folder / "production", parameters, point)
+    print("\n".join(trimmed.lines()))
+    if one_off is None:
+        print("\n".join(production.offset_lines(env.folder / "offsets", parameters, trimmed.code)))
+    print("\n".join(trimmed.figures()))
+    print(f"production trim on the model: {cpu_seconds() - production_cpu:.1f} s of CPU")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

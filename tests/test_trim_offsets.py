@@ -3,7 +3,7 @@ import pathlib
 import pytest
 
 from piert import model
-from trim import offsets
+from trim import offsets, production
 from trim.ramps import RampError
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -63,3 +63,12 @@ def test_noise_switched_off_and_missing_parameter_fails(tmp_path):
     del params["seed"]
     with pytest.raises(model.ModelError):
         bench.offset(params, (27.0, 1.8), 16)
+
+
+def test_offset_rows_worst_over_the_box(tmp_path):
+    # the plane through the three points reaches 2.655 mV at -40 C, 1.98 V; code 18 takes 2 mV off
+    params = model.read_parameters(CASES / "model_offset_2mv.params")
+    lines = production.offset_lines(tmp_path, params, 18)
+    assert f"offset_untrimmed_lsb = {2.6552 / LSB_MV:.4f}" in lines
+    assert f"offset_trimmed_lsb = {0.6552 / LSB_MV:.4f}" in lines
+    assert "trimmed offset worst at -40 C, 1.98 V: +0.1398 LSB" in lines

@@ -3,7 +3,8 @@ from fractions import Fraction
 
 import pytest
 
-from trim import ramps, search
+from piert import model
+from trim import production, ramps, search
 from trim.ramps import Ramp, RampError, RampResult
 
 LSB_MV = 1200 / 256
@@ -182,3 +183,15 @@ def test_plan_lines():
 def test_bad_ramp_refused(code, kind, stagger):
     with pytest.raises(RampError):
         Ramp(code, kind, Fraction(stagger))
+
+
+# ON THE MODEL
+
+@pytest.mark.parametrize("offset_mv, code, passed", [(2.3, 18, True), (-2.3, 14, True), (20.0, 31, False), (-20.0, 0, False)])
+def test_production_trim_on_the_noise_free_model(tmp_path, offset_mv, code, passed):
+    values = model.read_parameters(CASES / "model_offset_2mv.params")
+    values["offset0"] = offset_mv * 1e-3
+    result = production.trim_part(tmp_path, values)
+    assert result.code == code
+    assert result.test.failed != passed
+    assert result.test.flags["ifo"] != passed

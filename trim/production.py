@@ -32,16 +32,10 @@ def trim_part(folder, values, point=TRIM_POINT):
 def offset_lines(folder, values, code):
     """Noise-free offset over the supply and temperature box at mid-code and at the trimmed code."""
     bench = offsets.FirstTransition(folder)
-    lines = []
-    worst = {}
-    for name, at in (("untrimmed", MID), ("trimmed", code)):
-        found = bench.over_box(values, at)
-        for (temp, vdd), value in found.items():
-            lines.append(f"offset at code {at}, {temp:g} C, {vdd:g} V: {value:+.4f} LSB")
-        worst[name] = offsets.worst(found)
-    for name in ("untrimmed", "trimmed"):
-        (temp, vdd), value = worst[name]
+    untrimmed, trimmed = bench.over_box(values, MID), bench.over_box(values, code)
+    lines = [f"offset at {temp:g} C, {vdd:g} V: untrimmed {untrimmed[temp, vdd]:+.4f} LSB, "
+             f"trimmed at code {code} {trimmed[temp, vdd]:+.4f} LSB" for temp, vdd in offsets.BOX]
+    worst = {"untrimmed": offsets.worst(untrimmed), "trimmed": offsets.worst(trimmed)}
+    for name, ((temp, vdd), value) in worst.items():
         lines.append(f"{name} offset worst at {temp:g} C, {vdd:g} V: {value:+.4f} LSB")
-    lines += [f"offset_untrimmed_lsb = {abs(worst['untrimmed'][1]):.4f}",
-              f"offset_trimmed_lsb = {abs(worst['trimmed'][1]):.4f}"]
-    return lines
+    return lines + [f"offset_{name}_lsb = {abs(value):.4f}" for name, (_, value) in worst.items()]
