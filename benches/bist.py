@@ -21,15 +21,16 @@ CODES = 256
 # the trim cancels.
 ERROR_SHARE = 0.5
 KINDS = ("offset", "inl", "dnl")
-UNIT_SIGMA = 0.002          # relative error of one array unit, a tenth of a LSB of DNL at 3 sigma
+UNIT_SIGMA = 0.002          # relative error of one array unit, a tenth of an LSB of DNL at 3 sigma
 OFFSET_SIGMA = 3e-3         # V before trim
 OFFSET_CLIP = 10e-3         # V, well inside the trim range of about -16 to +15 mV
 DNL_CARRIES = (5, 6, 7)
 
 # Sizes in LSB, one range below the limit and one above. DNL sizes keep clear of
-# 0.25 to 0.75 LSB, where at four samples an LSB the sampling phase decides the DNL
-# detector's verdict. Offset and INL sizes keep 0.25 LSB from the limit, room for
-# the trimmed offset (up to half a trim step, 0.1 LSB) and the comparator's noise.
+# 0.25 to 0.75 LSB, where at four samples an LSB the sampling phase and the noise
+# decide the DNL detector's verdict (a code 1.3 LSB wide can read 6 samples
+# and fail). Offset and INL sizes keep 0.25 LSB from the limit, room for the trimmed
+# offset (up to half a trim step, 0.1 LSB) and the comparator's noise.
 SIZES = {
     "offset": ((0.05, 0.25), (0.75, 0.95)),
     "inl": ((0.05, 0.25), (0.75, 0.95)),

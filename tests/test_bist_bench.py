@@ -1,7 +1,14 @@
+import os
+import pathlib
+import subprocess
+import sys
+
 import pytest
 
 from benches import bist
-from piert import verdict
+from piert import bench, verdict
+
+ROOT = pathlib.Path(__file__).parent.parent
 
 VREF = 1.2
 LSB = VREF / 256
@@ -97,3 +104,31 @@ def test_offset_instance_lands_beyond_the_trim_range(size, end):
 
 def test_instance_carries_its_noise_seed():
     assert bist.instance_parameters(bist.draw(9), NOMINAL, 9)["seed"] == 9
+
+
+def test_seed_read_and_garbled_seed_fails():
+    class Run:
+        seed = ""
+    assert bist.seed_of(Run()) is None
+    Run.seed = "17"
+    assert bist.seed_of(Run()) == 17
+    Run.seed = "17a"
+    with pytest.raises(bench.BenchError):
+        bist.seed_of(Run())
+
+
+def test_bench_without_run_folder_exits_nonzero():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "benches.bist"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "= " not in done.stdout
+
+
+def test_offset_search_is_short_at_the_trim_point_and_widens_at_its_bound():
+    lines = bist.offset_plan(1.2, 1.8)["trim"]
+    assert "option temp=27" in lines and "alter vvdda dc = 1.8" in lines
+    assert "let center = 0.6" in lines
+    assert [line.strip() for line in lines if "repeat" in line] == ["repeat 2", "repeat 5"]
+    assert "let floor = center - 0.001" in lines
+    assert any(line.strip() == "let floor = center - 0.004" for line in lines)

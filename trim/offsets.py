@@ -3,17 +3,16 @@ import re
 import subprocess
 
 from piert import model
+from piert.trim import TRIM_POINT
 from piert.bench import ROOT
 from trim.ramps import RampError
 
 SOURCES = ("rtl/piert_sar.sv", "model/piert_analog_model.sv", "trim/tb_first_transition.sv")
-TIMEOUT = 120
 PROBES = 30
 
 # SUPPLY AND TEMPERATURE BOX
 # The model's offset is a plane in temperature and supply, so its extremes lie
 # at the four corners of the box. The trim point is read too.
-TRIM_POINT = (27.0, 1.8)
 BOX = (TRIM_POINT, (-40.0, 1.62), (-40.0, 1.98), (85.0, 1.62), (85.0, 1.98))
 
 LINE = re.compile(r"first_transition (\S+)")
@@ -69,11 +68,9 @@ class FirstTransition:
     def _call(self, command, name):
         log_path = self.folder / f"{name}.log"
         try:
-            done = subprocess.run(command, cwd=self.folder, capture_output=True, text=True, timeout=TIMEOUT)
+            done = subprocess.run(command, cwd=self.folder, capture_output=True, text=True)
         except FileNotFoundError:
             raise RampError(f"{command[0]} is not installed") from None
-        except subprocess.TimeoutExpired:
-            raise RampError(f"{command[0]} ran past {TIMEOUT} s; see {log_path}") from None
         log = done.stdout + done.stderr
         log_path.write_text(log)
         if done.returncode != 0 or "FATAL" in log.upper():

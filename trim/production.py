@@ -1,13 +1,11 @@
 import os
 
 from piert.bench import BenchError
-from piert.trim import MID
+from piert.trim import MID, TRIM_POINT
 from trim import offsets
 from trim.oneoff import TEMP_RANGE, VARIABLE
 from trim.runner import RampRunner
 from trim.search import production_trim
-
-TRIM_POINT = offsets.TRIM_POINT
 
 
 def one_off_temperature(environ=None):

@@ -6,7 +6,6 @@ from piert.bench import ROOT
 from trim.ramps import RampError, parse_results, plan_text
 
 SOURCES = ("model/piert_analog_model.sv", "model/tb_ramp.sv")
-TIMEOUT = 600
 
 
 class RampRunner:
@@ -27,11 +26,9 @@ class RampRunner:
     def _call(self, command, name):
         log_path = self.folder / f"{name}.log"
         try:
-            done = subprocess.run(command, cwd=self.folder, capture_output=True, text=True, timeout=TIMEOUT)
+            done = subprocess.run(command, cwd=self.folder, capture_output=True, text=True)
         except FileNotFoundError:
             raise RampError(f"{command[0]} is not installed") from None
-        except subprocess.TimeoutExpired:
-            raise RampError(f"{command[0]} ran past {TIMEOUT} s; see {log_path}") from None
         log = done.stdout + done.stderr
         log_path.write_text(log)
         if done.returncode != 0:
