@@ -98,7 +98,7 @@ trim:
 bist: build
 	@signoff sim signoff/piert.toml bist --corner tt_27C_1v80 --samples 0 --out $(BUILD)/bist > $(BUILD)/bist.log 2>&1 || true
 	@if grep -q '^verdict_match = ' $(BUILD)/bist/spec/bist/*/command.log 2>/dev/null; then \
-		grep -hE '^(instance|full self-test|flag_|direct|verdict_match|miss:)' $(BUILD)/bist/spec/bist/*/command.log; \
+		grep -hE '^(nominal instance|instance|full self-test|flag_|direct|verdict_match|miss:)' $(BUILD)/bist/spec/bist/*/command.log; \
 	else \
 		cat $(BUILD)/bist.log; \
 		echo "make bist: the self-test bench did not run; see $(BUILD)/bist" >&2; exit 1; \
