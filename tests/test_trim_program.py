@@ -153,20 +153,20 @@ THREE = [Ramp(16, "short", Fraction(0)), Ramp(16, "short", Fraction(1, 8)), Ramp
 
 
 def test_ramp_lines_read():
-    results = ramps.parse_results((CASES / "ramp_three.log").read_text(), THREE)
+    results = ramps.parse_results((CASES / "trim_ramps_three.log").read_text(), THREE)
     assert [result.position for result in results] == [16, 17, 18]
     assert results[2].flags == {"ifo": True, "transition": False, "inl": True, "dnl": False}
     assert not results[0].failed and results[2].failed
 
 
-@pytest.mark.parametrize("name", ["ramp_garbled.log", "ramp_missing.log", "ramp_no_summary.log", "ramp_wrong_code.log"])
+@pytest.mark.parametrize("name", ["trim_ramps_garbled.log", "trim_ramps_missing.log", "trim_ramps_no_summary.log", "trim_ramps_wrong_code.log"])
 def test_bad_runner_output_fails(name):
     with pytest.raises(RampError):
         ramps.parse_results((CASES / name).read_text(), THREE)
 
 
 def test_summary_count_must_match_the_plan():
-    text = (CASES / "ramp_three.log").read_text()
+    text = (CASES / "trim_ramps_three.log").read_text()
     with pytest.raises(RampError):
         ramps.parse_results(text, THREE + [Ramp(5, "short")])
     with pytest.raises(RampError):

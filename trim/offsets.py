@@ -7,7 +7,7 @@ from piert.trim import TRIM_POINT
 from piert.bench import ROOT
 from trim.ramps import RampError
 
-SOURCES = ("rtl/piert_sar.sv", "model/piert_analog_model.sv", "trim/tb_first_transition.sv")
+SOURCES = ("model/piert_analog_model.sv", "trim/tb_first_transition.sv")
 PROBES = 30
 
 # SUPPLY AND TEMPERATURE BOX
@@ -62,7 +62,8 @@ class FirstTransition:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.program = self.folder / "tb_first_transition.vvp"
         self.runs = 0
-        self._call(["iverilog", "-g2012", "-s", "tb_first_transition", "-o", str(self.program),
+        rtl = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+        self._call(["iverilog", "-g2012", "-s", "tb_first_transition", "-o", str(self.program), *rtl,
                     *(str(ROOT / source) for source in SOURCES)], "tb_first_transition_compile")
 
     def _call(self, command, name):
