@@ -1,4 +1,5 @@
 import pathlib
+import re
 from fractions import Fraction
 
 import pytest
@@ -195,3 +196,16 @@ def test_production_trim_on_the_noise_free_model(tmp_path, offset_mv, code, pass
     assert result.code == code
     assert result.test.failed != passed
     assert result.test.flags["ifo"] != passed
+
+
+def test_ramp_geometry_agrees_with_the_ramp_runner():
+    text = (pathlib.Path(__file__).parent.parent / "model" / "tb_ramp.sv").read_text()
+
+    def localparam(name):
+        match = re.search(rf"localparam \w+ {name} = ([-\d.]+);", text)
+        assert match, name
+        return Fraction(match.group(1))
+
+    assert localparam("START_LSB") == ramps.SHORT_START
+    assert localparam("SHORT_SAMPLES") == ramps.SHORT_SAMPLES
+    assert 1 / localparam("STEPS_PER_LSB") == ramps.STEP
