@@ -1,0 +1,239 @@
+import copy
+import math
+import resource
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from benches import trim as trim_bench
+from piert import bench, model, ngspice, trim as bank, verdict
+from piert.waveform import read_table
+from trim.ramps import FLAGS, Ramp
+from trim.runner import RampRunner
+from trim.search import production_trim
+
+BITS = 8
+CODES = 256
+
+# INSTANCE ERRORS
+# About half the instances carry one error, of offset, INL or DNL, drawn on either
+# side of the 0.5 LSB limit. The rest carry small unit mismatch and an offset that
+# the trim cancels.
+ERROR_SHARE = 0.5
+KINDS = ("offset", "inl", "dnl")
+UNIT_SIGMA = 0.002          # relative error of one array unit, a tenth of an LSB of DNL at 3 sigma
+OFFSET_SIGMA = 3e-3         # V before trim
+OFFSET_CLIP = 10e-3         # V, well inside the trim range of about -16 to +15 mV
+DNL_CARRIES = (5, 6, 7)
+
+# Sizes in LSB, one range below the limit and one above. DNL sizes keep clear of
+# 0.25 to 0.75 LSB, where at four samples an LSB the sampling phase and the noise
+# decide the DNL detector's verdict (a code 1.3 LSB wide can read 6 samples
+# and fail). Offset and INL sizes keep 0.25 LSB from the limit, room for the trimmed
+# offset (up to half a trim step, 0.1 LSB) and the comparator's noise.
+SIZES = {
+    "offset": ((0.05, 0.25), (0.75, 0.95)),
+    "inl": ((0.05, 0.25), (0.75, 0.95)),
+    "dnl": ((0.05, 0.2), (0.8, 0.95)),
+}
+
+
+@dataclass
+class Instance:
+    seed: object = None
+    kind: str = "nominal"
+    size: float = 0.0                # LSB, signed
+    carry: int = 0                   # bit whose carry takes the DNL step
+    weight_errors: list = field(default_factory=lambda: [0.0] * BITS)  # LSB
+    offset_shift: float = 0.0        # V, before trim
+
+    def describe(self):
+        name = "nominal instance" if self.seed is None else f"instance seed {self.seed}"
+        if self.kind == "offset":
+            end = bank.TOP if self.size > 0 else 0
+            error = f"offset {self.size:+.3f} LSB left at trim code {end}, beyond the trim range"
+        elif self.kind == "inl":
+            error = f"gain error, INL {self.size:+.3f} LSB at code 255"
+        elif self.kind == "dnl":
+            error = f"DNL {self.size:+.3f} LSB at code {2**self.carry - 1}, the carry into bit {self.carry}"
+        else:
+            error = f"no drawn error, offset {self.offset_shift * 1e3:+.3f} mV before trim"
+        return f"{name}: {self.kind}, {error}"
+
+
+def draw(seed):
+    """The errors of one instance from its seed; None is the nominal instance."""
+    if seed is None:
+        return Instance()
+    rng = np.random.default_rng(seed)
+    errors = [UNIT_SIGMA * math.sqrt(2**bit) * rng.standard_normal() for bit in range(BITS)]
+    offset = float(np.clip(rng.normal(0, OFFSET_SIGMA), -OFFSET_CLIP, OFFSET_CLIP))
+    if rng.random() >= ERROR_SHARE:
+        return Instance(seed, "clean", 0.0, 0, errors, offset)
+
+    kind = KINDS[rng.integers(len(KINDS))]
+    low, high = SIZES[kind][rng.integers(2)]
+    size = float(rng.uniform(low, high) * rng.choice((-1, 1)))
+    carry = 0
+    if kind == "inl":
+        errors = [error + size * 2**bit / (CODES - 1) for bit, error in enumerate(errors)]
+    elif kind == "dnl":
+        # half the step on the carrying bit, the other half spread over the bits below
+        # it by weight, so the INL stays within half the step
+        carry = DNL_CARRIES[rng.integers(len(DNL_CARRIES))]
+        errors[carry] += size / 2
+        for bit in range(carry):
+            errors[bit] -= size / 2 * 2**bit / (2**carry - 1)
+    return Instance(seed, kind, size, carry, errors, offset)
+
+
+def trim_weights(values):
+    return [values[f"trim_w{bit}"] for bit in range(bank.BITS)]
+
+
+def instance_parameters(instance, nominal, noise_seed):
+    """Model parameters of the instance, from the nominal instance's block runs."""
+    values = dict(nominal)
+    lsb = values["vref"] / CODES
+    for bit, error in enumerate(instance.weight_errors):
+        values[f"weight_b{bit}"] += error * lsb
+    shift = instance.offset_shift
+    if instance.kind == "offset":
+        # the first transition lands size LSB late at code 31, or early at code 0
+        end = bank.TOP if instance.size > 0 else 0
+        first = values["weight_b0"] + bank.offset_at(end, values["offset0"], trim_weights(values))
+        shift = (1 + instance.size) * lsb - first
+    for point in range(3):
+        values[f"offset{point}"] += shift
+    values["seed"] = noise_seed
+    return values
+
+
+# BLOCK RUNS
+# The nominal offset only centres the drawn offsets, which the trim then cancels, so
+# its search takes two steps to 0.5 mV and not the trim bench's full search, which
+# saves about 55 s a run. The trip_mid row holds the nominal trip within 0.5 mV of the
+# MSB trial, and a search that ends at its bound runs again over a wider span.
+OFFSET_SPAN = 1e-3           # V either side of the MSB trial
+OFFSET_STEPS = 2
+WIDE_SPAN = 4e-3
+WIDE_STEPS = 5
+
+def nominal_environment(env):
+    """The run's environment with device mismatch switched off in its header."""
+    header = env.folder / "nominal_header.spice"
+    header.write_text(model.nominal_header(env.header.read_text()))
+    nominal = copy.copy(env)
+    nominal.header = header
+    return nominal
+
+
+def offset_plan(vref, vdd):
+    mid = trim_bench.trial(vref, 1)
+    lines = [*trim_bench.at_point(bank.TRIM_POINT, trim_bench.conversion(bank.MID, 1)), f"let center = {mid:g}"]
+    lines += trim_bench.bisection("trim", mid, OFFSET_SPAN, OFFSET_STEPS, 1, vdd)
+    lines += ["if (low = floor) | (high = ceiling)"]
+    lines += ["  " + line for line in trim_bench.bisection("trim", mid, WIDE_SPAN, WIDE_STEPS, 1, vdd)]
+    return {"trim": lines + ["end"]}
+
+
+def offsets(env, weight_msb):
+    """Mid-code offset at the trim point and the bank's weights, in the model's terms. The
+    bench runs at 27 C and 1.8 V only, so the offset's drift is not searched and the
+    model's offset plane is flat."""
+    plan = offset_plan(env.vref, bank.TRIM_POINT[1])
+    log = ngspice.run(env.folder, "offsets", trim_bench.deck(
+        env, "* PIERT offset and trim bank for the bist bench", trim_bench.control(plan, trim_bench.weights_block(env.vref, False))))
+    weights = trim_bench.weights_from(read_table(env.folder / trim_bench.WEIGHTS_TABLE, ["v(xadc.top)"]),
+                                      trim_bench.trial(env.vref, 1))
+    trip = trim_bench.searches_from(log, plan)["trim"]
+    return model.offset_parameters(env.vref, weight_msb, trim_bench.offset_points(), [trip] * 3, weights)
+
+
+def block_runs(env):
+    """Model parameters of the nominal instance at the run's process, 27 C and 1.8 V."""
+    nominal = nominal_environment(env)
+    dac = model.dac_weights(nominal, bank.TRIM_POINT)
+    offset_values = offsets(nominal, dac.weights[-1])
+    noise = model.comparator_noise(env, bank.TRIM_POINT)
+    return model.parameters(env, dac, offset_values, noise, bank.TRIM_POINT)
+
+
+# JUDGING
+
+def direct_at(folder, values, code):
+    """Direct INL and DNL from the noise-free static transitions at a trim code."""
+    folder.mkdir(parents=True, exist_ok=True)
+    levels = model.static_transitions(folder, {**values, "noise_rms": 0.0}, code)
+    return verdict.direct(levels, values["vref"])
+
+
+def direct_lines(name, code, found):
+    inl_code, inl = found.inl_worst
+    dnl_code, dnl = found.dnl_worst
+    appear = "first and last codes appear" if found.first_code and found.last_code else (
+        "first code missing" if not found.first_code else "last code missing")
+    return [f"direct at code {code} ({name}): INL {inl:+.3f} LSB at code {inl_code}, "
+            f"DNL {dnl:+.3f} LSB at code {dnl_code}, {appear}: {'pass' if found.passed else 'fail'}"]
+
+
+def failed_flags(result):
+    return " ".join(name for name in FLAGS if result.flags[name]) or "none"
+
+
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def seed_of(env):
+    if not env.seed:
+        return None
+    try:
+        return int(env.seed)
+    except ValueError:
+        raise bench.BenchError(f"SIGNOFF_SEED is not a whole number: {env.seed!r}") from None
+
+
+def main():
+    env = bench.Environment()
+    instance = draw(seed_of(env))
+    print(instance.describe())
+
+    nominal = block_runs(env)
+    blocks_cpu = cpu_seconds()
+    values = instance_parameters(instance, nominal, model.noise_seed(env))
+    model.write_parameters(env.folder / "instance.params", values)
+    print(f"model: noise {values['noise_rms'] * 1e3:.4f} mV rms, offset {values['offset0'] * 1e3:+.3f} mV at mid-code, "
+          f"bank " + ", ".join(f"{values[f'trim_w{bit}'] * 1e3:.3f}" for bit in range(bank.BITS)) + " mV")
+
+    # PRODUCTION TRIM AND SELF-TEST
+    runner = RampRunner(env.folder / "ramps", values)
+    trimmed = production_trim(runner)
+    print("\n".join(trimmed.lines()))
+    print("\n".join(trimmed.figures()))
+    found = direct_at(env.folder / "trimmed", values, trimmed.code)
+    print("\n".join(direct_lines("trimmed", trimmed.code, found)))
+    selftest_pass = not trimmed.test.failed
+    match = selftest_pass == found.passed
+    print(f"direct_inl_max_lsb = {abs(found.inl_worst[1]):.4f}")
+    print(f"direct_dnl_max_lsb = {abs(found.dnl_worst[1]):.4f}")
+    print(f"verdict_match = {int(match)}")
+    if not match:
+        print(f"miss: {instance.describe()}; self-test {'pass' if selftest_pass else 'fail'} "
+              f"(flags {failed_flags(trimmed.test)}), direct {'pass' if found.passed else 'fail'}")
+
+    # UNTRIMMED, AS INFORMATION
+    # Near the window edges noise decides the untrimmed verdicts, so they are printed and not judged.
+    untrimmed = runner([Ramp(bank.MID, "full")])[0]
+    found_mid = direct_at(env.folder / "untrimmed", values, bank.MID)
+    print("\n".join(direct_lines("untrimmed", bank.MID, found_mid)))
+    print(f"untrimmed self-test at code {bank.MID}: flags {failed_flags(untrimmed)}; "
+          f"{'pass' if not untrimmed.failed else 'fail'} against direct {'pass' if found_mid.passed else 'fail'}")
+    print(f"untrimmed_verdict_match = {int((not untrimmed.failed) == found_mid.passed)}")
+    print(f"block_runs_cpu_s = {blocks_cpu:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    bench.script(main, "bist bench failed")
