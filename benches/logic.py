@@ -75,6 +75,13 @@ CASES = (
          offset=0.05 * ramp.LSB, errors=((7, -0.35), (6, 0.175), (5, 0.0875), (4, 0.04375), (3, 0.04375))),
     Case("code 127 missing", (full({"transition": 1}),),
          offset=0.05 * ramp.LSB, errors=((7, -0.55), (6, 0.275), (5, 0.1375), (4, 0.06875), (3, 0.06875))),
+    # Four missing codes alias to one transition in the two LSBs and in the
+    # reference counter, so only the full code at the top shows the shift.
+    Case("codes 124 to 127 missing", (full(failing("ifo", position=17)),),
+         offset=0.05 * ramp.LSB, errors=((7, -4.0),)),
+    # A wide code holds the DNL counter at 11 until the next transition.
+    Case("code 127 2.75 LSB wide", (full(failing("ifo", "inl", "dnl", position=17)),),
+         offset=0.05 * ramp.LSB, errors=((7, 1.75),)),
 
     # INL: codes 128 to 191 off by the most, DNL within 0.2 LSB
     Case("INL +0.45 LSB", (full(failing(position=18)),), offset=0.45 * ramp.LSB, errors=((6, -0.1),)),

@@ -37,6 +37,12 @@ module piert_selftest (
   localparam logic [5:0] OFFSET_FIRST = 6'd15;
   localparam logic [5:0] OFFSET_LAST = 6'd18;
 
+  // Code 255 must not show before sample 1031 (254.75 LSB). The reference
+  // counter repeats every 4 LSB, so a shift of 4 LSB (four missing codes)
+  // lasting to the top reads inside every INL window, and only the whole code
+  // shows it.
+  localparam logic [10:0] FULL_TOP_FIRST = 11'd1031;
+
   localparam logic [1:0] EXPECTED_PRESET = 2'b01;   // code 1 is the first transition
   localparam logic [1:0] DNL_PRESET = 2'b11;        // 1 LSB after a transition the counter reads 00, rising
   localparam logic [5:0] POSITION_TOP = 6'd63;
@@ -80,7 +86,10 @@ module piert_selftest (
   // (noise at a code edge) or reach the next code, which counts a transition
   // and moves the detection counter on, so a code toggling at its edge counts
   // once. flag_transition marks two LSBs that are two codes ahead of the last
-  // counted code: a missing code, or an output that fell back three.
+  // counted code: one missing code, or an output that fell back three. Two or
+  // three missing codes look like a step back or a transition to the two
+  // LSBs, and four alias to a transition, so longer runs are left to the INL
+  // and DNL detectors and to the full code's check at the top.
   assign transition = data[1:0] == expected;
   assign skip = data[1:0] == expected + 2'd1;
 
@@ -166,6 +175,7 @@ module piert_selftest (
       end
       // the short ramp ends at code 4, so only the full ramp's final code is checked
       if (last && full && data != 8'hff) flag_ifo <= 1'b1;
+      if (full && data == 8'hff && index < FULL_TOP_FIRST) flag_ifo <= 1'b1;
 
       // TRANSITION, INL, DNL
       if (skip) flag_transition <= 1'b1;
