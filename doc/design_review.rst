@@ -409,3 +409,84 @@ sign-off bench.
        the comparator alone. The trim bench measures the trip point with the
        held plate.
      - trip_mid and trip_quarter rows
+
+Review of the self-test and the model
+-------------------------------------
+
+Once the self-test, the logic's top and the model were built, a reviewer who
+had not worked on them read the RTL, the model and its testbenches, and the
+logic bench against the specification, the plan and the reference paper ("A
+built-in self-test for the static parameters of an ADC using a transition
+detector", Section II). The reviewer ran model instances through the RTL in
+Icarus, and 13 single-change copies of the RTL through the logic bench. The
+production trim and the bist bench were not built yet and were not reviewed,
+and no transistor bench was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - Four missing codes pass every detector. With the MSB 4 LSB light,
+       codes 124 to 127 are missing (INL -3.94 LSB, DNL -1), yet the jump
+       from 123 to 128 leaves the two LSBs on the next expected code, and
+       the reference counter repeats every 4 LSB, so every later transition
+       lands in a window. The same held at -3.8, -4.2 and -8 LSB and on 8 of
+       8 noise seeds.
+     - moderate
+     - The IFO detector also checks the whole code at the top: code 255 must
+       not show before sample 1031 (254.75 LSB) of the full ramp. The
+       comment on flag_transition now says that it marks one missing code
+       only.
+     - logic bench case "codes 124 to 127 missing", which fails without the
+       fix
+   * - 33
+     - The DNL window is not exact. A code 1 + d LSB wide fails the DNL
+       detector at 2 of 10 ramp phases for |d| = 0.3, 6 of 10 for 0.4 and 8
+       of 10 for 0.45, while the direct computation passes it. Intervals of
+       3, 4 and 5 samples pass every code within 0.25 LSB and fail every
+       code at 0.5 LSB or more. Between them the ramp's phase decides.
+     - moderate
+     - None possible at m = 2, because the transitions fall anywhere between
+       ramp samples. The offset and INL windows are exact. The bist bench
+       keeps its drawn DNL errors outside 0.25 to 0.75 LSB, and the
+       limitation is listed in signoff/pending.
+     - bist_agreement; signoff/pending
+   * - 34
+     - The plan's comparator noise target of 0.3 mV is too loose for the
+       self-test. Over 50 instances with the array's mismatch and a trimmed
+       offset, good parts failed DNL 0 times at 0.16 mV rms, 2 at 0.20, 3 at
+       0.23 and 14 at 0.30, because one noise-moved first appearance of an
+       uneven code gives an interval of 2 or 6 samples.
+     - moderate
+     - None in the circuit, whose .noise estimate is 0.159 to 0.225 mV over
+       the sign-off corners. At the ff estimate a population of good parts
+       would lose about 3 of 50 to DNL, so the bist row's margin rests on
+       the typical noise.
+     - bist_agreement at tt with the tt estimate; comparator_noise
+   * - 35
+     - The logic bench did not cover the DNL counter's hold at 11. A copy
+       that counts down again after 11 passed the bench, and misses a code
+       2.75 LSB wide.
+     - minor
+     - A logic bench case with code 127 2.75 LSB wide.
+     - logic bench case "code 127 2.75 LSB wide"
+
+Checked and found sound by the reviewer: ramp start at 14 offsets around a
+sampling instant (the first counted conversion was always the first one
+sampled after the rise), back-to-back ramps without reset with the trim code
+changed between them, completion, a code toggling at its edge, one missing
+code, the final code, a converter that never leaves code 0, the offset and
+INL windows for noise-free transitions, the position counter's saturation at
+63, the ramps' start levels and lengths against the ramp runner, both ends of
+the trim range (positions 3 and 29 at -16 and +15 mV), the model's equations
+against the way its parameters are measured, the model's ideal transitions
+at k LSB where the self-test expects them, and the drift plane, which stays
+within 0.16 mV of every point of the nine-point sweep. Of the 13 single-change
+copies of the RTL, only that of case 35 passed the logic bench (two more passed
+but change no verdict).
