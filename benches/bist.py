@@ -7,8 +7,9 @@ import numpy as np
 
 from benches import trim as trim_bench
 from piert import bench, model, ngspice, trim as bank, verdict
+from piert.ramp import FLAGS
 from piert.waveform import read_table
-from trim.ramps import FLAGS, Ramp
+from trim.ramps import Ramp
 from trim.runner import RampRunner
 from trim.search import production_trim
 

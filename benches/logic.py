@@ -2,7 +2,7 @@ import dataclasses
 import re
 import subprocess
 
-from piert import bench, ramp
+from piert import bench, model, ramp
 
 RTL = ["rtl/piert_clock_gate.sv", "rtl/piert_sar.sv", "rtl/piert_selftest.sv", "rtl/piert_logic.sv"]
 MODEL = ["model/piert_analog_model.sv"]
@@ -206,11 +206,11 @@ def run_cases(folder, cases=CASES):
     program, _ = compile_testbench("tb_ramp", folder, sources)
     lines = []
     for number, case in enumerate(cases):
-        model = folder / f"case{number}.model"
+        parameters = folder / f"case{number}.model"
         plan = folder / f"case{number}.plan"
-        model.write_text(ramp.model_text(case.parameters()))
+        model.write_parameters(parameters, case.parameters())
         plan.write_text(ramp.plan_text([planned for planned, _ in case.ramps]))
-        log = run(["vvp", "-n", program.name, f"+model={model.name}", f"+plan={plan.name}"],
+        log = run(["vvp", "-n", program.name, f"+model={parameters.name}", f"+plan={plan.name}"],
                   folder, folder / f"case{number}.log")
         lines += judge(case, ramp.parse_ramps(log))
     return lines
@@ -218,9 +218,9 @@ def run_cases(folder, cases=CASES):
 
 def main():
     folder = run_folder()
-    model = folder / "tb_sar.model"
-    model.write_text(ramp.model_text(ramp.model_parameters(offset=SAR_BENCH_OFFSET)))
-    log = run_testbench("tb_sar", folder, RTL + MODEL + ["benches/tb_sar.sv"], [f"+model={model.name}"])
+    parameters = folder / "tb_sar.model"
+    model.write_parameters(parameters, ramp.model_parameters(offset=SAR_BENCH_OFFSET))
+    log = run_testbench("tb_sar", folder, RTL + MODEL + ["benches/tb_sar.sv"], [f"+model={parameters.name}"])
     failures = parse_failures(log)
     echo(log, "FAIL")
 

@@ -1,4 +1,4 @@
-"""Parameter files of the real-number model and the ramp runner's report."""
+"""Model instances, plans and reports of the ramp runner."""
 
 import dataclasses
 import re
@@ -12,18 +12,6 @@ ATTENUATION = 0.96
 
 # trim point first, then the two points that bound the drift
 OFFSET_POINTS = ((27.0, 1.8), (-40.0, 1.62), (85.0, 1.8))
-
-MODEL_NAMES = (
-    "vref",
-    *(f"weight_b{bit}" for bit in range(8)),
-    "attenuation",
-    *(f"offset{point}{suffix}" for point in range(3) for suffix in ("", "_temp", "_vdd")),
-    *(f"trim_w{bit}" for bit in range(5)),
-    "noise_rms",
-    "temp",
-    "vdd",
-    "seed",
-)
 
 FLAGS = ("ifo", "transition", "inl", "dnl")
 KINDS = ("short", "full")
@@ -58,19 +46,6 @@ def model_parameters(offset=0.0, errors=None, noise_rms=0.0, seed=1):
     return parameters
 
 
-def model_text(parameters):
-    """The model's file: every name once, in the model's order."""
-    missing = [name for name in MODEL_NAMES if name not in parameters]
-    unknown = [name for name in parameters if name not in MODEL_NAMES]
-    if missing or unknown:
-        raise RampError(f"model parameters missing {missing}, unknown {unknown}")
-    lines = []
-    for name in MODEL_NAMES:
-        value = parameters[name]
-        lines.append(f"{name} {int(value)}" if name == "seed" else f"{name} {float(value)!r}")
-    return "\n".join(lines) + "\n"
-
-
 def plan_text(ramps):
     """A plan for tb_ramp from (trim code, kind, stagger) triples."""
     lines = []
@@ -98,7 +73,7 @@ class Ramp:
 
 
 def parse_ramps(log):
-    """Every ramp line of a tb_ramp run, checked against its summary."""
+    """Every ramp line of a tb_ramp run, in order and checked against its one summary."""
     ramps = []
     summaries = []
     for line in log.splitlines():
@@ -113,7 +88,7 @@ def parse_ramps(log):
             except ValueError:
                 raise RampError(f"garbled stagger: {line!r}") from None
             ramps.append(Ramp(int(index), int(trim), kind, stagger, int(position), *(int(flag) for flag in flags)))
-        elif line.startswith("tb_ramp summary:"):
+        elif line.startswith("tb_ramp summary"):
             match = SUMMARY.fullmatch(line)
             if not match:
                 raise RampError(f"garbled summary: {line!r}")

@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from piert import ramp
+from piert import model, ramp
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -31,6 +31,11 @@ def test_repeated_summary_fails():
         ramp.parse_ramps(case("ramp_pass.log") + "tb_ramp summary: ramps 2\n")
 
 
+def test_garbled_second_summary_fails():
+    with pytest.raises(ramp.RampError):
+        ramp.parse_ramps(case("ramp_pass.log") + "tb_ramp summary ramps 2\n")
+
+
 def test_ramps_out_of_order_fail():
     lines = case("ramp_pass.log").splitlines()
     with pytest.raises(ramp.RampError):
@@ -49,10 +54,11 @@ def test_misses_refuse_an_unknown_figure():
         ramp.misses(found, {"gain": 0})
 
 
-def test_model_file_known_answer():
-    text = ramp.model_text(ramp.model_parameters(offset=-0.002, errors={7: 0.5, 0: -0.25}))
-    values = dict(line.split() for line in text.splitlines())
-    assert list(values) == list(ramp.MODEL_NAMES)
+def test_model_file_known_answer(tmp_path):
+    path = tmp_path / "instance.model"
+    model.write_parameters(path, ramp.model_parameters(offset=-0.002, errors={7: 0.5, 0: -0.25}))
+    values = dict(line.split() for line in path.read_text().splitlines())
+    assert list(values) == list(model.NAMES)
     assert len(values) == 28
     assert float(values["weight_b7"]) == pytest.approx(128.5 * 1.2 / 256)
     assert float(values["weight_b0"]) == pytest.approx(0.75 * 1.2 / 256)
@@ -63,13 +69,13 @@ def test_model_file_known_answer():
     assert values["seed"] == "1"
 
 
-def test_model_file_needs_every_name():
+def test_model_file_needs_every_name(tmp_path):
     parameters = ramp.model_parameters()
     del parameters["noise_rms"]
-    with pytest.raises(ramp.RampError):
-        ramp.model_text(parameters)
-    with pytest.raises(ramp.RampError):
-        ramp.model_text({**ramp.model_parameters(), "gain": 1.0})
+    with pytest.raises(model.ModelError):
+        model.write_parameters(tmp_path / "missing.model", parameters)
+    with pytest.raises(model.ModelError):
+        model.write_parameters(tmp_path / "unknown.model", {**ramp.model_parameters(), "gain": 1.0})
     with pytest.raises(ramp.RampError):
         ramp.model_parameters(errors={8: 0.1})
 
@@ -104,7 +110,7 @@ def test_runner_refuses_a_garbled_plan(tmp_path):
     from benches import logic
 
     program, _ = logic.compile_testbench("tb_ramp", tmp_path, logic.RTL + logic.MODEL + ["model/tb_ramp.sv"])
-    (tmp_path / "ideal.model").write_text(ramp.model_text(ramp.model_parameters()))
+    model.write_parameters(tmp_path / "ideal.model", ramp.model_parameters())
     (tmp_path / "bad.plan").write_text("16 short 0 extra\n")
     with pytest.raises(logic.LogicBenchError):
         logic.run(["vvp", "-n", program.name, "+model=ideal.model", "+plan=bad.plan"], tmp_path, tmp_path / "bad.log")

@@ -1,9 +1,8 @@
 import math
-import re
 from dataclasses import dataclass
 from fractions import Fraction
 
-from piert.bench import BenchError
+from piert.ramp import KINDS, RampError, parse_ramps
 
 # SHORT RAMP
 # Levels in LSB of VREF/256. The ramp starts four LSB below the ideal first
@@ -13,20 +12,6 @@ FIRST_TRANSITION = Fraction(1)
 SHORT_START = FIRST_TRANSITION - 4
 SHORT_SAMPLES = 32
 STAGGERS = tuple(Fraction(index, 8) for index in range(8))
-
-KINDS = ("short", "full")
-FLAGS = ("ifo", "transition", "inl", "dnl")
-
-LINE = re.compile(
-    r"ramp (\d+) trim (\d+) kind (short|full) stagger (\S+) position (\d+)"
-    r" ifo ([01]) transition ([01]) inl ([01]) dnl ([01])"
-)
-SUMMARY = re.compile(r"tb_ramp summary: ramps (\d+)")
-
-
-class RampError(BenchError):
-    pass
-
 
 @dataclass(frozen=True)
 class Ramp:
@@ -72,32 +57,17 @@ def plan_text(ramps):
 
 
 def parse_results(log, ramps):
-    """Each ramp's line from the runner's output, checked against the plan, then the summary."""
+    """Each ramp's line from the runner's output, checked against the plan."""
+    reported = parse_ramps(log)
+    if len(reported) != len(ramps):
+        raise RampError(f"{len(reported)} ramp lines for a plan of {len(ramps)}")
     results = []
-    for line in log.splitlines():
-        line = line.strip()
-        if line.startswith("ramp "):
-            match = LINE.fullmatch(line)
-            if not match:
-                raise RampError(f"garbled ramp line: {line!r}")
-            results.append(match.groups())
-    summaries = [SUMMARY.fullmatch(line.strip()) for line in log.splitlines() if line.strip().startswith("tb_ramp summary")]
-    if len(summaries) != 1 or summaries[0] is None:
-        raise RampError("the ramp runner printed no single readable summary: it did not finish")
-    if int(summaries[0].group(1)) != len(ramps) or len(results) != len(ramps):
-        raise RampError(f"{len(results)} ramp lines and a summary of {summaries[0].group(1)} for a plan of {len(ramps)}")
-
-    read = []
-    for number, (fields, ramp) in enumerate(zip(results, ramps)):
-        index, code, kind, stagger, position, *flags = fields
-        try:
-            stagger = float(stagger)
-        except ValueError:
-            raise RampError(f"ramp {index}: garbled stagger {stagger!r}") from None
-        if int(index) != number or int(code) != ramp.code or kind != ramp.kind or abs(stagger - float(ramp.stagger)) > 1e-6:
-            raise RampError(f"ramp line {number} reads ramp {index}, code {code}, {kind}, stagger {stagger}, not the plan's {ramp}")
-        read.append(RampResult(ramp, int(position), dict(zip(FLAGS, (flag == "1" for flag in flags)))))
-    return read
+    for found, ramp in zip(reported, ramps):
+        if found.trim != ramp.code or found.kind != ramp.kind or abs(found.stagger - float(ramp.stagger)) > 1e-6:
+            raise RampError(f"ramp line {found.index} reads code {found.trim}, {found.kind}, stagger {found.stagger}, "
+                            f"not the plan's {ramp}")
+        results.append(RampResult(ramp, found.position, {flag: value == 1 for flag, value in found.flags().items()}))
+    return results
 
 
 def mean_position(results):

@@ -1,7 +1,8 @@
 from dataclasses import dataclass
 
+from piert.ramp import FLAGS
 from piert.trim import BITS, TOP
-from trim.ramps import FLAGS, Ramp, RampError, ideal_mean, mean_position, short_ramps, STAGGERS
+from trim.ramps import Ramp, RampError, ideal_mean, mean_position, short_ramps, STAGGERS
 
 
 @dataclass
