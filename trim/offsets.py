@@ -1,13 +1,11 @@
 import pathlib
 import re
-import subprocess
 
 from piert import model
 from piert.trim import TRIM_POINT
-from piert.bench import ROOT
 from trim.ramps import RampError
+from trim.runner import call, compile_bench
 
-SOURCES = ("model/piert_analog_model.sv", "trim/tb_first_transition.sv")
 PROBES = 30
 
 # SUPPLY AND TEMPERATURE BOX
@@ -60,23 +58,8 @@ class FirstTransition:
     def __init__(self, folder):
         self.folder = pathlib.Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.program = self.folder / "tb_first_transition.vvp"
         self.runs = 0
-        rtl = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-        self._call(["iverilog", "-g2012", "-s", "tb_first_transition", "-o", str(self.program), *rtl,
-                    *(str(ROOT / source) for source in SOURCES)], "tb_first_transition_compile")
-
-    def _call(self, command, name):
-        log_path = self.folder / f"{name}.log"
-        try:
-            done = subprocess.run(command, cwd=self.folder, capture_output=True, text=True)
-        except FileNotFoundError:
-            raise RampError(f"{command[0]} is not installed") from None
-        log = done.stdout + done.stderr
-        log_path.write_text(log)
-        if done.returncode != 0 or "FATAL" in log.upper():
-            raise RampError(f"{command[0]} failed with {done.returncode}; see {log_path}")
-        return log
+        self.program = compile_bench(self.folder, "tb_first_transition", "trim/tb_first_transition.sv")
 
     def offset(self, values, point, code):
         """Noise-free offset in LSB at a point (temp, vdd) and trim code, from model parameters."""
@@ -84,7 +67,7 @@ class FirstTransition:
         self.runs += 1
         path = self.folder / f"{name}.params"
         model.write_parameters(path, {**values, "temp": point[0], "vdd": point[1], "noise_rms": 0.0})
-        log = self._call(["vvp", "-n", self.program.name, f"+model={path.name}", f"+trim={code}"], name)
+        log = call(self.folder, ["vvp", "-n", self.program.name, f"+model={path.name}", f"+trim={code}"], name)
         return offset_lsb(*parse_first_transition(log, code, point))
 
     def over_box(self, values, code):
