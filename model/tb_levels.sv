@@ -3,28 +3,9 @@
 
 module tb_levels;
 
-  localparam real HALF = 1.0e3 / 2.4;    // ns, half a cycle of 1.2 MHz
+  `include "model_bench.svh"
+
   localparam int LEVEL_LIMIT = 1024;
-
-  logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
-  logic       test = 1'b0;
-  logic [4:0] trim;
-  logic       cmp;
-  logic       sample, convert, cmp_clk, done;
-  logic [7:0] dac, data;
-  logic [4:0] tdrv;
-  logic       ramp_start = 1'b0;     // self-test idle, as in the transistor benches
-  logic       ramp_full = 1'b0;
-  logic       flag_ifo, flag_transition, flag_inl, flag_dnl, test_done;
-  logic [5:0] first_position;
-  real        vin = 0.0;
-  real        vtest = 0.0;
-
-  piert_logic logic_top (.*);
-  piert_analog_model analog (.*);
-
-  always #(HALF) clk = ~clk;
 
   // LEVELS
   real levels [LEVEL_LIMIT];
@@ -50,13 +31,9 @@ module tb_levels;
   // CONVERSIONS
   // The level moves half a cycle after each sampling instant, so each
   // conversion holds the next level from the list.
-  int sampled = 0;
   int converted = 0;
 
-  always @(negedge sample) if (rst_n) begin
-    sampled++;
-    #(HALF) vin = (sampled < count) ? levels[sampled] : 0.0;
-  end
+  always @(negedge sample) if (rst_n) #(HALF) vin = (sampled < count) ? levels[sampled] : 0.0;
 
   always @(posedge done) if (sampled > 0 && converted < count) begin
     $display("level %0d %.9f code %0d", converted, levels[converted], data);
@@ -75,9 +52,7 @@ module tb_levels;
     int trim_code;
 
     if (!$value$plusargs("levels=%s", path)) $fatal(1, "tb_levels: no +levels=PATH");
-    if (!$value$plusargs("trim=%d", trim_code)) $fatal(1, "tb_levels: no +trim=CODE");
-    if (trim_code < 0 || trim_code > 31) $fatal(1, "tb_levels: trim code %0d outside 0 to 31", trim_code);
-    trim = 5'(trim_code);
+    read_trim("tb_levels", trim_code);
     read_levels(path);
     vin = levels[0];
 

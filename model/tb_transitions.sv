@@ -3,31 +3,12 @@
 
 module tb_transitions;
 
-  localparam real HALF = 1.0e3 / 2.4;    // ns, half a cycle of 1.2 MHz
+  `include "model_bench.svh"
+
   localparam int STEPS_PER_LSB = 64;     // ramp step 1/64 LSB, the resolution of every transition
   localparam int START_LSB = -16;        // far below the first transition at any trimmed or untrimmed offset
   localparam int STOP_LSB = 512;         // 2 VREF, past the top transition of any positive weights
   localparam int CODES = 256;
-
-  logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
-  logic       test = 1'b0;
-  logic [4:0] trim;
-  logic       cmp;
-  logic       sample, convert, cmp_clk, done;
-  logic [7:0] dac, data;
-  logic [4:0] tdrv;
-  logic       ramp_start = 1'b0;     // self-test idle, as in the transistor benches
-  logic       ramp_full = 1'b0;
-  logic       flag_ifo, flag_transition, flag_inl, flag_dnl, test_done;
-  logic [5:0] first_position;
-  real        vin = 0.0;
-  real        vtest = 0.0;
-
-  piert_logic logic_top (.*);
-  piert_analog_model analog (.*);
-
-  always #(HALF) clk = ~clk;
 
   // A sequencer that stops converting ends the run, since the ramp moves only with sample.
   int cycles = 0;
@@ -41,20 +22,14 @@ module tb_transitions;
   // the model's own sampling on the same edge.
   real lsb;
   int  step_index = START_LSB * STEPS_PER_LSB;
-  real sampled_level;
-  bit  sampled_once = 1'b0;
 
   function automatic real level_at(int index);
     level_at = real'(index) * lsb / real'(STEPS_PER_LSB);
   endfunction
 
-  always @(negedge sample) if (rst_n) begin
-    sampled_level = vin;
-    sampled_once = 1'b1;
-    #(HALF) begin
-      step_index++;
-      vin = level_at(step_index);
-    end
+  always @(negedge sample) if (rst_n) #(HALF) begin
+    step_index++;
+    vin = level_at(step_index);
   end
 
   // TRANSITIONS
@@ -66,7 +41,7 @@ module tb_transitions;
   int  backward = 0;
   int  last_code = 0;
 
-  always @(posedge done) if (sampled_once) begin
+  always @(posedge done) if (sampled > 0) begin
     conversions++;
     if (conversions == 1 && data != 8'd0)
       $fatal(1, "tb_transitions: the ramp starts at %0d LSB on code %0d, not 0", START_LSB, data);
@@ -81,13 +56,8 @@ module tb_transitions;
   initial begin
     int trim_code;
 
-    if (!$value$plusargs("trim=%d", trim_code)) $fatal(1, "tb_transitions: no +trim=CODE");
-    if (trim_code < 0 || trim_code > 31) $fatal(1, "tb_transitions: trim code %0d outside 0 to 31", trim_code);
-    trim = 5'(trim_code);
-
-    // the model loads its parameters at time 0
-    #1;
-    if (analog.noise_rms != 0.0) $fatal(1, "tb_transitions: noise_rms is %g, the ramp needs a noise-free model", analog.noise_rms);
+    read_trim("tb_transitions", trim_code);
+    wait_noise_free("tb_transitions", "the ramp");
     lsb = analog.vref / real'(CODES);
     vin = level_at(step_index);
 

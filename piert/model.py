@@ -105,7 +105,8 @@ def run_testbench(folder, top, plusargs):
     program = folder / f"{top}.vvp"
     log_path = folder / f"{top}.log"
     log = ""
-    for command in (["iverilog", *IVERILOG_FLAGS, "-s", top, "-o", program.name, *sources],
+    include = f"-I{bench.ROOT / 'model'}"
+    for command in (["iverilog", *IVERILOG_FLAGS, include, "-s", top, "-o", program.name, *sources],
                     ["vvp", "-n", program.name, *plusargs]):
         try:
             done = subprocess.run(command, cwd=folder, capture_output=True, text=True)

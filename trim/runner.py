@@ -28,8 +28,8 @@ def compile_bench(folder, top, source):
     if not rtl:
         raise RampError(f"no RTL in {ROOT / 'rtl'}")
     program = folder / f"{top}.vvp"
-    call(folder, ["iverilog", "-g2012", "-s", top, "-o", str(program), *rtl, str(ROOT / MODEL), str(ROOT / source)],
-         f"{top}_compile")
+    call(folder, ["iverilog", "-g2012", f"-I{ROOT / 'model'}", "-s", top, "-o", str(program), *rtl, str(ROOT / MODEL),
+                  str(ROOT / source)], f"{top}_compile")
     return program
 
 

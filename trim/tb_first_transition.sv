@@ -3,41 +3,20 @@
 
 module tb_first_transition;
 
-  localparam real HALF = 1.0e3 / 2.4;    // ns, half a cycle of 1.2 MHz
+  `include "model_bench.svh"
+
   localparam real LOW_LSB = -16.0;       // below the first transition at any trim code
   localparam real HIGH_LSB = 16.0;
   localparam int PROBES = 30;            // 32 LSB / 2^30 is 3e-8 LSB
-
-  logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
-  logic       test = 1'b0;
-  logic [4:0] trim;
-  logic       cmp;
-  logic       sample, convert, cmp_clk, done;
-  logic [7:0] dac, data;
-  logic [4:0] tdrv;
-  real        vin = 0.0;
-  real        vtest = 0.0;
-
-  piert_sar sar (.*);
-  piert_analog_model analog (.*);
-
-  always #(HALF) clk = ~clk;
 
   // PROBES
   // The first conversion checks the low bound and the second the high bound,
   // then each one halves the interval. The next level is set at done, well
   // before the next sampling instant.
-  real lsb, low, high, sampled_level;
+  real lsb, low, high;
   int  conversions = 0;
-  bit  sampled_once = 1'b0;
 
-  always @(negedge sample) if (rst_n) begin
-    sampled_level = vin;
-    sampled_once = 1'b1;
-  end
-
-  always @(posedge done) if (sampled_once) begin
+  always @(posedge done) if (sampled > 0) begin
     conversions++;
     if (sampled_level == low && data != 8'd0)
       $fatal(1, "tb_first_transition: code %0d at the low bound %.1f LSB", data, LOW_LSB);
@@ -53,14 +32,8 @@ module tb_first_transition;
   initial begin
     int trim_code;
 
-    if (!$value$plusargs("trim=%d", trim_code)) $fatal(1, "tb_first_transition: no +trim=CODE");
-    if (trim_code < 0 || trim_code > 31) $fatal(1, "tb_first_transition: trim code %0d outside 0 to 31", trim_code);
-    trim = 5'(trim_code);
-
-    // the model loads its parameters at time 0
-    #1;
-    if (analog.noise_rms != 0.0)
-      $fatal(1, "tb_first_transition: noise_rms is %g, bisection needs a noise-free model", analog.noise_rms);
+    read_trim("tb_first_transition", trim_code);
+    wait_noise_free("tb_first_transition", "bisection");
     lsb = analog.vref / 256.0;
     low = LOW_LSB * lsb;
     high = HIGH_LSB * lsb;
