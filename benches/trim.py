@@ -43,7 +43,6 @@ MSB_FALL = TOGGLE_START + len(trim.TOGGLES) * HOLD
 WEIGHTS_STOP = MSB_FALL + HOLD
 WEIGHTS_TABLE = "weights.txt"
 
-LOGIC = ("sample", "convert", *(f"d{bit}" for bit in range(8)), "cmp_clk", *(f"t{bit}" for bit in range(trim.BITS)))
 # made before the first analysis, so they live in the const plot and outlast each tran
 VECTORS = ("low", "high", "middle", "floor", "ceiling", "center", "low_mv", "high_mv", "floor_mv", "ceiling_mv", "shift_zero")
 
@@ -106,7 +105,7 @@ def drive(nodes, vdd):
     """alter lines for every logic input, those not named held low."""
     return [
         f"alter @v{node}[pwl] = [ {bench.pwl_values([(time, level * vdd) for time, level in nodes.get(node, [(0.0, 0)])])} ]"
-        for node in LOGIC
+        for node in bench.ANALOG_INPUTS
     ]
 
 
@@ -214,23 +213,14 @@ def control(plan, before=()):
 
 
 def deck(env, title, lines):
-    mid = trial(env.vref, 1)
     return "\n".join([
         title,
         bench.includes(env),
         "",
         "* BENCH SOURCES",
         bench.supplies(trim.TRIM_POINT[1], env.vref),
-        *(f"v{node} {node} 0 pwl(0 0)" for node in LOGIC),
-        "vtestsel test 0 0",
-        f"vvin vin_source 0 dc {mid:g}",
-        "rvin vin_source vin 1k",
-        f"vvtest vtest_source 0 dc {mid + 0.3:g}",
-        "rvtest vtest_source vtest 1k",
-        "ccmpload cmp 0 2f",
-        "",
-        "xadc vin vtest test sample convert d0 d1 d2 d3 d4 d5 d6 d7"
-        " cmp_clk t0 t1 t2 t3 t4 cmp vcm vref vdda 0 piert_analog",
+        *(f"v{node} {node} 0 pwl(0 0)" for node in bench.ANALOG_INPUTS),
+        *bench.analog_at_mid(env.vref),
         "",
         # The operating point leaves the comparator's SR latch balanced, and the state it
         # then falls into moves the next decision. It starts at cmp = 0, as after a dropped

@@ -19,6 +19,9 @@ EDGE = 1e-9
 # supply sources and their columns in the written tables
 SUPPLY_COLUMNS = ("i(vvdda)", "i(vvref)", "i(vvcm)")
 
+# piert_analog's logic inputs, each on a source of its own where no logic runs
+ANALOG_INPUTS = ("sample", "convert", *(f"d{bit}" for bit in range(8)), "cmp_clk", *(f"t{bit}" for bit in range(5)))
+
 
 class BenchError(RuntimeError):
     pass
@@ -90,6 +93,22 @@ def supplies(vdd, vref):
         f"vvcm vcm_source 0 {VCM}",
         "rvcm vcm_source vcm 100",
     ])
+
+
+def analog_at_mid(vref):
+    """piert_analog on the ANALOG_INPUTS sources with test low, vin at mid-scale and vtest 0.3 V above it."""
+    mid = vref / 2
+    return [
+        "vtestsel test 0 0",
+        f"vvin vin_source 0 dc {mid:g}",
+        "rvin vin_source vin 1k",
+        f"vvtest vtest_source 0 dc {mid + 0.3:g}",
+        "rvtest vtest_source vtest 1k",
+        "ccmpload cmp 0 2f",
+        "",
+        "xadc vin vtest test sample convert d0 d1 d2 d3 d4 d5 d6 d7"
+        " cmp_clk t0 t1 t2 t3 t4 cmp vcm vref vdda 0 piert_analog",
+    ]
 
 
 def pwl(points):

@@ -208,7 +208,6 @@ HOLD = bench.HALF_CYCLE
 READ_BEFORE = 5e-9
 FIRST_TOGGLE = CONVERT_RISE + HOLD
 LINES = (*(f"b{bit}" for bit in range(BITS)), "bd")
-LOGIC = ("sample", "convert", *(f"d{bit}" for bit in range(BITS)), "cmp_clk", *(f"t{bit}" for bit in range(trim.BITS)))
 WEIGHTS_COLUMNS = ("v(xadc.top)", *(f"v(xadc.{line})" for line in LINES))
 WEIGHTS_TABLE = "dac_weights.txt"
 
@@ -235,7 +234,7 @@ def weights_stop():
 
 
 def weights_sources(vdd):
-    nodes = {node: [(0.0, 0)] for node in LOGIC}
+    nodes = {node: [(0.0, 0)] for node in bench.ANALOG_INPUTS}
     nodes["sample"] = [(0.0, 1), (SAMPLE_FALL, 0)]
     nodes["convert"] = [(0.0, 0), (CONVERT_RISE, 1)]
     nodes[f"d{BITS - 1}"] = [(0.0, 0), (CONVERT_RISE, 1)]
@@ -244,13 +243,13 @@ def weights_sources(vdd):
     # the bank at mid-code throughout, as while sampling
     for bit in range(trim.BITS):
         nodes[f"t{bit}"] = [(0.0, (trim.MID >> bit) & 1)]
-    return [f"v{node} {node} 0 {bench.pwl([(time, level * vdd) for time, level in nodes[node]])}" for node in LOGIC]
+    return [f"v{node} {node} 0 {bench.pwl([(time, level * vdd) for time, level in nodes[node]])}"
+            for node in bench.ANALOG_INPUTS]
 
 
 def weights_deck(env, point=None):
     """The weights transient at the run's corner, or at point (temperature, supply) on the corner's process."""
     temp, vdd = (env.temp, env.vdd) if point is None else point
-    mid = env.vref / 2
     return "\n".join([
         "* PIERT DAC weights and top-plate attenuation",
         bench.includes(env),
@@ -258,16 +257,8 @@ def weights_deck(env, point=None):
         "* BENCH SOURCES",
         bench.supplies(vdd, env.vref),
         *weights_sources(vdd),
-        "vtestsel test 0 0",
         # sampled at mid-scale, so the first trial leaves the top plate at VCM and no toggle takes it past 0.3 to 1.2 V
-        f"vvin vin_source 0 dc {mid:g}",
-        "rvin vin_source vin 1k",
-        f"vvtest vtest_source 0 dc {mid + 0.3:g}",
-        "rvtest vtest_source vtest 1k",
-        "ccmpload cmp 0 2f",
-        "",
-        "xadc vin vtest test sample convert d0 d1 d2 d3 d4 d5 d6 d7"
-        " cmp_clk t0 t1 t2 t3 t4 cmp vcm vref vdda 0 piert_analog",
+        *bench.analog_at_mid(env.vref),
         "",
         # The default reltol of 1e-3 moves a floating plate by up to 0.2 mV. Time steps
         # of up to 20 ns read the same weights as 5 ns steps within 0.0005 LSB at tt, ss and ff, for 0.7 of the CPU.

@@ -84,7 +84,7 @@ def test_first_decision_has_one_clock():
 
 def test_drive_scales_to_the_supply_and_holds_the_rest_low():
     lines = bench_trim.drive({"sample": [(0.0, 1), (bench_trim.SAMPLE_FALL, 0)]}, 1.62)
-    assert len(lines) == len(bench_trim.LOGIC)
+    assert len(lines) == len(bench.ANALOG_INPUTS)
     assert lines[0].startswith("alter @vsample[pwl] = [ 0 1.62 ")
     assert "alter @vd0[pwl] = [ 0 0 ]" in lines
 
