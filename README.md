@@ -25,8 +25,8 @@ d_cosim with Icarus in the benches.
                                               +--[held plate: second piert_cdac_array,   ref --> inn
                                                   bit lines on driver copies, trim load copy]
                                                                                cmp_clk, tdrv[4:0] --> cmp
- piert_sar (sequencer, trim register) <--------------------------------------------------------------------+
-   --> sample, convert, dac[7:0], cmp_clk, tdrv[4:0], data[7:0], done
+ piert_logic (SAR sequencer, self-test) <------------------------------------------------------------------+
+   --> sample, convert, dac[7:0], cmp_clk, tdrv[4:0], data[7:0], done, flags, first_position, test_done
 ```
 
 The comparator's inn sits on a held plate that is sampled on vcm by a copy of
@@ -34,6 +34,57 @@ the top switch and floats while converting, so the kick of each comparator
 clock, the channel charge and the top switch's injection reach both inputs
 alike. The held plate is a second instance of the drawn array, so both plates
 are simulated from the same extraction.
+
+## Logic and self-test
+
+The logic (`rtl/piert_logic.sv`) holds the sequencer and the static self-test,
+the transition-detector scheme of "A built-in self-test for the static
+parameters of an ADC using a transition detector" (Section II), with four
+ramp samples an LSB (m = 2) and a tolerance of half an LSB. The tester drives
+a ramp on vtest, one quarter-LSB step a conversion, and raises ramp_start; the
+first conversion sampled after the rise is the ramp's sample 0. Both ramps
+start at -3 LSB, so the ideal first transition (1 LSB) falls on sample 16.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk, rst_n | in | 1.2 MHz clock, asynchronous reset (low) |
+| test | in | 1 selects vtest at the mux |
+| trim[4:0] | in | trim code, 16 is no correction; a higher code lowers the trip point |
+| cmp | in | 1 keeps the trial bit |
+| ramp_start | in | a rise starts a ramp at the next sampling instant |
+| ramp_full | in | 1 full ramp (1035 samples, to 255.5 LSB), 0 short ramp (32 samples, to 4.75 LSB) |
+| sample, convert, dac[7:0], cmp_clk, tdrv[4:0] | out | to the analog blocks |
+| data[7:0], done | out | result and its strobe |
+| flag_ifo | out | 1 when the first code is not 0, the first non-zero code is outside samples 15 to 18, or the final code is not 255 or shows before 254.75 LSB |
+| flag_transition | out | 1 when the two LSBs jump two codes ahead (a missing code) |
+| flag_inl | out | 1 when a transition falls outside half an LSB of its ideal level (a 4-bit reference counter) |
+| flag_dnl | out | 1 when two transitions are not 3, 4 or 5 samples apart (a 2-bit up/down counter) |
+| first_position[5:0] | out | sample of the first non-zero code, saturating at 63 |
+| test_done | out | the ramp's last sample was taken |
+
+The offset and INL windows are exact for noise-free transitions. The DNL
+window is exact on the sampled interval only: codes within 0.25 LSB of ideal
+always pass and codes 0.5 LSB or more off always fail, while between them the
+ramp's phase decides (doc/design_review.rst, case 33). Synthesised by Yosys to
+sky130_fd_sc_hd, the self-test takes 452 NAND2 equivalents and the whole
+logic 800, against the 162 gates that the reference paper counts for its
+8-bit case; the 11-bit sample counter and the 6-bit position counter make
+most of the difference (`signoff sim signoff/piert.toml flow`).
+
+Production trims each part once at 27 C and 1.8 V (`trim/`). For each trim
+bit from the MSB down it runs 8 short ramps with starts staggered by eighths
+of a step, compares the mean first-transition position with that of an
+offset-free part, keeps the code whose mean lies nearest among the chosen
+code and its two neighbours, and then runs one full self-test.
+
+The real-number model (`model/piert_analog_model.sv`) stands in for the
+analog macro at the logic's ports. Every bench that uses it takes its
+parameters from its own block runs at its corner and sample: the bit weights
+and the top plate's attenuation from a transient of the drivers and the
+extracted array, the offset at 27 C and 1.8 V and at the two points that bound
+its drift from the trim bench's in-situ searches, the trim bank's weights from
+its charge-domain reading, and the noise from the comparator's .noise
+estimate on the nominal instance.
 
 ## Results
 
@@ -92,15 +143,24 @@ doc/levels.rst.
 make typical    # converts the 8 bench levels on transistors at typical and prints the codes
 make drift      # offset drift sweep, outside CI; writes doc/drift.rst
 make crossings  # each block's shortest bench at the crossings, outside CI; writes doc/crossings.rst
-make test       # the test command: build, unit tests, signoff run on each configuration
+make trim CORNER=ss TEMP=-40   # production trim on the model at that process and temperature; trim code and verdicts
+make bist       # the self-test bench around the model, nominal instance at tt; each detector's flag
+make datasheet  # doc/datasheet.md from the last sign-off run, each figure with its source
+make test       # the test command: build, unit tests, signoff run on each configuration, datasheet into build/
 ```
+
+`make trim` takes CORNER as tt, ss or ff (the process and passives of that
+sign-off corner) and TEMP from -40 to 85 C; it refuses anything else before
+simulating. It makes the trim bench's block runs on the nominal instance at
+that corner, about a minute and a half of CPU, and then trims the model.
+`make datasheet` runs the sign-off first when build/ holds none, which takes
+about half an hour on eight cores.
 
 `make test` builds the logic and checks the generated array netlist, runs the
 pytest tests of the measurement code, runs `signoff run` whole on
 `signoff/piert.toml` and `signoff/cdac_array.toml`, prints `signoff/pending` and
 its own run time, and fails on SIGNOFF FAIL or ERROR. `.ci/run` installs what it
-needs and calls it. `make trim`, `make bist` and `make datasheet` stop with an
-error until their parts are built.
+needs and calls it.
 
 ## Required tools
 
@@ -110,9 +170,11 @@ error until their parts are built.
 - ngspice 45 with XSPICE d_cosim and Icarus Verilog 13 (ivlng), the SKY130 kit
   in `$PDK_ROOT`, and Yosys with read_slang.
 - Magic 8.3 with the kit's `sky130A.magicrc`, which draws the array (`make layout`).
-- Python 3 with NumPy, and pytest for the unit tests. `make picture` renders
-  `doc/piert_cdac_array.png` with the `klayout` Python package, which `.ci/run`
-  installs.
+- OpenROAD-flow-scripts in `$FLOW_HOME` with the sky130hd platform, for the
+  logic's flow (`flow/`).
+- Python 3 with NumPy and Matplotlib (the datasheet's plots), and pytest for the
+  unit tests. `make picture` renders `doc/piert_cdac_array.png` with the
+  `klayout` Python package. `.ci/run` installs all four.
 
 ## Layout of the repository
 
@@ -120,11 +182,14 @@ error until their parts are built.
 |---|---|
 | `circuit/` | the five leaf cells, and the two levels above them (piert_cdac, piert_analog) |
 | `layout/` | the Magic Tcl script that draws the capacitor array |
-| `rtl/` | the SAR sequencer and its d_cosim wrapper |
+| `rtl/` | the logic: SAR sequencer, self-test, clock gate, the logic's top and its d_cosim wrapper |
+| `model/` | the real-number model of the analog macro and its Icarus testbenches |
+| `trim/` | the production trim program (`make trim`) |
+| `flow/` | the script and configuration that take the logic through the stock OpenROAD flow |
 | `benches/` | ngspice decks, command benches in Python, Icarus testbenches |
 | `piert/` | measurement code used by the benches |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `tools/` | the generator of the array netlist, the script that draws the layout picture, and the writer of doc/crossings.rst |
+| `tools/` | the generator of the array netlist, the script that draws the layout picture, and the writers of doc/crossings.rst and doc/datasheet.md |
 | `sweeps/`, `crossings/` | configurations run outside CI by `make drift` and `make crossings` |
-| `doc/` | design review, design notes, drift, crossings and levels at the found trim code |
+| `doc/` | datasheet, design review, design notes, drift, crossings and levels at the found trim code |
