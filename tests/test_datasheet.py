@@ -127,20 +127,21 @@ def test_dnl_plot_takes_the_worst_run(tmp_path, order):
 
 # TRIM BANK
 
-def test_bank_of_a_trim_log():
-    log = "bank weights at 27 C, 1.8 V: -1.0, -2.0, -4.0, -8.0, -16.0 mV\noffset_mid_27c_mv = 3.25\n"
+def test_bank_of_a_conversion_log():
+    log = ("model offset 3.2500 mV at 27 C, 1.8 V\nmodel offset 3.5 mV at -40 C, 1.62 V\n"
+           "model trim bank: -1.0, -2.0, -4.0, -8.0, -16.0 mV\n")
     weights, offset = datasheet.bank_of(log)
     assert weights == [-1.0, -2.0, -4.0, -8.0, -16.0]
     assert offset == pytest.approx(3.25)
 
 
 def test_bank_of_a_log_without_weights_is_none():
-    assert datasheet.bank_of("offset_mid_27c_mv = 3.25\n") is None
+    assert datasheet.bank_of("model offset 3.25 mV at 27 C, 1.8 V\n") is None
 
 
 def test_garbled_bank_weights_fail():
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.bank_of("bank weights at 27 C, 1.8 V: -1.0, x, -4.0 mV\noffset_mid_27c_mv = 3.25\n")
+        datasheet.bank_of("model trim bank: -1.0, x, -4.0 mV\nmodel offset 3.25 mV at 27 C, 1.8 V\n")
 
 
 # SOURCES
@@ -163,3 +164,30 @@ def test_netlist_source_without_extraction(tmp_path):
 def test_model_rows_are_marked_model():
     row = {"name": "dnl", "figure": "dnl.dnl_max_lsb"}
     assert datasheet.source_of("piert", row, None) == "model"
+
+
+# TRIMMED OFFSET OVER THE BOX
+
+TRIM_LOG = """offset at 27 C, 1.8 V: untrimmed +0.7184 LSB, trimmed at code 19 +0.0740 LSB
+offset at -40 C, 1.62 V: untrimmed +0.6817 LSB, trimmed at code 19 -0.0373 LSB
+offset_trimmed_lsb = 0.0740
+"""
+
+
+def test_box_offsets_keep_their_sign():
+    assert datasheet.box_offsets(TRIM_LOG) == [(27.0, 1.8, 0.074), (-40.0, 1.62, -0.0373)]
+
+
+def test_garbled_box_offset_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.box_offsets("offset at 27 C, 1.8x V: untrimmed +0.7 LSB, trimmed at code 19 +0.07 LSB\n")
+
+
+def test_offset_plot_reads_seeded_runs_only(tmp_path):
+    run = tmp_path / "run"
+    for name in ("tt_27C_1v80", "tt_27C_1v80_sample_1"):
+        (run / "spec" / "trim" / name).mkdir(parents=True)
+        (run / "spec" / "trim" / name / "command.log").write_text(TRIM_LOG)
+    caption = datasheet.plot_offset(run, tmp_path / "offset.png")
+    assert caption and (tmp_path / "offset.png").stat().st_size > 0
+    assert datasheet.plot_offset(tmp_path / "empty", tmp_path / "none.png") is None

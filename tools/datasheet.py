@@ -222,15 +222,15 @@ def plot_dnl(run, values, picture):
 
 
 def bank_of(log):
-    """Bank weights (mV) and mid-code offset (mV) that a trim run printed."""
-    weights = re.search(r"^bank weights at 27 C, 1\.8 V: (.*) mV$", log, re.M)
-    offset = re.search(r"^offset_mid_27c_mv = (\S+)$", log, re.M)
+    """Bank weights (mV) and the offset at 27 C, 1.8 V (mV) from a conversion run's model block runs."""
+    weights = re.search(r"^model trim bank: (.*) mV$", log, re.M)
+    offset = re.search(r"^model offset (\S+) mV at 27 C, 1\.8 V$", log, re.M)
     if not weights or not offset:
         return None
     try:
         return [float(weight) for weight in weights.group(1).split(",")], float(offset.group(1))
     except ValueError:
-        raise DatasheetError("garbled bank weights in a trim run") from None
+        raise DatasheetError("garbled trim bank weights in a conversion run") from None
 
 
 def plot_trim(run, picture):
@@ -244,7 +244,7 @@ def plot_trim(run, picture):
 
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     drawn = 0
-    for folder in run_folders(run, "trim"):
+    for folder in run_folders(run, "conversion"):
         if "_sample_" in folder.name or not (folder / "command.log").is_file():
             continue
         found = bank_of((folder / "command.log").read_text())
@@ -267,8 +267,64 @@ def plot_trim(run, picture):
     figure.savefig(picture)
     plt.close(figure)
     return ("Trim characteristic: the nominal instance's offset at each trim code, at 27 C and 1.8 V with each"
-            " corner's process and passives, from the trim bench's mid-code search and charge-domain reading of the"
-            " bank (transistors, extracted array)")
+            " corner's process and passives, from the mid-code search and the charge-domain reading of the bank"
+            " that the conversion bench makes for the model (transistors, extracted array)")
+
+
+OFFSET_AT = re.compile(r"^offset at (\S+) C, (\S+) V: untrimmed (\S+) LSB, trimmed at code \d+ (\S+) LSB$", re.M)
+
+
+def box_offsets(log):
+    """[(temperature, supply, trimmed offset in LSB)] that a trim run printed."""
+    found = []
+    for temp, vdd, _, trimmed in OFFSET_AT.findall(log):
+        try:
+            found.append((float(temp), float(vdd), float(trimmed)))
+        except ValueError:
+            raise DatasheetError(f"garbled offset line in a trim run: {temp} C, {vdd} V") from None
+    return found
+
+
+def plot_offset(run, picture):
+    """Trimmed offset of every seeded trim run at each point of the supply and temperature box."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    by_corner = {}
+    points = []
+    for folder in run_folders(run, "trim"):
+        log = folder / "command.log"
+        if "_sample_" not in folder.name or not log.is_file():
+            continue
+        found = box_offsets(log.read_text())
+        for temp, vdd, _ in found:
+            if (temp, vdd) not in points:
+                points.append((temp, vdd))
+        by_corner.setdefault(folder.name.split("_sample_")[0], []).append(found)
+    if not by_corner:
+        return None
+    points.sort()
+    figure, axes = plt.subplots(figsize=(6.5, 3.2), dpi=100)
+    for shift, (corner, instances) in enumerate(sorted(by_corner.items())):
+        xs, ys = [], []
+        for found in instances:
+            for temp, vdd, trimmed in found:
+                xs.append(points.index((temp, vdd)) + 0.15 * (shift - 1))
+                ys.append(trimmed)
+        axes.plot(xs, ys, ".", ms=4, label=f"{corner}, {len(instances)} instances")
+    for limit in (0.5, -0.5):
+        axes.axhline(limit, color="grey", ls="--", lw=0.8)
+    axes.set_xticks(range(len(points)))
+    axes.set_xticklabels([f"{temp:g} C\n{vdd:g} V" for temp, vdd in points], fontsize=8)
+    axes.set_ylabel("trimmed offset (LSB)")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(picture)
+    plt.close(figure)
+    return ("Offset after the production trim at 27 C and 1.8 V, at each point of the supply and temperature"
+            " box, every seeded instance of the trim bench (model, parameters from block runs on transistors"
+            " with the extracted array)")
 
 
 # THE DOCUMENT
@@ -416,6 +472,7 @@ def main(arguments):
     plots = []
     run, values = runs["piert"]
     for picture, maker in (("datasheet_dnl.png", lambda path: plot_dnl(run, values, path)),
+                           ("datasheet_offset.png", lambda path: plot_offset(run, path)),
                            ("datasheet_trim.png", lambda path: plot_trim(run, path))):
         caption = maker(out / picture)
         if caption:
