@@ -2,6 +2,7 @@
 
 import os
 
+from benches import trim as trim_bench
 from piert import bench, codes, logic, model, ngspice, power, trim as trim_bank
 from piert.waveform import WaveformError, crossings, read_table, value_at
 
@@ -110,13 +111,14 @@ def evaluate(table, env):
 
 
 def model_codes(env, code):
-    """The model's codes at the bench levels, with parameters from this run's own block runs."""
+    """The model's codes at the bench levels, with parameters from this run's own block runs,
+    and the in-situ trip points of the nominal instance from the same searches."""
     dac = model.dac_weights(env)
-    offsets = model.offsets(env, dac.weights[-1])
+    offsets, trips = model.offsets(env, dac.weights[-1], in_situ=not env.seed)
     noise = model.comparator_noise(env)
     parameters = model.parameters(env, dac, offsets, noise)
     levels = [codes.level_volts(level) for level in codes.LEVEL_CODES]
-    return model.level_codes(env.folder, parameters, levels, code), dac, parameters
+    return model.level_codes(env.folder, parameters, levels, code), dac, parameters, trips
 
 
 def main():
@@ -137,7 +139,7 @@ def main():
     transistors_cpu = bench.cpu_seconds()
 
     # MODEL AT THE SAME LEVELS
-    modelled, dac, parameters = model_codes(env, code)
+    modelled, dac, parameters, trips = model_codes(env, code)
     for line in model.describe(dac, env.vref):
         print(f"model {line}")
     for index in range(3):
@@ -149,7 +151,9 @@ def main():
     for level, got, other in zip(codes.LEVEL_CODES, measured, modelled):
         print(f"model level {level}.5 LSB: transistors {got}, model {other}")
     print(f"model_code_diff_max = {codes.code_error_max(measured, modelled)}")
-    print(f"model block runs: {bench.cpu_seconds() - transistors_cpu:.1f} s of CPU")
+    if not env.seed:
+        print("\n".join(trim_bench.in_situ_lines(env, trips)))
+    print(f"model block runs and in-situ searches: {bench.cpu_seconds() - transistors_cpu:.1f} s of CPU")
     print(f"cpu_s = {bench.cpu_seconds():.1f}")
 
 

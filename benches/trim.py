@@ -1,4 +1,4 @@
-"""Trim bank weights, mid-code offset and its drift, and on the nominal instance the in-situ trip points."""
+"""Trim bank weights, mid-code offset and its drift, the model's parameters at the trim point, and the production trim on the model."""
 
 import re
 import resource
@@ -281,6 +281,43 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def in_situ_plan(env):
+    """Searches at the run's own corner, centred on the trim point's search (trip_trim):
+    the 127 to 128 and 63 to 64 transitions at trim codes 0, 16 and 31, DAC patterns
+    255 and 127, and the mid-code transition after a decision of 1. They need the
+    weights transient's shift_zero."""
+    mid, quarter = trial(env.vref, 1), trial(env.vref, 2)
+    corner = (env.temp, env.vdd)
+    plan = {
+        "mid16": search("mid16", corner, trim.MID, 1, "trip_trim", env.vref),
+        "mid0": search("mid0", corner, 0, 1, "trip_mid16 + shift_zero", env.vref),
+        # the bank is binary, so code 31 sits 15/16 of code 0's shift away on the other side
+        "mid31": search("mid31", corner, trim.TOP, 1, "trip_mid16 - shift_zero * 15 / 16", env.vref),
+    }
+    for code in (0, trim.MID, trim.TOP):
+        plan[f"quarter{code}"] = search(f"quarter{code}", corner, code, 2, f"trip_mid{code} - {mid - quarter:g}", env.vref)
+    for pattern in PATTERNS:
+        plan[f"pattern{pattern}"] = search(f"pattern{pattern}", corner, trim.MID, 1,
+                                           f"trip_mid16 + {env.vref * pattern / 256 - mid:g}", env.vref, pattern=pattern)
+    # the same conversion after a decision of 1, last because reset undoes every alter
+    plan["after_one"] = ["alterparam prior_q=1.5", "reset", *search("after_one", corner, trim.MID, 1, "trip_mid16", env.vref)]
+    return plan
+
+
+def in_situ_lines(env, trips):
+    lines = [
+        f"in-situ trip points at {env.temp:g} C, {env.vdd:g} V, mid-code transition 127 to 128 at code 16:",
+        f"trip_mid_mv = {trips['mid16']:.4f}",
+    ]
+    lines += [f"trip_mid_code{code}_mv = {trips[f'mid{code}']:.4f}" for code in (0, trim.TOP)]
+    lines += [f"trip_quarter_code{code}_mv = {trips[f'quarter{code}']:.4f}" for code in (0, trim.MID, trim.TOP)]
+    lines += [f"trip_pattern{pattern}_mv = {trips[f'pattern{pattern}']:.4f}" for pattern in PATTERNS]
+    spread = [trips["mid16"], trips["quarter16"], *(trips[f"pattern{pattern}"] for pattern in PATTERNS)]
+    lines.append(f"trip_spread_mv = {trim.spread(spread):.4f}")
+    lines.append(f"hysteresis_mv = {trips['after_one'] - trips['mid16']:.4f}")
+    return lines
+
+
 def main():
     env = bench.Environment()
     one_off = production.one_off_temperature()
@@ -288,29 +325,14 @@ def main():
     print("instance: nominal" if nominal else f"instance: mismatch sample, seed {env.seed}")
     if one_off is not None:
         print(f"one-off production trim at {one_off:g} C and {trim.TRIM_POINT[1]:g} V on this corner's model, "
-              "not a sign-off figure; the in-situ trip searches are skipped")
-    in_situ = nominal and one_off is None
-    mid, quarter = trial(env.vref, 1), trial(env.vref, 2)
+              "not a sign-off figure")
+    mid = trial(env.vref, 1)
 
     # MID-CODE OFFSET AND ITS DRIFT
+    # The in-situ trip points of the nominal instance are measured by the
+    # conversion bench, which runs first, so its long searches start early.
     plan = offset_plan(env.vref)
-
-    # IN-SITU TRIP POINTS AT THE CORNER
-    corner = (env.temp, env.vdd)
-    if in_situ:
-        plan["mid16"] = search("mid16", corner, trim.MID, 1, "trip_trim", env.vref)
-        plan["mid0"] = search("mid0", corner, 0, 1, "trip_mid16 + shift_zero", env.vref)
-        # the bank is binary, so code 31 sits 15/16 of code 0's shift away on the other side
-        plan["mid31"] = search("mid31", corner, trim.TOP, 1, "trip_mid16 - shift_zero * 15 / 16", env.vref)
-        for code in (0, trim.MID, trim.TOP):
-            plan[f"quarter{code}"] = search(f"quarter{code}", corner, code, 2, f"trip_mid{code} - {mid - quarter:g}", env.vref)
-        for pattern in PATTERNS:
-            plan[f"pattern{pattern}"] = search(f"pattern{pattern}", corner, trim.MID, 1,
-                                               f"trip_mid16 + {env.vref * pattern / 256 - mid:g}", env.vref, pattern=pattern)
-        # the same conversion after a decision of 1, last because reset undoes every alter
-        plan["after_one"] = ["alterparam prior_q=1.5", "reset", *search("after_one", corner, trim.MID, 1, "trip_mid16", env.vref)]
-
-    log = ngspice.run(env.folder, "trim", deck(env, "* PIERT trim bench", control(plan, weights_block(env.vref, in_situ))))
+    log = ngspice.run(env.folder, "trim", deck(env, "* PIERT trim bench", control(plan, weights_block(env.vref, False))))
     weights = weights_from(read_table(env.folder / WEIGHTS_TABLE, ["v(xadc.top)"]), mid)
     trips = searches_from(log, plan)
     offset = trips["trim"]
@@ -323,18 +345,6 @@ def main():
     print(f"offset_mid_27c_mv = {offset:.4f}")
     print(f"ideal_code = {trim.ideal_code(offset, weights):.4f}")
     print(f"offset_drift_mv = {trim.drift(offset, drifts):.4f}")
-    if in_situ:
-        print(f"in-situ trip points at {env.temp:g} C, {env.vdd:g} V, mid-code transition 127 to 128 at code 16:")
-        print(f"trip_mid_mv = {trips['mid16']:.4f}")
-        for code in (0, trim.TOP):
-            print(f"trip_mid_code{code}_mv = {trips[f'mid{code}']:.4f}")
-        for code in (0, trim.MID, trim.TOP):
-            print(f"trip_quarter_code{code}_mv = {trips[f'quarter{code}']:.4f}")
-        for pattern in PATTERNS:
-            print(f"trip_pattern{pattern}_mv = {trips[f'pattern{pattern}']:.4f}")
-        spread = [trips["mid16"], trips["quarter16"], *(trips[f"pattern{pattern}"] for pattern in PATTERNS)]
-        print(f"trip_spread_mv = {trim.spread(spread):.4f}")
-        print(f"hysteresis_mv = {trips['after_one'] - trips['mid16']:.4f}")
 
     # MODEL PARAMETERS AT THE TRIM POINT
     searches_cpu = cpu_seconds()

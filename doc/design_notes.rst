@@ -275,3 +275,40 @@ Trim code reused in the conversion bench
    The loop over the model's levels reused the name of the trim code, which
    would have run the model at trim 253. It was found on reading, before any
    run, and the loop variable was renamed.
+
+Static transitions by a fine ramp
+   A ramp over the whole 1/64 LSB grid took 17,400 conversions, about 3 s of
+   Icarus a run, and the dnl bench and its planted fault run it 120 times, the
+   bist bench twice a run. A SAR's code never falls as its input rises, so a
+   quarter-LSB ramp finds the step where each code is first reached and a
+   bisection inside it gives the same grid level. Nine parameter sets, with a
+   heavy and a light MSB, missing codes, both ends of the trim range and
+   seeded mismatch, gave identical transitions both ways, from an eighth of
+   the conversions.
+
+Production trim and self-test
+-----------------------------
+
+Same noise in every model run
+   Each Icarus run restarted the model's noise from the same seed, so every
+   trial of the trim search saw the same draws. Each run of a trim now takes
+   the trim's seed plus the run's index.
+
+Tie at the ideal transition
+   The model keeps a bit only when the input lies strictly above the trial
+   level, so a part exactly at 1 LSB first shows on sample 17 of the
+   unstaggered ramp, and the eight staggered ramps average 16.125 rather than
+   16. The ideal mean counts a level at or above the transition. The trim's
+   tests keep their offsets away from the tie.
+
+Offsets over the box through the fine ramp
+   Reading the trimmed and untrimmed offsets at the five points of the box
+   with the static-transition ramp cost 3.1 s a point, 31 s a trim run. A
+   bench that bisects the first transition through the SAR and the noise-free
+   model takes about 20 ms a point.
+
+Bist block runs
+   The trim bench's full offset search and two drift searches took 89 s a
+   bist run. The bist bench runs at 27 C and 1.8 V only and needs the nominal
+   offset to centre its drawn offsets, so it uses a two-step search at the
+   trim point with a flat drift plane, and its block runs take about 24 s.

@@ -404,19 +404,23 @@ def offset_parameters(vref, weight_msb, points, trips_mv, bank_mv):
     return values
 
 
-def offsets(env, weight_msb):
+def offsets(env, weight_msb, in_situ=False):
     """The trim bench's three mid-code searches and its bank reading on this run's instance,
-    in the model's terms."""
+    in the model's terms, and every trip point found (mV). With in_situ, the same ngspice
+    process also searches the in-situ trip points at the run's corner."""
     # imported here, because the trim bench imports this module
     from benches import trim as trim_bench
 
     plan = trim_bench.offset_plan(env.vref)
+    if in_situ:
+        plan.update(trim_bench.in_situ_plan(env))
     log = ngspice.run(env.folder, "offsets", trim_bench.deck(
-        env, "* PIERT offsets and trim bank for the model", trim_bench.control(plan, trim_bench.weights_block(env.vref, False))))
+        env, "* PIERT offsets and trim bank for the model", trim_bench.control(plan, trim_bench.weights_block(env.vref, in_situ))))
     bank = trim_bench.weights_from(read_table(env.folder / trim_bench.WEIGHTS_TABLE, ["v(xadc.top)"]), trim_bench.trial(env.vref, 1))
     trips = trim_bench.searches_from(log, plan)
-    return offset_parameters(env.vref, weight_msb, trim_bench.offset_points(),
-                             [trips[name] for name in trim_bench.OFFSET_SEARCHES], bank)
+    values = offset_parameters(env.vref, weight_msb, trim_bench.offset_points(),
+                               [trips[name] for name in trim_bench.OFFSET_SEARCHES], bank)
+    return values, trips
 
 
 def parameters(env, dac, offset_values, noise_rms, point=None):
