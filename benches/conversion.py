@@ -72,6 +72,8 @@ def deck(env, logic_subcircuit, code=trim_bank.MID):
         "xadc vin vtest test sample convert dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7"
         " cmp_clk tdrv0 tdrv1 tdrv2 tdrv3 tdrv4 cmp vcm vref vdda 0 piert_analog",
         "",
+        # KLU reads the same codes as the default solver for nine tenths of the time
+        ".options klu",
         f".tran 2n {stop:.12g}",
         ".control",
         "run",

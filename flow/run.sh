@@ -8,7 +8,9 @@ work="$(cd "${1:-.}" && pwd)"
 # yosys's abc hangs where TERM is unset and TMPDIR is long
 export TMPDIR=/tmp
 export TERM="${TERM:-dumb}"
-export NUM_CORES="${NUM_CORES:-1}"
+# The flow's rows come after every simulated row of the sign-off, so it runs while the
+# last benches drain, and routing takes four threads.
+export NUM_CORES="${NUM_CORES:-4}"
 
 flow=(make -f "$FLOW_HOME/Makefile" -C "$FLOW_HOME" DESIGN_CONFIG="$project/flow/config.mk" WORK_HOME="$work")
 "${flow[@]}" finish
