@@ -100,6 +100,13 @@ Trim bench run time on the larger circuit
    A seeded run now takes 78 to 142 s and the nominal one 260 to 310 s with
    eight runs at a time, so the 90 s aim stays open on the pending list.
 
+   With the model's block runs and the production trim added, a fourth
+   attempt took the KLU solver into the search deck again. On the larger deck
+   with the extracted arrays it takes a fifth off each search (77 s against
+   61 s for one seeded instance's searches), and the trip points land within
+   one search step (0.031 mV) of the default solver's. A seeded run took 81 to
+   92 s with eight benches running at a time.
+
 
 Top switch leakage at fast, hot and low supply
    The crossings run found top_plate_droop at 2.37 LSB at ff, 85 C and 1.62
@@ -312,3 +319,13 @@ Bist block runs
    bist run. The bist bench runs at 27 C and 1.8 V only and needs the nominal
    offset to centre its drawn offsets, so it uses a two-step search at the
    trim point with a flat drift plane, and its block runs take about 24 s.
+
+Sign-off run time
+   The first whole run with the model, the self-test and the flow took 2453 s
+   and the next 2333 s against the 30 minute aim. The trim bench's 60 seeded
+   runs held most of the CPU, the nominal instance's in-situ searches and the
+   flow started last because their rows come last, the flow routed on one
+   thread, and the planted DNL fault reruns the dnl bench's 60 runs with two
+   workers. The in-situ searches moved into the conversion bench, whose runs
+   start first, the static transitions are found by bisection, the search,
+   weights and conversion decks use KLU, and the flow routes on four threads.
