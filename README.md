@@ -82,57 +82,67 @@ analog macro at the logic's ports. Every bench that uses it takes its
 parameters from its own block runs at its corner and sample: the bit weights
 and the top plate's attenuation from a transient of the drivers and the
 extracted array, the offset at 27 C and 1.8 V and at the two points that bound
-its drift from the trim bench's in-situ searches, the trim bank's weights from
-its charge-domain reading, and the noise from the comparator's .noise
-estimate on the nominal instance.
+its drift from searches through a real sample-to-convert sequence, the trim
+bank's weights from its charge-domain reading, and the noise from the
+comparator's .noise estimate on the nominal instance. The conversion bench
+compares the model's codes with the transistors' at each corner, and in the
+same ngspice process as its offset searches it finds the nominal instance's
+in-situ trip points at the corner.
 
 ## Results
 
-The figures come from `signoff sim` runs of each bench on the circuit of this
-commit, with both arrays simulated from the array's extracted layout
-(capacitance only) and the other blocks from their schematics, with junction
-areas and estimated wire loads. The array rows come from
-`signoff/cdac_array.toml`. Rows marked as waiting are on `signoff/pending`.
-The CI run of this circuit (`make test` in a clean clone, 1231 s on eight
-cores) gave the same figures. signoff labels a row "met on the schematic"
-whenever any block of its netlist is a schematic, which every block but the
-array is.
+Every figure below comes from the sign-off run that `make test` makes in a
+clean clone (`HOME=$(mktemp -d) CI=true bash .ci/run`, 8 cores), whose verdict
+was SIGNOFF PASS for both configurations. doc/datasheet.md lists the same run
+row by row, with the least and greatest value of each. Transistor figures are
+from the schematic blocks with both arrays simulated from the array's
+extracted layout (capacitance only); signoff labels them "met on the
+schematic" because four of the five blocks are schematics. Model figures come
+from the real-number model, whose parameters each bench measures in its own
+block runs on those same netlists at its corner and sample.
 
-| Row | Limit | Figure | Corner | Source |
-|---|---|---|---|---|
-| levels_typical, largest code error of 8 levels at code centres, trim at mid-code | 1 code | 0 | tt_27C_1v80 | extracted array, conversion bench |
-| levels_corners and levels_exact (own row, 0), the same at every corner | 1 code (0) | 0, 0, 0 | tt, ss, ff | extracted array, conversion bench |
-| analog_power (VDDA, VREF and VCM) | 5 uW (stretch 3) | 1.86 uW | tt_27C_1v80 | extracted array, conversion bench |
-| sampling_settling, worst of six steps after 1.67 us | 0.25 LSB | 0.0002 LSB | ss_n40C_1v62 | extracted array, settling bench |
-| comparator_resolve, 1.2 mV either sign | 200 ns | 33.2 ns | ss_n40C_1v62 | schematic, comparator bench |
-| comparator_noise, estimate from .noise | 1.4 mV rms | 0.159 mV | ss_n40C_1v62 | schematic, comparator_noise bench |
-| trim_step, largest of 20 mismatch samples | 2 mV | 1.16 mV | worst of tt, ss, ff | extracted array, trim bench |
-| trim_range, ideal code mean and 3 sigma of 20 samples | 0 to 31 | 4.83 to 25.40 | worst of tt, ss, ff | extracted array, trim bench |
-| trim_centre (own row), the same kept inside | 4 to 27 | as above | worst of tt, ss, ff | extracted array, trim bench |
-| offset_drift (own row), worst of 20 samples | 0.8 mV | 0.45 mV | worst of tt, ss, ff | extracted array, trim bench |
-| trip_mid (own row), 127 to 128 at code 16, nominal | 0.5 mV | -0.016, -0.016, -0.016 mV | tt, ss, ff | extracted array, trim bench |
-| trip_quarter (own row), 63 to 64 at code 16, nominal | 0.5 mV | 0.094, 0.031, 0.063 mV | tt, ss, ff | extracted array, trim bench |
-| trip_spread (own row), over the two trials and DAC patterns 255 and 127 | 0.5 mV | 0.281, 0.250, 0.250 mV | tt, ss, ff | extracted array, trim bench |
-| top_plate_droop (own row), top minus ref over a conversion | 0.05 LSB | 0.0004 LSB | worst of tt, ss, ff | extracted array, top_junction bench |
-| array_dnl, worst of 20 samples | 0.5 LSB | 0.030 LSB | worst of tt, ss, ff | extracted array, array bench |
-| unit_sigma (own row), mean over 20 samples | 0.05 to 0.2% | 0.10% | tt, ss, ff | extracted array, array bench |
-| logic_bench, failed checks of the sequencer alone | 0 | 0 | none | RTL, logic bench |
-| logic_reset, unknown outputs after reset | 0 | 0 | none | RTL, reset bench |
-| offset_trimmed, offset_untrimmed, dnl, model_agreement, bist_agreement | | waiting | | model not built |
-| flow_violations, flow_setup_slack, flow_hold_slack | | waiting | | flow not set up |
+| Row | Limit | Figure | Where | Bench | Source |
+|---|---|---|---|---|---|
+| levels_typical, largest code error of 8 levels at code centres, trim at mid-code | 1 code | 0 | tt_27C_1v80 | conversion | transistors |
+| levels_corners, the same at every corner | 1 code | 0, 0, 0 | tt, ss, ff | conversion | transistors |
+| levels_exact (own row) | 0 codes | 0, 0, 0 | tt, ss, ff | conversion | transistors |
+| analog_power, VDDA, VREF and VCM | 5 uW (stretch 3) | 1.86 uW | tt_27C_1v80 | conversion | transistors |
+| sampling_settling, worst of six steps after 1.67 us | 0.25 LSB | 0.0002 LSB | ss_n40C_1v62 | settling | transistors |
+| comparator_resolve, 1.2 mV either sign | 200 ns | 33.2 ns | ss_n40C_1v62 | comparator | schematic |
+| comparator_noise, estimate from .noise | 1.4 mV rms | 0.159 mV | ss_n40C_1v62 | comparator_noise | schematic |
+| trim_step, largest of 20 seeded samples | 2 mV | 1.16 mV | worst of tt, ss, ff | trim | transistors |
+| trim_range, ideal code mean and 3 sigma of 20 samples | 0 to 31 | 4.83 to 25.40 | worst of tt, ss, ff | trim | transistors |
+| trim_centre (own row), the same | 4 to 27 | 4.83 to 25.40 | worst of tt, ss, ff | trim | transistors |
+| offset_drift (own row), worst of 20 samples | 0.8 mV | 0.45 mV | ff_85C_1v98 | trim | transistors |
+| offset_trimmed, worst over 1.62 to 1.98 V and -40 to 85 C, 20 samples | 0.5 LSB | 0.19 LSB | tt_27C_1v80 | trim | model |
+| offset_untrimmed (stretch, printed) | none | up to 1.73 LSB | worst of tt, ss, ff | trim | model |
+| dnl, worst of 20 samples | 0.5 LSB (stretch 0.3) | 0.047 LSB | worst of tt, ss, ff | dnl | model, extracted capacitances |
+| model_agreement, model against transistors on the 8 levels | 1 code | 0, 0, 0 | tt, ss, ff | conversion | model and transistors |
+| bist_agreement, verdicts matching a direct INL and DNL computation | 48 of 50 | 50 of 50 | tt_27C_1v80 | bist | model |
+| logic_bench, failed checks of the SAR and the self-test around the model | 0 | 0 | none | logic | RTL |
+| logic_reset, unknown outputs after reset | 0 | 0 | none | reset | RTL |
+| flow_violations, after the stock OpenROAD flow | 0 | 0 | slow and fast | flow | logic layout |
+| flow_setup_slack, 5% derate | 0 ns | 215.7 ns | slow and fast | flow | logic layout |
+| flow_hold_slack, 5% derate | 0 ns | 0.256 ns | slow and fast | flow | logic layout |
+| trip_mid (own row), 127 to 128 at code 16, nominal | 0.5 mV | -0.016, -0.016, -0.016 mV | tt, ss, ff | conversion | transistors |
+| trip_quarter (own row), 63 to 64 at code 16, nominal | 0.5 mV | 0.094, 0.031, 0.063 mV | tt, ss, ff | conversion | transistors |
+| trip_spread (own row), two trials and DAC patterns 255 and 127 | 0.5 mV | 0.281, 0.250, 0.250 mV | tt, ss, ff | conversion | transistors |
+| top_plate_droop (own row), top minus ref over a conversion | 0.05 LSB | 0.0004 LSB | worst of tt, ss, ff | top_junction | transistors |
+| array_dnl, worst of 20 samples | 0.5 LSB | 0.030 LSB | worst of tt, ss, ff | array (cdac_array.toml) | extracted layout |
+| unit_sigma (own row), mean over 20 samples | 0.05 to 0.2% | 0.10% | tt, ss, ff | array (cdac_array.toml) | extracted layout |
 
-The runs were `signoff sim signoff/piert.toml BENCH --corner CORNER` for the
-nominal figures and `signoff sim signoff/piert.toml trim --samples 20` for
-the seeded ones. The trim bench measures the nominal instance's trip points
-with 0.031 mV resolution. The held plate and the top plate each add about
-21 uV of kT/C noise at 85 C, 30 uV together, which is not in the
-comparator_noise figure; the sum stays under 0.3 mV at every corner. At ff the
-analog power is 3.31 uW, where no row applies.
+The four planted faults are caught: the comparator's missing reset device
+fails comparator_resolve (417 ns), the MSB driver's pull-up on VDDA fails dnl
+(45 to 83 LSB), a unit moved in the array's layout fails LVS, and a moved DNL
+counter preset fails logic_bench (6 checks). The held plate and the top plate
+each add about 21 uV of kT/C noise at 85 C, which is not in the
+comparator_noise figure. At ff the analog power is 3.31 uW, where no row
+applies.
 
-A trim run costs 78 to 142 s of CPU (median 104 s) for a seeded instance and
-260 to 310 s for the nominal one, which adds ten in-situ searches (the trim
-bench's cpu_s, eight runs at a time on eight cores). The 90 s aim for a trim
-run is not met yet, which signoff/pending records. The drift of the offset over supply and temperature is in
+Three design aims stay open on signoff/pending: a trim run of 90 s of CPU, a
+bist run of 30 s, and the top plate's droop at the fast, hot, low-supply
+crossing. The DNL detector's window, which m = 2 cannot make exact, is listed
+there too. The drift of the offset over supply and temperature is in
 doc/drift.rst, the crossings beyond the sign-off corners in doc/crossings.rst,
 and the levels at the trim code found for the nominal instance in
 doc/levels.rst.
