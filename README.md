@@ -93,7 +93,8 @@ in-situ trip points at the corner.
 
 Every figure below comes from the sign-off run that `make test` makes in a
 clean clone (`HOME=$(mktemp -d) CI=true bash .ci/run`, 8 cores), whose verdict
-was SIGNOFF PASS for both configurations. doc/datasheet.md lists the same run
+was SIGNOFF PASS for both configurations; it took 1797 s, of which `make test`
+took 1790 s, just inside the 30 minute aim. doc/datasheet.md lists the same run
 row by row, with the least and greatest value of each. Transistor figures are
 from the schematic blocks with both arrays simulated from the array's
 extracted layout (capacitance only); signoff labels them "met on the
