@@ -160,7 +160,9 @@ make datasheet  # doc/datasheet.md from the last sign-off run, each figure with 
 make test       # the test command: build, unit tests, signoff run on each configuration, datasheet into build/
 ```
 
-`make trim` takes CORNER as tt, ss or ff (the process and passives of that
+`make typical` runs the whole conversion bench at tt, which also makes the
+model's block runs and the in-situ trip searches, so it takes about ten
+minutes of one core. `make trim` takes CORNER as tt, ss or ff (the process and passives of that
 sign-off corner) and TEMP from -40 to 85 C; it refuses anything else before
 simulating. It makes the trim bench's block runs on the nominal instance at
 that corner, about a minute and a half of CPU, and then trims the model.
