@@ -1,6 +1,5 @@
 import copy
 import math
-import resource
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -182,11 +181,6 @@ def failed_flags(result):
     return " ".join(name for name in FLAGS if result.flags[name]) or "none"
 
 
-def cpu_seconds():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def seed_of(env):
     if not env.seed:
         return None
@@ -202,7 +196,7 @@ def main():
     print(instance.describe())
 
     nominal = block_runs(env)
-    blocks_cpu = cpu_seconds()
+    blocks_cpu = bench.cpu_seconds()
     values = instance_parameters(instance, nominal, model.noise_seed(env))
     model.write_parameters(env.folder / "instance.params", values)
     print(f"model: noise {values['noise_rms'] * 1e3:.4f} mV rms, offset {values['offset0'] * 1e3:+.3f} mV at mid-code, "
@@ -233,7 +227,7 @@ def main():
           f"{'pass' if not untrimmed.failed else 'fail'} against direct {'pass' if found_mid.passed else 'fail'}")
     print(f"untrimmed_verdict_match = {int((not untrimmed.failed) == found_mid.passed)}")
     print(f"block_runs_cpu_s = {blocks_cpu:.1f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {bench.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -19,7 +19,7 @@ def main():
     trips = trim_bench.searches_from(log, plan)
     for point in drift.POINTS:
         print(f"offset_{drift.point_name(point)}_mv = {trips[drift.point_name(point)]:.4f}")
-    print(f"cpu_s = {trim_bench.cpu_seconds():.1f}")
+    print(f"cpu_s = {bench.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

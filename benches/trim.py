@@ -1,7 +1,6 @@
 """Trim bank weights, mid-code offset and its drift, the model's parameters at the trim point, and the production trim on the model."""
 
 import re
-import resource
 
 from piert import bench, model, ngspice, trim
 from piert.waveform import WaveformError, read_table, value_at
@@ -277,11 +276,6 @@ def searches_from(log, names):
     return trips
 
 
-def cpu_seconds():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def in_situ_plan(env):
     """Searches at the run's own corner, centred on the trim point's search (trip_trim):
     the 127 to 128 and 63 to 64 transitions at trim codes 0, 16 and 31, DAC patterns
@@ -348,25 +342,25 @@ def main():
     print(f"offset_drift_mv = {trim.drift(offset, drifts):.4f}")
 
     # MODEL PARAMETERS AT THE TRIM POINT
-    searches_cpu = cpu_seconds()
+    searches_cpu = bench.cpu_seconds()
     dac = model.dac_weights(env, trim.TRIM_POINT)
     noise = model.comparator_noise(env, trim.TRIM_POINT)
     values = model.offset_parameters(env.vref, dac.weights[-1], offset_points(), [trips[name] for name in OFFSET_SEARCHES], weights)
     parameters = model.write_parameters(env.folder / "model.params", model.parameters(env, dac, values, noise, trim.TRIM_POINT))
     print(f"model parameters at {trim.TRIM_POINT[0]:g} C, {trim.TRIM_POINT[1]:g} V written to model.params,"
-          f" block runs {cpu_seconds() - searches_cpu:.1f} s of CPU")
+          f" block runs {bench.cpu_seconds() - searches_cpu:.1f} s of CPU")
 
     # PRODUCTION TRIM ON THE MODEL
     # with the model's noise at the trim point, or at the one-off temperature
-    production_cpu = cpu_seconds()
+    production_cpu = bench.cpu_seconds()
     point = trim.TRIM_POINT if one_off is None else (one_off, trim.TRIM_POINT[1])
     trimmed = production.trim_part(env.folder / "production", parameters, point)
     print("\n".join(trimmed.lines()))
     if one_off is None:
         print("\n".join(production.offset_lines(env.folder / "offsets", parameters, trimmed.code)))
     print("\n".join(trimmed.figures()))
-    print(f"production trim on the model: {cpu_seconds() - production_cpu:.1f} s of CPU")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"production trim on the model: {bench.cpu_seconds() - production_cpu:.1f} s of CPU")
+    print(f"cpu_s = {bench.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
