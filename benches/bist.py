@@ -1,4 +1,3 @@
-import copy
 import math
 from dataclasses import dataclass, field
 
@@ -119,15 +118,6 @@ OFFSET_STEPS = 2
 WIDE_SPAN = 4e-3
 WIDE_STEPS = 5
 
-def nominal_environment(env):
-    """The run's environment with device mismatch switched off in its header."""
-    header = env.folder / "nominal_header.spice"
-    header.write_text(model.nominal_header(env.header.read_text()))
-    nominal = copy.copy(env)
-    nominal.header = header
-    return nominal
-
-
 def offset_plan(vref, vdd):
     mid = trim_bench.trial(vref, 1)
     lines = [*trim_bench.at_point(bank.TRIM_POINT, trim_bench.conversion(bank.MID, 1)), f"let center = {mid:g}"]
@@ -152,7 +142,7 @@ def offsets(env, weight_msb):
 
 def block_runs(env):
     """Model parameters of the nominal instance at the run's process, 27 C and 1.8 V."""
-    nominal = nominal_environment(env)
+    nominal = model.nominal_environment(env)
     dac = model.dac_weights(nominal, bank.TRIM_POINT)
     offset_values = offsets(nominal, dac.weights[-1])
     noise = model.comparator_noise(env, bank.TRIM_POINT)

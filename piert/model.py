@@ -1,5 +1,6 @@
 """The analog model's parameter file, its Icarus testbenches, and the block runs that feed it."""
 
+import copy
 import math
 import re
 import subprocess
@@ -348,6 +349,15 @@ def nominal_header(text):
     return MISMATCH_SWITCH.sub(".param MC_MM_SWITCH=0", text)
 
 
+def nominal_environment(env):
+    """The run's environment with device mismatch switched off in a copy of its header."""
+    header = env.folder / "nominal_header.spice"
+    header.write_text(nominal_header(env.header.read_text()))
+    nominal = copy.copy(env)
+    nominal.header = header
+    return nominal
+
+
 def at_point(method, point):
     """The noise deck moved to another temperature and supply before its first analysis."""
     if method.count(".control\n") != 1:
@@ -372,12 +382,11 @@ def noise_from(log):
 def comparator_noise(env, point=None):
     """Input-referred rms noise of the nominal comparator at this run's corner, or at point
     (temperature, supply) on the corner's process, V."""
-    header = env.folder / "nominal_header.spice"
-    header.write_text(nominal_header(env.header.read_text()))
+    nominal = nominal_environment(env)
     method = (bench.ROOT / "benches" / "comparator_noise.sp").read_text().split("\n", 1)[1]
     if point is not None:
         method = at_point(method, point)
-    deck = "\n".join(["* PIERT comparator noise, nominal instance", f".include {header}", f".include {env.netlist}", method])
+    deck = "\n".join(["* PIERT comparator noise, nominal instance", f".include {nominal.header}", f".include {env.netlist}", method])
     return noise_from(ngspice.run(env.folder, "noise", deck))
 
 
