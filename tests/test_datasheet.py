@@ -21,14 +21,21 @@ def write_run(folder, values, items=(), notes=(), verdict="OPEN"):
     return folder
 
 
-def write_transitions(folder, wide_code=None, extra=0.0):
-    """Ideal transitions, with the code wide_code made extra LSB wider."""
+def write_transitions(folder, wide_code=None, extra=0.0, codes=range(1, 256)):
+    """The dnl bench's static-transition log: ideal transitions, with the code wide_code made extra LSB wider."""
     folder.mkdir(parents=True)
     lines = []
-    for code in range(1, 256):
+    for code in codes:
         level = code * LSB + (extra * LSB if wide_code is not None and code > wide_code else 0.0)
         lines.append(f"transition {code} {level:.9f}")
-    (folder / "transitions.log").write_text("\n".join(lines + ["tb_transitions summary: 255"]) + "\n")
+    summary = "tb_transitions summary: transitions 255 trim 16 step_lsb 0.015625 conversions 2110 backward 0"
+    (folder / "tb_transitions.log").write_text("\n".join(lines + [summary]) + "\n")
+
+
+def dnl_run(tmp_path, **transitions):
+    run = tmp_path / "run"
+    write_transitions(run / "spec" / "dnl" / "tt_27C_1v80_sample_1", **transitions)
+    return run, [{"row": "dnl", "where": "tt_27C_1v80 sample 1", "value": 0.1}]
 
 
 # READING A RUN
@@ -88,25 +95,20 @@ def test_where_follows_the_limit():
 
 # DNL
 
-def test_dnl_of_a_wide_code():
-    transitions = {code: code * LSB for code in range(1, 256)}
-    for code in range(101, 256):
-        transitions[code] += 0.5 * LSB
-    dnl = dict(datasheet.dnl_of(transitions, LSB))
-    assert dnl[100] == pytest.approx(0.5)
-    assert dnl[99] == pytest.approx(0.0)
+def test_dnl_of_a_wide_code(tmp_path):
+    dnl, _ = datasheet.worst_dnl_run(*dnl_run(tmp_path, wide_code=100, extra=0.5))
+    assert dnl[100 - 1] == pytest.approx(0.5)
+    assert dnl[99 - 1] == pytest.approx(0.0)
 
 
-def test_dnl_of_a_narrow_code_is_negative():
-    transitions = {code: code * LSB for code in range(1, 256)}
-    for code in range(101, 256):
-        transitions[code] -= 0.25 * LSB
-    assert dict(datasheet.dnl_of(transitions, LSB))[100] == pytest.approx(-0.25)
+def test_dnl_of_a_narrow_code_is_negative(tmp_path):
+    dnl, _ = datasheet.worst_dnl_run(*dnl_run(tmp_path, wide_code=100, extra=-0.25))
+    assert dnl[100 - 1] == pytest.approx(-0.25)
 
 
-def test_dnl_of_missing_codes_fails():
+def test_dnl_of_missing_codes_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.dnl_of({code: code * LSB for code in range(1, 200)}, LSB)
+        datasheet.worst_dnl_run(*dnl_run(tmp_path, codes=range(1, 200)))
 
 
 @pytest.mark.parametrize("order", [0, 1])

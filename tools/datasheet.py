@@ -11,10 +11,14 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from piert import linearity, model, trim  # noqa: E402
 BUILD = ROOT / "build" / "signoff"
 DOC = ROOT / "doc"
 DATASHEET = DOC / "datasheet.md"
 CONFIGS = ("signoff/piert.toml", "signoff/cdac_array.toml")
+VREF = 1.2
 
 # figures that the real-number model makes, from block runs of the same bench
 MODEL_FIGURES = {
@@ -32,7 +36,6 @@ LOGIC_SOURCES = {
 
 ITEM_WHERE = re.compile(r"\) at (.+?)(?:;|$)")
 STRETCH_NOTE = re.compile(r"^stretch row (\w+), ([^:]+): (.*)$")
-TRANSITION = re.compile(r"^transition (\d+) (\S+)$", re.M)
 
 
 class DatasheetError(Exception):
@@ -165,50 +168,33 @@ def spread_text(values, name):
 
 # PLOTS
 
-def transitions_of(folder):
-    """{k: volts} from the first file of a run folder that prints transition lines."""
-    for path in sorted(folder.glob("*")):
-        if path.is_file() and path.suffix in (".log", ".txt"):
-            found = TRANSITION.findall(path.read_text(errors="replace"))
-            if found:
-                return {int(code): float(volts) for code, volts in found}
-    return {}
-
-
-def dnl_of(transitions, lsb):
-    codes = sorted(transitions)
-    if codes != list(range(1, 256)):
-        raise DatasheetError(f"{len(codes)} transitions, not codes 1 to 255")
-    return [(code, (transitions[code + 1] - transitions[code]) / lsb - 1) for code in codes[:-1]]
+def worst_dnl_run(run, values):
+    """DNL over codes 1 to 254 of the dnl bench's worst run, from its static transitions, and the run's name."""
+    rows = [row for row in values if row["row"] == "dnl"]
+    if not rows:
+        return None
+    name = max(rows, key=lambda row: row["value"])["where"].replace(" sample ", "_sample_")
+    log = run / "spec" / "dnl" / name / "tb_transitions.log"
+    if not log.is_file():
+        return None
+    try:
+        return linearity.dnl(model.transitions_from(log.read_text()), VREF / 2**model.BITS), name
+    except (model.ModelError, linearity.LinearityError) as error:
+        raise DatasheetError(f"{log}: {error}") from None
 
 
 def plot_dnl(run, values, picture):
-    """DNL over codes of the dnl bench's worst run and of its nominal runs."""
+    """DNL over codes of the dnl bench's worst run."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    rows = [row for row in values if row["row"] == "dnl"]
-    if not rows:
+    found = worst_dnl_run(run, values)
+    if found is None:
         return None
-    worst = max(rows, key=lambda row: row["value"])
-    folders = {folder.name: folder for folder in run_folders(run, "dnl")}
-    chosen = [worst["where"].replace(" sample ", "_sample_")]
+    dnl, name = found
     figure, axes = plt.subplots(figsize=(7, 3), dpi=100)
-    drawn = 0
-    for name in chosen:
-        folder = folders.get(name)
-        if folder is None:
-            continue
-        transitions = transitions_of(folder)
-        if not transitions:
-            continue
-        points = dnl_of(transitions, 1.2 / 256)
-        axes.plot([code for code, _ in points], [dnl for _, dnl in points], lw=0.8, label=name)
-        drawn += 1
-    if not drawn:
-        plt.close(figure)
-        return None
+    axes.plot(range(1, len(dnl) + 1), dnl, lw=0.8, label=name)
     axes.axhline(0.5, color="grey", ls="--", lw=0.8)
     axes.axhline(-0.5, color="grey", ls="--", lw=0.8)
     axes.set_xlabel("code")
@@ -218,7 +204,7 @@ def plot_dnl(run, values, picture):
     figure.tight_layout()
     figure.savefig(picture)
     plt.close(figure)
-    return f"DNL over codes, model with the extracted array's weights, worst run of the dnl bench ({chosen[0]})"
+    return f"DNL over codes, model with the extracted array's weights, worst run of the dnl bench ({name})"
 
 
 def bank_of(log):
@@ -238,9 +224,6 @@ def plot_trim(run, picture):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-
-    sys.path.insert(0, str(ROOT))
-    from piert import trim
 
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     drawn = 0
