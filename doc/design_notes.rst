@@ -278,6 +278,32 @@ Weights transient run time
    takes it to 4.4 s, with weights within 0.0005 LSB of those at 5 ns at tt,
    ss and ff.
 
+Weights from the capacitances
+   A transient that toggles each bit, or each bank bit, only reads back
+   capacitor ratios, and took about 3 s of CPU each on an idle core.
+   piert.capacitance loads the run's whole piert_analog, so the kit draws the
+   same mismatch as in the transients, holds every bit line and far plate with
+   a source on its hierarchical node and drives the top plate in one AC run.
+   A bit weighs VREF C(bit) / C(array) and a bank bit -VREF C(bank bit) /
+   C(array). The run takes 0.8 to 1.2 s. We compared it with the DAC weights
+   transient at each corner's own temperature and supply and with the trim
+   bench's bank reading at 27 C and 1.8 V, on tt_27C_1v80, ss_n40C_1v62 and
+   ff_85C_1v98, nominal and seeds 1 and 2 (schematic with the extracted
+   array, one run at a time on an idle core):
+
+   - DAC weights agree within 0.0046 LSB at tt and ff and within 0.012 LSB at
+     ss (bit 5). Neither a 5 ns step nor a reltol of 1e-6 moves the
+     transient's figures at ss, so the difference is not integration error.
+     The AC run sees the top plate's load at VCM, where each decision takes
+     it back, while the transient reads it over steps of up to 0.58 V.
+   - The attenuation agrees within 0.006%.
+   - Bank weights agree within 0.021 mV at tt and 0.004 mV at ff. At ss the
+     trim bench's reading was up to 0.12 mV (0.7%) larger on bit 4, because
+     its 100 ns holds do not settle there. With 400 ns holds the transient
+     agrees with the AC run within 0.001 mV (nominal instance).
+   - The DAC weights transient took 2.7 to 5.0 s and the bank reading 2.9 to
+     4.4 s.
+
 Trim code reused in the conversion bench
    The loop over the model's levels reused the name of the trim code, which
    would have run the model at trim 253. It was found on reading, before any
