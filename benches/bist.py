@@ -1,15 +1,15 @@
 import math
 from dataclasses import dataclass, field
 
-import numpy as np
-
 from benches import trim as trim_bench
-from piert import bench, model, ngspice, trim as bank, verdict
+from piert import bench, capacitance, model, ngspice, trim as bank, verdict
 from piert.ramp import FLAGS
-from piert.waveform import read_table
 from trim.ramps import Ramp
 from trim.runner import RampRunner
 from trim.search import production_trim
+
+# after piert, which holds OpenBLAS to one thread
+import numpy as np  # noqa: E402
 
 BITS = 8
 CODES = 256
@@ -127,24 +127,25 @@ def offset_plan(vref, vdd):
     return {"trim": lines + ["end"]}
 
 
-def offsets(env, weight_msb):
-    """Mid-code offset at the trim point and the bank's weights, in the model's terms. The
+def offsets(env, weight_msb, bank_mv):
+    """Mid-code offset at the trim point in the model's terms, with the bank's weights. The
     bench runs at 27 C and 1.8 V only, so the offset's drift is not searched and the
     model's offset plane is flat."""
     plan = offset_plan(env.vref, bank.TRIM_POINT[1])
-    log = ngspice.run(env.folder, "offsets", trim_bench.deck(
-        env, "* PIERT offset and trim bank for the bist bench", trim_bench.control(plan, trim_bench.weights_block(env.vref, False))))
-    weights = trim_bench.weights_from(read_table(env.folder / trim_bench.WEIGHTS_TABLE, ["v(xadc.top)"]),
-                                      trim_bench.trial(env.vref, 1))
+    log = ngspice.run(env.folder, "offsets", trim_bench.deck(env, "* PIERT offset for the bist bench", trim_bench.control(plan)))
     trip = trim_bench.searches_from(log, plan)["trim"]
-    return model.offset_parameters(env.vref, weight_msb, trim_bench.offset_points(), [trip] * 3, weights)
+    return model.offset_parameters(env.vref, weight_msb, trim_bench.offset_points(), [trip] * 3, bank_mv)
 
 
 def block_runs(env):
-    """Model parameters of the nominal instance at the run's process, 27 C and 1.8 V."""
+    """Model parameters of the nominal instance at the run's process, 27 C and 1.8 V: the DAC
+    and bank weights from the netlist's capacitances, the offset search and the noise, each
+    one ngspice run."""
     nominal = model.nominal_environment(env)
-    dac = model.dac_weights(nominal, bank.TRIM_POINT)
-    offset_values = offsets(nominal, dac.weights[-1])
+    found = capacitance.measure(nominal, bank.TRIM_POINT)
+    print("\n".join(capacitance.describe(found)))
+    dac = capacitance.dac_from(found, env.vref)
+    offset_values = offsets(nominal, dac.weights[-1], capacitance.bank_from(found, env.vref))
     noise = model.comparator_noise(env, bank.TRIM_POINT)
     return model.parameters(env, dac, offset_values, noise, bank.TRIM_POINT)
 

@@ -52,7 +52,9 @@ hcurrent current 0 vsense 1
 let pairwidth = @m.xdut.xinp.msky130_fd_pr__nfet_01v8[w]*1e6
 let pairlength = @m.xdut.xinp.msky130_fd_pr__nfet_01v8[l]*1e6
 save v(vdda) v(inp) v(xdut.clki) v(xdut.tail) v(xdut.xp) v(xdut.op) v(xdut.on)
-tran 0.05n 200n
+* The outputs fall 19 to 27 ns after the clock edge at the sign-off corners and nothing later
+* is read, so the transient stops at 100 ns, which reads the same figures as 200 ns.
+tran 0.05n 100n
 let half = v(vdda)[0]/2
 let fallen = 0.9*v(vdda)[0]
 let outputs = (v(xdut.op) + v(xdut.on))/2

@@ -224,6 +224,20 @@ Sinking source in the power figure
    charge (0.036 uW at tt). A sinking source stands for a buffer that burns
    power to do it, so each source's mean power counts at its absolute value.
 
+Thread pool of numpy
+   The OpenBLAS build under numpy starts a thread a core when it loads, and
+   on this machine those threads spent about 0.7 s of CPU in every bench and
+   post-processing process, against 0.2 s for the rest of the import.
+   piert sets OPENBLAS_NUM_THREADS to 1 before numpy loads, unless the
+   environment sets it.
+
+Noise transient length
+   The noise deck's transient ran to 200 ns, though its last reading, the
+   latch outputs' fall, comes 19 to 27 ns after the clock edge at 20 ns over
+   tt_27C_1v80, ss_n40C_1v62 and ff_85C_1v98. Stopping at 100 ns gives the
+   same noise_mv to ten digits at all three on the nominal instance and takes
+   0.6 to 1.2 s off each run.
+
 Logic
 -----
 
@@ -345,6 +359,21 @@ Bist block runs
    bist run. The bist bench runs at 27 C and 1.8 V only and needs the nominal
    offset to centre its drawn offsets, so it uses a two-step search at the
    trim point with a flat drift plane, and its block runs take about 24 s.
+
+   A profile of one run on an idle core then gave 3.3 s for the DAC weights
+   transient, 5.3 s for the bank reading and the search together (2.6 s of
+   it the bank's transient), 3.4 s for the noise and 1.7 s for Icarus (the
+   production trim 0.7 s, each static-transition run 0.3 to 0.5 s, the
+   untrimmed full test 0.2 s). The weights now come from the AC run of
+   piert.capacitance, the noise transient stops at 100 ns, and numpy no
+   longer starts a thread a core. The search stays as it was. Over the 50
+   instances at tt (signoff sim, two runs at a time) a run took 10.4 to
+   14.6 s (median 12.2 s) before and 5.8 to 9.7 s (median 7.3 s) after, of
+   which the block runs took 4.7 to 7.8 s. Every trim code, flag and verdict
+   stayed the same, and 26 instances moved a direct INL or DNL figure by one
+   step of the 1/64 LSB transition grid. What is left is about 3 s for the
+   two-step search, 1.5 s for the noise, 0.8 s for the AC run and 1.5 s for
+   Icarus.
 
 Sign-off run time
    The first whole run with the model, the self-test and the flow took 2453 s

@@ -132,3 +132,14 @@ def test_offset_search_is_short_at_the_trim_point_and_widens_at_its_bound():
     assert [line.strip() for line in lines if "repeat" in line] == ["repeat 2", "repeat 5"]
     assert "let floor = center - 0.001" in lines
     assert any(line.strip() == "let floor = center - 0.004" for line in lines)
+
+
+@pytest.mark.parametrize("given, expected", [(None, "1"), ("3", "3")])
+def test_piert_holds_openblas_to_one_thread_unless_told(given, expected):
+    environment = {key: value for key, value in os.environ.items() if key != "OPENBLAS_NUM_THREADS"}
+    if given:
+        environment["OPENBLAS_NUM_THREADS"] = given
+    done = subprocess.run([sys.executable, "-c", "import benches.bist, os; print(os.environ['OPENBLAS_NUM_THREADS'])"],
+                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == expected

@@ -84,7 +84,11 @@ and the top plate's attenuation from a transient of the drivers and the
 extracted array, the offset at 27 C and 1.8 V and at the two points that bound
 its drift from searches through a real sample-to-convert sequence, the trim
 bank's weights from its charge-domain reading, and the noise from the
-comparator's .noise estimate on the nominal instance. The conversion bench
+comparator's .noise estimate on the nominal instance. The bist bench reads the
+bit weights, the attenuation and the bank's weights instead from the
+netlist's capacitances, in one AC run (`piert/capacitance.py`), because a
+transient of those steps only reads back capacitor ratios. The dnl bench
+keeps its transient, which also sees the drivers. The conversion bench
 compares the model's codes with the transistors' at each corner, and in the
 same ngspice process as its offset searches it finds the nominal instance's
 in-situ trip points at the corner.
