@@ -4,6 +4,12 @@ PYTHON ?= python3
 CONFIGS := signoff/piert.toml signoff/cdac_array.toml
 BUILD := build
 
+# make trim reads CORNER and TEMP from the command line. Make would export them to every
+# recipe and hand them to sub-makes, and iverilog takes TEMP for its temporary folder,
+# so neither reaches a tool.
+unexport TEMP CORNER
+MAKEOVERRIDES := $(filter-out TEMP=% CORNER=%,$(MAKEOVERRIDES))
+
 .PHONY: typical test build rtl array layout picture unit signoff drift crossings trim bist datasheet clean
 
 # The codes come from the bench's own log. signoff's exit status follows every
@@ -62,13 +68,20 @@ signoff:
 	done; \
 	exit $$status
 
+# The shell's times builtin counts every process that it and its children waited for,
+# the simulators included. It writes to a file, because in a pipe it would run in a
+# subshell and count nothing.
 test:
 	@start=$$(date +%s); status=0; \
 	$(MAKE) --no-print-directory build unit signoff || status=1; \
 	$(PYTHON) tools/datasheet.py --out $(BUILD)/datasheet || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
-	echo; echo "make test took $$(( $$(date +%s) - start )) s"; \
+	mkdir -p $(BUILD); times > $(BUILD)/test_times.txt; \
+	echo; echo "make test took $$(( $$(date +%s) - start )) s of wall time and $$($(CPU_MINUTES) $(BUILD)/test_times.txt) CPU minutes (user plus system)"; \
 	exit $$status
+
+# the four fields of times (shell and children, user and system) as minutes
+CPU_MINUTES := awk '{ for (i = 1; i <= NF; i++) { split($$i, part, "m"); total += part[1] * 60 + part[2] } } END { printf "%.1f", total / 60 }'
 
 # SWEEPS
 

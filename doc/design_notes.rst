@@ -219,6 +219,16 @@ Typical run for a new user
    level with its code from the bench's own log and decides its exit on
    whether the conversion ran.
 
+Trim target in a fresh clone
+   ``make trim CORNER=ss TEMP=-40`` stopped in a fresh clone with "Error
+   opening temporary file -40/...". Make exports command-line variables to
+   every recipe and passes them on to sub-makes, and iverilog, the first tool
+   of the build, takes TEMP for its temporary folder. It worked only once
+   build/ held the logic. The Makefile now unexports TEMP and CORNER and drops
+   them from the sub-makes' overrides, and tests/test_make_environment.py
+   runs the target in a copy of the project with every tool replaced by a
+   stub that records its environment.
+
 Sinking source in the power figure
    The analog power clipped the VCM source's mean power at zero when it sank
    charge (0.036 uW at tt). A sinking source stands for a buffer that burns

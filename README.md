@@ -175,8 +175,9 @@ about half an hour on eight cores.
 
 `make test` builds the logic and checks the generated array netlist, runs the
 pytest tests of the measurement code, runs `signoff run` whole on
-`signoff/piert.toml` and `signoff/cdac_array.toml`, prints `signoff/pending` and
-its own run time, and fails on SIGNOFF FAIL or ERROR. `.ci/run` installs what it
+`signoff/piert.toml` and `signoff/cdac_array.toml`, prints `signoff/pending`,
+its wall time and the CPU minutes of everything that it ran, simulators
+included, and fails on SIGNOFF FAIL or ERROR. `.ci/run` installs what it
 needs and calls it.
 
 ## Required tools
