@@ -16,9 +16,14 @@ def netlist():
         ".subckt piert_cdac_array top b0 b1 b2 b3 b4 b5 b6 b7 bd vss",
         "",
         "* UNITS",
-        "* 4 x 4 um units vary by 0.7% each against the kit's 2.8% over the square",
-        "* root of the area, which holds the mid-code DNL near 0.11 LSB sigma. 256 of",
-        "* them give about 9 pF. The capm plate (c0) is on top so the met3 plate,",
+        "* 256 units of 4 x 4 um give about 9 pF. The sign-off loads the kit's",
+        "* combined models, where cap_mim_m3_1 varies by 0.47% over the square root",
+        "* of the area, 0.11% a unit. That computes to 0.018 LSB sigma of mid-code",
+        "* DNL, and the array bench read 0.030 LSB on the worst of 20 seeded",
+        "* extracted instances in the sign-off run. The kit's older per-device model",
+        "* file says 2.8%, 0.7% a unit, which computes to 0.11 LSB sigma at mid-code",
+        "* and about 0.3 LSB on the worst of 60 instances, still inside the",
+        "* specification's 0.5 LSB. The capm plate (c0) is on top so the met3 plate,",
         "* which sees the substrate, hangs on a driven bit line.",
     ]
     for bit in range(BITS - 1, -1, -1):
