@@ -193,3 +193,110 @@ def test_offset_plot_reads_seeded_runs_only(tmp_path):
     caption = datasheet.plot_offset(run, tmp_path / "offset.png")
     assert caption and (tmp_path / "offset.png").stat().st_size > 0
     assert datasheet.plot_offset(tmp_path / "empty", tmp_path / "none.png") is None
+
+
+# STATUS AND WHERE OF EACH ROW
+
+CONFIG = {
+    "corner": [{"name": "tt_27C_1v80"}, {"name": "ss_n40C_1v62"}],
+    "bench": [
+        {"name": "trim", "command": "python3 -m benches.trim"},
+        {"name": "settling", "deck": "benches/settling.sp"},
+        {"name": "logic", "command": "python3 -m benches.logic", "no_corners": "logic only"},
+        {"name": "flow", "command": "python3 -m benches.flow", "no_corners": "its own Liberty corners"},
+    ],
+    "spec": [
+        {"name": "offset_untrimmed", "figure": "trim.offset_untrimmed_lsb", "stretch": True, "samples": 20},
+        {"name": "sampling_settling", "figure": "settling.error_lsb", "max": 0.25},
+        {"name": "logic_bench", "figure": "logic.failures", "max": 0},
+        {"name": "flow_violations", "figure": "flow.route_violations", "max": 0},
+        {"name": "flow_setup_slack", "figure": "flow.setup_slack_ns", "min": 0},
+        {"name": "flow_hold_slack", "figure": "flow.hold_slack_ns", "min": 0},
+    ],
+}
+FLOW_CONFIG = """export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+"""
+
+
+def rows_of(tmp_path, monkeypatch, flow_config=FLOW_CONFIG):
+    (tmp_path / "config.mk").write_text(flow_config)
+    monkeypatch.setattr(datasheet, "FLOW_CONFIG", tmp_path / "config.mk")
+    run = tmp_path / "run"
+    (run / "spec" / "settling" / "ss_n40C_1v62").mkdir(parents=True)
+    (run / "spec" / "settling" / "ss_n40C_1v62" / "cells.spice").write_text("* piert_cdac_array, extracted by Magic\n")
+    report = {
+        "figures": {"spec.offset_untrimmed": 0.3169, "spec.sampling_settling": 0.0002, "spec.logic_bench": 0,
+                    "spec.flow_violations": 0, "spec.flow_setup_slack": 215.7, "spec.flow_hold_slack": 0.256},
+        "checks": {"spec": {
+            "items": [
+                {"name": "sampling_settling", "status": "pass", "text": "0.0002 LSB (at most 0.25) at ss_n40C_1v62"},
+                {"name": "logic_bench", "status": "pass", "text": "0 checks (at most 0) at tt_27C_1v80"},
+                {"name": "flow_violations", "status": "pass", "text": "0 violations (at most 0) at tt_27C_1v80"},
+                {"name": "flow_setup_slack", "status": "pass", "text": "215.7 ns (at least 0) at tt_27C_1v80"},
+                {"name": "flow_hold_slack", "status": "pass", "text": "0.256 ns (at least 0) at tt_27C_1v80"},
+            ],
+            "notes": ["stretch row offset_untrimmed, measured on the schematic: 0.3169 LSB (no limit) at"
+                      " tt_27C_1v80 sample 1; 60 values from 0.0264 to 1.733"],
+        }},
+    }
+    table = datasheet.row_table("piert", CONFIG, run, report, [])
+    return {line[0].split(" (")[0]: line for line in table}
+
+
+def test_stretch_verdicts_leave_the_netlist_to_source():
+    report = {"checks": {"spec": {"items": [], "notes": [
+        "stretch row dnl_stretch, met on the schematic: 0.0469 LSB (at most 0.3) at tt_27C_1v80 sample 12",
+        "stretch row offset_untrimmed, measured on the schematic: 0.3169 LSB (no limit) at tt_27C_1v80 sample 1",
+        "stretch row power_stretch, missed on the schematic: 3.3 uW (at most 3) at ff_85C_1v98",
+        "stretch row other_stretch, met: 1 (at most 2) at tt_27C_1v80",
+    ]}}}
+    found = datasheet.verdicts(report)
+    assert found["dnl_stretch"][0] == "stretch, met"
+    assert found["offset_untrimmed"][0] == "stretch, measured"
+    assert found["power_stretch"][0] == "stretch, missed"
+    assert found["other_stretch"][0] == "stretch, met"
+    assert "schematic" not in " ".join(status for status, _ in found.values())
+
+
+def test_model_row_says_model_in_source_and_only_the_verdict_in_status(tmp_path, monkeypatch):
+    row = rows_of(tmp_path, monkeypatch)["offset_untrimmed"]
+    assert row[5] == "tt_27C_1v80 sample 1"
+    assert row[7] == "model"
+    assert row[9] == "stretch, measured"
+
+
+def test_flow_timing_sits_at_its_liberty_corners_and_logic_at_none(tmp_path, monkeypatch):
+    rows = rows_of(tmp_path, monkeypatch)
+    liberty = "sky130_fd_sc_hd ss_n40C_1v60 and ff_n40C_1v95 Liberty"
+    assert rows["flow_setup_slack"][5] == liberty
+    assert rows["flow_hold_slack"][5] == liberty
+    assert rows["flow_violations"][5] == "no corner"
+    assert rows["logic_bench"][5] == "no corner"
+    # a bench with corners keeps signoff's
+    assert rows["sampling_settling"][5] == "ss_n40C_1v62"
+    assert rows["sampling_settling"][7] == "schematic, piert_cdac_array extracted"
+
+
+def test_liberty_corners_follow_the_flow_configuration(tmp_path, monkeypatch):
+    swapped = FLOW_CONFIG.replace("ss_n40C_1v60", "ss_100C_1v60").replace("ff_n40C_1v95", "ff_n40C_1v76")
+    rows = rows_of(tmp_path, monkeypatch, swapped)
+    assert rows["flow_setup_slack"][5] == "sky130_fd_sc_hd ss_100C_1v60 and ff_n40C_1v76 Liberty"
+
+
+@pytest.mark.parametrize("text", [
+    "export CORNERS = slow fast\nexport SLOW_LIB_FILES = $(KIT_LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib\n",
+    "export SLOW_LIB_FILES = $(KIT_LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib\nexport FAST_LIB_FILES = fast\n",
+    "",
+])
+def test_flow_configuration_without_both_liberty_files_fails(tmp_path, text):
+    (tmp_path / "config.mk").write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.liberty_corners(tmp_path / "config.mk")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.liberty_corners(tmp_path / "missing.mk")
+
+
+def test_project_flow_configuration_is_read():
+    assert datasheet.liberty_corners() == "sky130_fd_sc_hd ss_n40C_1v60 and ff_n40C_1v95 Liberty"

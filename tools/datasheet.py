@@ -36,6 +36,14 @@ LOGIC_SOURCES = {
 
 ITEM_WHERE = re.compile(r"\) at (.+?)(?:;|$)")
 STRETCH_NOTE = re.compile(r"^stretch row (\w+), ([^:]+): (.*)$")
+# signoff adds this to a verdict whenever a block is a schematic; Source says what made the figure
+ON_SCHEMATIC = " on the schematic"
+
+# The flow times the logic at its own Liberty corners, and its other rows and the logic's
+# see no corner at all, whatever corner signoff files them under.
+FLOW_CONFIG = ROOT / "flow" / "config.mk"
+LIBERTY_FILES = re.compile(r"^export (SLOW|FAST)_LIB_FILES = \S*/(sky130_fd_sc_hd)__(\w+)\.lib$", re.M)
+TIMED_FIGURES = ("flow.setup_slack_ns", "flow.hold_slack_ns")
 
 
 class DatasheetError(Exception):
@@ -98,6 +106,8 @@ def verdicts(report):
         match = STRETCH_NOTE.match(note)
         if match:
             name, said, text = match.groups()
+            if said.endswith(ON_SCHEMATIC):
+                said = said[:-len(ON_SCHEMATIC)]
             found[name] = ("stretch, " + said, text)
     return found
 
@@ -147,6 +157,29 @@ def source_of(config_name, row, run):
     if config_name == "cdac_array":
         return "extracted layout"
     return netlist_source(run_folders(run, bench))
+
+
+def liberty_corners(path=None):
+    """The flow's slow and fast Liberty corners, from its configuration."""
+    path = FLOW_CONFIG if path is None else path
+    try:
+        found = {side: (library, corner) for side, library, corner in LIBERTY_FILES.findall(pathlib.Path(path).read_text())}
+    except OSError as error:
+        raise DatasheetError(f"no flow configuration: {error}") from None
+    if set(found) != {"SLOW", "FAST"}:
+        raise DatasheetError(f"{path} does not name one slow and one fast Liberty file")
+    return f"{found['SLOW'][0]} {found['SLOW'][1]} and {found['FAST'][1]} Liberty"
+
+
+def where_text(config, row, where, flow_config=None):
+    """Where the figure was made: the run's corner, or for a bench without corners what it saw."""
+    bench = row["figure"].split(".")[0]
+    entries = [entry for entry in config.get("bench", []) if entry.get("name") == bench]
+    if not entries or "no_corners" not in entries[0]:
+        return where
+    if row["figure"] in TIMED_FIGURES:
+        return liberty_corners(flow_config)
+    return "no corner"
 
 
 def runs_text(config, row):
@@ -366,7 +399,7 @@ def row_table(config_name, config, run, report, values):
             limit_text(row),
             figure_text(value) if value is not None else "none",
             row.get("unit", ""),
-            where.group(1) if where and value is not None else "",
+            where_text(config, row, where.group(1)) if where and value is not None else "",
             spread_text(values, name),
             source_of(config_name, row, run),
             runs_text(config, row),
@@ -408,9 +441,11 @@ def render(sections, stamp, plots):
         " the schematic (blocks simulated from their SPICE netlists, with the blocks named as"
         " extracted taken from the layout with capacitance only), the extracted layout, the"
         " real-number model (its parameters taken from block runs of the same bench at the same"
-        " corner and sample), or the logic. Runs names the row's bench with its corners and"
-        " seeded samples, and Spread gives the least and greatest value that they printed. A row"
-        " marked pending is on signoff/pending with its reason.",
+        " corner and sample), or the logic. Where gives the corner and sample of the figure, and"
+        " for the logic's rows the Liberty corners that the flow timed, or no corner. Runs names"
+        " the row's bench with its corners and seeded samples, and Spread gives the least and"
+        " greatest value that they printed. Status is the row's verdict, and a row marked"
+        " pending is on signoff/pending with its reason.",
         "",
     ]
     for title, config_name, rows, faults, verdict in sections:
