@@ -142,11 +142,17 @@ def block_runs(env):
     and bank weights from the netlist's capacitances, the offset search and the noise, each
     one ngspice run."""
     nominal = model.nominal_environment(env)
+    spent = [bench.cpu_seconds()]
     found = capacitance.measure(nominal, bank.TRIM_POINT)
     print("\n".join(capacitance.describe(found)))
     dac = capacitance.dac_from(found, env.vref)
+    spent.append(bench.cpu_seconds())
     offset_values = offsets(nominal, dac.weights[-1], capacitance.bank_from(found, env.vref))
+    spent.append(bench.cpu_seconds())
     noise = model.comparator_noise(env, bank.TRIM_POINT)
+    spent.append(bench.cpu_seconds())
+    print("block runs: " + ", ".join(f"{name} {later - earlier:.1f} s" for name, earlier, later in
+                                     zip(("capacitances", "offset search", "noise"), spent, spent[1:])) + " of CPU")
     return model.parameters(env, dac, offset_values, noise, bank.TRIM_POINT)
 
 

@@ -143,7 +143,7 @@ def describe(capacitances):
     return [
         "capacitance to the top plate: " + ", ".join(f"b{bit} {value * 1e15:.3f}" for bit, value in enumerate(capacitances.bits))
         + f", bd {capacitances.dummy * 1e15:.3f} fF",
-        "bank: " + ", ".join(f"{value * 1e15:.3f}" for value in capacitances.bank)
-        + f" fF; top plate {capacitances.top * 1e15:.2f} fF",
+        "trim bank to the top plate: " + ", ".join(f"{value * 1e15:.3f}" for value in capacitances.bank)
+        + f" fF; the top plate's whole load {capacitances.top * 1e15:.2f} fF",
     ]
 
