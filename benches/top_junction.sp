@@ -61,6 +61,12 @@ xdut vin vtest test sample convert 0 0 0 0 0 0 0 d7 cmp_clk 0 0 0 0 t4 cmp vcm v
 
 .control
 tran 5n 19.5833u
+* Between convert rising (h29) and the first decision (h30) of the full-scale
+* conversion, the bit lines fall before the MSB rises and the top plate dips
+* for a few ns.
+meas tran top_dip min v(xdut.top) from=12.0833u to=12.5u > /dev/null
+let top_dip_mv = top_dip*1e3
+print top_dip_mv
 set wr_singlescale
 set wr_vecnames
 wrdata top_junction.txt v(vin_source) v(sample) v(convert) v(xdut.top) v(xdut.ref)
