@@ -4,17 +4,19 @@
 * The top switch and its copy on ref take the first two stages and the bottom
 * switches the last two, so both plates are open before any bottom switch
 * starts to open, and the sampled charge does not depend on the input.
-* drives both top PMOS gates and the next stage (about 75 fF)
-xi1n early_n sample vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* drives both top PMOS gates, about 70 fF each as charge over the swing at tt,
+* six times what 9/0.35 um gates took, and the next stage. Its input loads the
+* logic's sample output with about 25 fF.
+xi1n early_n sample vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
 * twice the NMOS width for equal edges
-xi1p early_n sample vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* drives both top NMOS gates and the slow stage (about 30 fF)
-xi2n early_p early_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xi1p early_n sample vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 as=6.96 ad=6.96 ps=48.58 pd=48.58
+* drives both 10 um top NMOS gates and the slow stage (about 50 fF)
+xi2n early_p early_n vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 * twice the NMOS width for equal edges
-xi2p early_p early_n vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-* 2 um channels stretch this stage. Both top gates are within 2% of their rail
-* 0.61 ns (ff) and 1.73 ns (ss) before the first bottom gate leaves its rail,
-* against 0.24 and 0.65 ns with 1 um channels.
+xi2p early_p early_n vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
+* 2 um channels stretch this stage, so both top gates are within 2% of their
+* rail 0.61 ns (ff) and 1.75 ns (ss) before the first bottom gate leaves its
+* rail (sample_lead bench).
 xi3n hold early_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * twice the NMOS width for equal edges
 xi3p hold early_p vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -28,23 +30,26 @@ xi5n late_n late_p vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.
 xi5p late_n late_p vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.4 pd=7.4
 
 * TOP SWITCH
-* The PMOS carries the top plate at VCM = 0.9 V, where the LVT NMOS is nearly
-* off at ss, -40 C, 1.62 V. Its n-well is tied to vdda, never to vcm, because
-* the top plate rises to about 1.5 V during the first trial and would
-* forward-bias a well held at vcm.
-* 9 um gives 2.9 kohm at ss, -40 C, 1.62 V with the body effect of the vdda
-* well, a fifth of the 15 kohm sampling budget against 10.4 pF
-xtp top early_n vcm vdda sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 as=2.61 ad=2.61 ps=18.58 pd=18.58
-* a third of the PMOS width, conducts at tt and ff and takes back part of the PMOS's channel charge
-xtn top early_p vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* Its n-well is tied to vdda, never to vcm, because the top plate rises to
+* about 1.5 V during the first trial and would forward-bias a well held at vcm.
+* At ff, 85 C and 1.62 V the gate then sits only 0.15 V above the top plate, so
+* the PMOS is long to keep its leakage off the held charge. Both halves conduct
+* at VCM = 0.9 V at ss, -40 C, 1.62 V, 6.7 kohm together, which leaves the
+* sampling path at about 14 of its 15 kohm against 10.4 pF.
+* LVT, 12.4 kohm at ss, -40 C, 1.62 V with the body effect of the vdda well, and
+* 0.12 nA at ff, 85 C, 1.62 V with the top plate at 1.47 V
+xtp top early_n vcm vdda sky130_fd_pr__pfet_01v8_lvt w=23 l=1.5 as=6.67 ad=6.67 ps=46.58 pd=46.58
+* LVT, 14.4 kohm at ss, -40 C, 1.62 V, where narrower devices lose most of
+* their conduction (102 kohm at 3 um); leaks 4 pA with the top plate at 0.33 V
+xtn top early_p vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * HELD PLATE SWITCH
 * An exact copy of the top switch on the same two gate nets, so ref opens at
 * the same instant and takes the same channel charge and kick as the top plate.
 * copy of xtp
-xrp ref early_n vcm vdda sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 as=2.61 ad=2.61 ps=18.58 pd=18.58
+xrp ref early_n vcm vdda sky130_fd_pr__pfet_01v8_lvt w=23 l=1.5 as=6.67 ad=6.67 ps=46.58 pd=46.58
 * copy of xtn
-xrn ref early_p vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xrn ref early_p vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * BOTTOM SWITCHES
 * LVT pairs with the PMOS twice as wide peak at 16.4 kohm um near 0.83 V (ss,

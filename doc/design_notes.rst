@@ -111,11 +111,100 @@ Trim bench run time on the larger circuit
 Top switch leakage at fast, hot and low supply
    The crossings run found top_plate_droop at 2.37 LSB at ff, 85 C and 1.62
    V with the input at 0 V (doc/crossings.rst). The MSB trial lifts the top
-   plate to 1.47 V, and the 9 um LVT top switch, whose gate is only 0.15 V
-   above it at 1.62 V, leaks about 2 mV/us, while ref stays at vcm. At 1.98 V
-   the same corner reads 0.0004 LSB. A stacked or longer top switch must
-   still keep the sampling path under 15 kohm at ss, and this is not mended
-   yet, so the case is held open on the pending list.
+   plate to 1.47 V, and the 9/0.35 um LVT PMOS of the top switch, whose gate
+   is only 0.15 V above it, leaked 18.4 nA there (top_switch bench) while ref
+   stayed at vcm. With the ff corner's low capacitors the droop was 2.65 LSB
+   (top_junction bench, ff_85C_1v98 at 1.62 V). The plate is then about 8.8
+   pF, so the row's 0.05 LSB over the 6.7 us that the bench reads allows
+   about 0.3 nA, not the 0.4 nA that 9.5 pF gives.
+
+   The plan's review had struck a standard-threshold PMOS, a stacked pair and
+   a pumped gate on operating points. We compared the two ways that it left,
+   and a longer variant of the first, on the top_switch bench (the sampler
+   alone: resistance at ss_n40C_1v62, leakage at ff_85C_1v98 at 1.62 V), the
+   top_junction bench at ff_85C_1v98 at 1.62 V, the settling bench at
+   ss_n40C_1v62 and the conversion bench at ff_85C_1v98, the last three with
+   the extracted array:
+
+   ======================  ========  =======  =========  ========  ==========
+   Top switch              R at ss   Leakage  Droop      Settling  trip_mid
+                           (kohm)    (nA)     (LSB)      (LSB)     at ff (mV)
+   ======================  ========  =======  =========  ========  ==========
+   PMOS 9/0.35, NMOS 3     2.71      18.4     2.65       0.0002    -0.016
+   the same, VCM 0.75 V    2.15      0.27     0.046      0.0001    not run
+   PMOS 23/1, NMOS 3       7.72      0.24     0.046      0.0009    -0.047
+   PMOS 23/1.5, NMOS 10    6.66      0.12     0.022      0.0005    -0.234
+   ======================  ========  =======  =========  ========  ==========
+
+   - Both ways of the plan pass the row, but with under a tenth of its limit
+     to spare. The leakage grows by about half for every 15 mV that the top
+     plate rises, and a trim code below mid-code raises the plate by up to
+     14 mV.
+   - The 23/1 um PMOS with the 3 um NMOS gives 7.7 kohm, which takes the
+     sampling path (source, mux, bottom switches, top switch, VCM source) to
+     its whole 15 kohm budget.
+   - A longer channel cuts the leakage for a given resistance. At 1.5 um the
+     product of the two is about 0.7 of that at 1 um, and 2 um gains little
+     more (operating points of the PMOS alone on the kit's models).
+   - The 3 um LVT NMOS hardly conducts at ss (102 kohm), while 10 um gives
+     14.4 kohm, because the kit's LVT NMOS loses most of its conduction below
+     about 5 um (operating points of the NMOS alone). With the input at 1.2 V
+     (top plate at 0.33 V) the NMOS leaks a few pA, so it can carry half of
+     the sampling current without adding to the droop.
+   - VCM at 0.75 V slows comparator_resolve at ss from 33.2 to 61.2 ns,
+     deepens the top plate's dip at the start of a full-scale conversion at
+     ss from -57 to -207 mV, and moves the operating point of every bench and
+     the datasheet. It was not taken.
+
+   The top switch is now an LVT PMOS of 23/1.5 um beside an LVT NMOS of 10/0.15
+   um, and the held plate's switch is the same copy on the same gate nets.
+   top_plate_droop_low_supply, a row of our own at ff_85C_1v98 with vdd at
+   1.62 V, keeps the case in CI at 0.022 LSB. The ff, 85 C, 1.62 V crossing
+   with typical capacitors reads 0.019 LSB, and top_plate_droop reads
+   0.00036, 0.00011 and 0.00022 LSB at tt, ss and ff. sampling_settling at ss
+   reads 0.0005 LSB, with the path at about 14 kohm.
+
+   The larger channel charge costs trip-point margin, since the held plate's
+   copy does not cancel all of it. The conversion bench on the nominal
+   instance reads trip_mid at -0.078, -0.016 and -0.234 mV at tt, ss and ff
+   (-0.016 mV at each before), trip_quarter_code16 at 0.000, 0.031 and
+   -0.188 mV, and trip_spread at 0.250, 0.250 and 0.218 mV. On the first
+   four seeded samples at ff the trim bench's ideal codes fell by 0.07 to
+   0.14 codes, trim_centre moved from 4.27 to 26.90 to 4.11 to 26.81, and the
+   largest offset_drift rose from 0.36 to 0.42 mV. The longer
+   PMOS and the wider NMOS each move trip_mid at ff (-0.078 mV with the NMOS
+   at 3 um, -0.141 mV with the PMOS at 1 um). We kept both for the droop and
+   path margins, and the trip rows keep more than half of their window.
+
+   The top plate dips to -57.1 mV at ss, -40 C for a few ns when a full-scale
+   input starts converting, because the bit lines fall before the MSB rises.
+   With the new switch it dips to -55.4 mV (top_dip_mv of the top_junction
+   bench at ss_n40C_1v62, input 1.2 V), so the switch does not change it. No
+   row reads it, since the droop is read from the first decision.
+
+Sample clock order with the long top switch
+   The two 23/1.5 um PMOS gates take about six times the charge of the 9/0.35
+   um ones on early_n. With the first stage left at 2/4 um and the PMOS at
+   23/1 um, the lead of the top PMOS gates fell from 0.66 to 0.54 ns at ff and
+   from 1.80 to 1.53 ns at ss. The first stage is now 12/24 um and the second
+   1.68/3.36 um for the 10 um NMOS gates. The sample_lead bench reads these
+   leads (top PMOS and top NMOS gate within 2% of their rail before the first
+   bottom gate leaves its rail, 0.9 V input):
+
+   ======  ===================  ================
+   Corner  Before (PMOS, NMOS)  Now (PMOS, NMOS)
+   ======  ===================  ================
+   tt      1.03, 0.98 ns        0.99, 0.98 ns
+   ss      1.80, 1.73 ns        1.76, 1.75 ns
+   ff      0.66, 0.61 ns        0.63, 0.61 ns
+   ======  ===================  ================
+
+   The bench gives the 0.61 and 1.73 ns of the note above on the old
+   circuit. The larger first stage puts about 25 fF on the logic's sample
+   output (gate charge over the swing at tt), against the 10 fF output load
+   of the logic's flow. The early
+   stages' switching raises the analog power at tt from 1.86 to 1.92 uW and
+   at ff from 3.31 to 3.82 uW (conversion bench).
 
 Array layout
 ------------

@@ -312,8 +312,8 @@ sign-off bench.
        clocked through all eight decisions, from just before the first
        decision to the last.
      - top_junction bench (top_plate_droop row): 0.0004 LSB or less at tt,
-       ss and ff; 2.37 LSB at the ff, 85 C, 1.62 V crossing, held open on
-       signoff/pending
+       ss and ff; 2.37 LSB at the ff, 85 C, 1.62 V crossing, mended in case
+       36
    * - 22
      - The sample clock chain loses its order. A top switch sized for 15
        kohm against 10.4 pF, with its copy on the same phase, loads the
@@ -323,9 +323,10 @@ sign-off bench.
      - serious
      - The early stages grow with the switches and the slow stage's
        channels go to 2 um. Both top gates reach their rail 0.61 ns (ff) and
-       1.73 ns (ss) before the first bottom gate leaves its rail, measured on
-       an own deck with the extracted array.
-     - settling bench at ss; conversion bench at every corner
+       1.73 ns (ss) before the first bottom gate leaves its rail, with the
+       extracted array.
+     - settling bench at ss; conversion bench at every corner; sample_lead
+       bench at every corner
    * - 23
      - A held plate drawn outside the array would not be extracted. It
        would lack the top plate's 179 fF of parasitic (1.7%), sit on another
@@ -490,3 +491,54 @@ at k LSB where the self-test expects them, and the drift plane, which stays
 within 0.16 mV of every point of the nine-point sweep. Of the 13 single-change
 copies of the RTL, only that of case 35 passed the logic bench (two more passed
 but change no verdict).
+
+Review of the top switch
+------------------------
+
+After the crossings run, a reviewer who had not worked on the circuit read
+the specification, the plan's step for the top switch and the circuit as
+built, and checked the ways to mend the top switch on operating points of the
+kit's models. No sign-off bench was run in the review. The figures in the
+Covered by column come from the benches named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - Two ways to the leakage cannot work. A standard-threshold PMOS of
+       9/0.35 um leaves the sampling path on the NMOS at ss, -40 C, 1.62 V,
+       and two LVT devices in series leak 3.8 nA at ff, 85 C, 1.62 V against
+       the 0.4 nA that the row allows. A gate pumped beyond vdda needs a new
+       self-biased circuit.
+     - serious
+     - An LVT PMOS of about 23/1 um or VCM at 0.75 V. Both passed with under
+       a tenth of the row to spare at the ff corner's low capacitors, so the
+       PMOS is 23/1.5 um and the NMOS beside it 10/0.15 um, which conducts
+       at ss (doc/design_notes.rst, Circuits).
+     - top_plate_droop_low_supply row: 0.022 LSB; sampling_settling at ss:
+       0.0005 LSB; the crossings' top_junction and settling benches
+   * - 37
+     - The longer switch loads early_n several times more, so the bottom
+       gates start to open earlier against the top gates, and the sampled
+       charge depends on the input.
+     - moderate
+     - The chain's first stage grows with the switch (12/24 um) and the
+       second with the NMOS (1.68/3.36 um).
+     - sample_lead bench at every corner: at least 0.61 ns (ff), 0.98 ns
+       (tt) and 1.75 ns (ss)
+   * - 38
+     - VCM is written as 0.9 V in six places, eight with the sample_lead
+       and top_switch decks. If it moved and one were missed,
+       comparator_resolve and the droop rows would be measured at the old
+       common mode.
+     - moderate
+     - None needed while VCM stays at 0.9 V, since the mend keeps it. A
+       change of VCM must first set it in one place that every deck, the
+       bench helpers and the datasheet read.
+     - none
