@@ -166,9 +166,11 @@ Top switch leakage at fast, hot and low supply
 
    The larger channel charge costs trip-point margin, since the held plate's
    copy does not cancel all of it. The conversion bench on the nominal
-   instance reads trip_mid at -0.078, -0.016 and -0.234 mV at tt, ss and ff
-   (-0.016 mV at each before), trip_quarter_code16 at 0.000, 0.031 and
-   -0.188 mV, and trip_spread at 0.250, 0.250 and 0.218 mV. On the first
+   instance reads trip_mid at -0.078, -0.016 and -0.234 mV at tt, ss and ff,
+   trip_quarter_code16 at 0.000, 0.031 and -0.188 mV, and trip_spread at
+   0.250, 0.250 and 0.218 mV. Before, the sign-off run in README read
+   trip_mid at -0.016 mV and trip_quarter at 0.094, 0.031 and 0.063 mV, and
+   the same bench on the old switch at ff read -0.016 and 0.063 mV. On the first
    four seeded samples at ff the trim bench's ideal codes fell by 0.07 to
    0.14 codes, trim_centre moved from 4.27 to 26.90 to 4.11 to 26.81, and the
    largest offset_drift rose from 0.36 to 0.42 mV. The longer
