@@ -20,3 +20,5 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 [all_inputs]
 # OUTPUTS
 set_output_delay -clock clk [expr 0.2 * $period] [all_outputs]
 set_load 0.01 [all_outputs]
+# the sampler's first clock stage, about 25 fF of gate
+set_load 0.03 [get_ports sample]
