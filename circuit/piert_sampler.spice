@@ -27,7 +27,7 @@ xi4p late_p hold vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.
 * drives the nine bottom PMOS gates, about 17 um at 0.35 um (about 75 fF)
 xi5n late_n late_p vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 * twice the NMOS width for equal edges
-xi5p late_n late_p vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.4 pd=7.4
+xi5p late_n late_p vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
 
 * TOP SWITCH
 * Its n-well is tied to vdda, never to vcm, because the top plate rises to

@@ -448,7 +448,7 @@ and no transistor bench was run.
        fix
    * - 33
      - The DNL window is not exact. A code 1 + d LSB wide fails the DNL
-       detector at 2 of 10 ramp phases for |d| = 0.3, 6 of 10 for 0.4 and 8
+       detector at 2 of 10 ramp phases for d = 0.3 either way, 6 of 10 for 0.4 and 8
        of 10 for 0.45, while the direct computation passes it. Intervals of
        3, 4 and 5 samples pass every code within 0.25 LSB and fail every
        code at 0.5 LSB or more. Between them the ramp's phase decides.
