@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from benches import trim as trim_bench
+from piert import search as trim_bench
 from piert import bench, model, ngspice, trim as bank, verdict
 from piert.ramp import FLAGS
 from piert.waveform import read_table

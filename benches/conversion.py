@@ -2,8 +2,7 @@
 
 import os
 
-from benches import trim as trim_bench
-from piert import bench, codes, logic, model, ngspice, power, trim as trim_bank
+from piert import bench, codes, logic, model, ngspice, power, search, trim as trim_bank
 from piert.waveform import WaveformError, crossings, read_table, value_at
 
 RESET_RELEASE = 2.2e-6
@@ -74,6 +73,9 @@ def deck(env, logic_subcircuit, code=trim_bank.MID):
         "",
         # KLU reads the same codes as the default solver for nine tenths of the time
         ".options klu",
+        # Saving only the table's vectors reads the same codes and power as saving every
+        # node. Steps of 5 ns moved the power by 0.2%.
+        f".save {' '.join(SAVED + list(bench.SUPPLY_COLUMNS))}",
         f".tran 2n {stop:.12g}",
         ".control",
         "run",
@@ -116,11 +118,25 @@ def model_codes(env, code):
     """The model's codes at the bench levels, with parameters from this run's own block runs,
     and the in-situ trip points of the nominal instance from the same searches."""
     dac = model.dac_weights(env)
-    offsets, trips = model.offsets(env, dac.weights[-1], in_situ=not env.seed)
+    offsets, trips, points = model.offsets(env, dac.weights[-1], in_situ=not env.seed)
     noise = model.comparator_noise(env)
     parameters = model.parameters(env, dac, offsets, noise)
     levels = [codes.level_volts(level) for level in codes.LEVEL_CODES]
-    return model.level_codes(env.folder, parameters, levels, code), dac, parameters, trips
+    return model.level_codes(env.folder, parameters, levels, code), dac, parameters, trips, points
+
+
+def in_situ_lines(env, trips):
+    lines = [
+        f"in-situ trip points at {env.temp:g} C, {env.vdd:g} V, mid-code transition 127 to 128 at code 16:",
+        f"trip_mid_mv = {trips['mid16']:.4f}",
+    ]
+    lines += [f"trip_mid_code{code}_mv = {trips[f'mid{code}']:.4f}" for code in (0, trim_bank.TOP)]
+    lines += [f"trip_quarter_code{code}_mv = {trips[f'quarter{code}']:.4f}" for code in (0, trim_bank.MID, trim_bank.TOP)]
+    lines += [f"trip_pattern{pattern}_mv = {trips[f'pattern{pattern}']:.4f}" for pattern in search.PATTERNS]
+    spread = [trips["mid16"], trips["quarter16"], *(trips[f"pattern{pattern}"] for pattern in search.PATTERNS)]
+    lines.append(f"trip_spread_mv = {trim_bank.spread(spread):.4f}")
+    lines.append(f"hysteresis_mv = {trips['after_one'] - trips['mid16']:.4f}")
+    return lines
 
 
 def main():
@@ -141,7 +157,7 @@ def main():
     transistors_cpu = bench.cpu_seconds()
 
     # MODEL AT THE SAME LEVELS
-    modelled, dac, parameters, trips = model_codes(env, code)
+    modelled, dac, parameters, trips, points = model_codes(env, code)
     for line in model.describe(dac, env.vref):
         print(f"model {line}")
     for index in range(3):
@@ -154,8 +170,9 @@ def main():
         print(f"model level {level}.5 LSB: transistors {got}, model {other}")
     print(f"model_code_diff_max = {codes.code_error_max(measured, modelled)}")
     if not env.seed:
-        print("\n".join(trim_bench.in_situ_lines(env, trips)))
-    print(f"model block runs and in-situ searches: {bench.cpu_seconds() - transistors_cpu:.1f} s of CPU")
+        print("\n".join(in_situ_lines(env, trips)))
+    print(f"model block runs and in-situ searches: {points} search transients, "
+          f"{bench.cpu_seconds() - transistors_cpu:.1f} s of CPU")
     print(f"cpu_s = {bench.cpu_seconds():.1f}")
 
 

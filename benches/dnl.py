@@ -1,14 +1,13 @@
 """DNL of the model with the instance's own DAC weights from the drivers and the extracted array."""
 
-from benches import trim as trim_bench
-from piert import bench, model, trim
+from piert import bench, model, search, trim
 from piert.linearity import worst_dnl
 
 
 def static_parameters(env, dac):
     """No offset at any point and no noise. The bank's weights are written as zero, because at mid-code they drop out."""
     values = {f"trim_w{bit}": 0.0 for bit in range(trim.BITS)}
-    for index, (temp, vdd) in enumerate(trim_bench.offset_points()):
+    for index, (temp, vdd) in enumerate(search.offset_points()):
         values.update({f"offset{index}": 0.0, f"offset{index}_temp": temp, f"offset{index}_vdd": vdd})
     return model.parameters(env, dac, values, 0.0)
 

@@ -7,6 +7,7 @@ import subprocess
 import sys
 
 from piert import trim
+from piert.search import DRIFT_POINTS
 
 TEMPERATURES = (-40.0, 27.0, 85.0)
 SUPPLIES = (1.62, 1.8, 1.98)
@@ -101,7 +102,7 @@ def render(offsets_by_corner, netlists, pair, held):
         each = ", ".join(f"{found[corner][point]:+.3f} mV at {corner}" for corner in corners)
         bounds.append(f"- {describe(point)}: {each}")
     agreement = (
-        "The trim bench holds the same two points (DRIFT_POINTS in benches/trim.py)."
+        "The trim bench holds the same two points (DRIFT_POINTS in piert/search.py)."
         if sorted(held) == sorted(pair)
         else f"The trim bench still holds {' and '.join(describe(point) for point in held)}, which must be changed to these."
     )
@@ -148,9 +149,6 @@ def render(offsets_by_corner, netlists, pair, held):
 
 
 def main():
-    # imported here, so that the table's own functions need no bench
-    from benches.trim import DRIFT_POINTS
-
     offsets = {}
     netlists = None
     for out, command in RUNS.items():
@@ -177,7 +175,7 @@ def main():
     DOC.write_text(render(offsets, netlists, pair, DRIFT_POINTS))
     print(f"wrote {DOC.relative_to(ROOT)}; bounding points {describe(pair[0])} and {describe(pair[1])}")
     if sorted(pair) != sorted(DRIFT_POINTS):
-        sys.exit("make drift: DRIFT_POINTS in benches/trim.py differ from the sweep's bounding points")
+        sys.exit("make drift: DRIFT_POINTS in piert/search.py differ from the sweep's bounding points")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import re
 import subprocess
 from dataclasses import dataclass
 
-from piert import bench, ngspice, trim
+from piert import bench, ngspice, search, trim
 from piert.waveform import WaveformError, read_table, value_at
 
 BITS = 8
@@ -418,19 +418,16 @@ def offsets(env, weight_msb, in_situ=False):
     """The trim bench's three mid-code searches and its bank reading on this run's instance,
     in the model's terms, and every trip point found (mV). With in_situ, the same ngspice
     process also searches the in-situ trip points at the run's corner."""
-    # imported here, because the trim bench imports this module
-    from benches import trim as trim_bench
-
-    plan = trim_bench.offset_plan(env.vref)
+    plan = search.offset_plan(env.vref)
     if in_situ:
-        plan.update(trim_bench.in_situ_plan(env))
-    log = ngspice.run(env.folder, "offsets", trim_bench.deck(
-        env, "* PIERT offsets and trim bank for the model", trim_bench.control(plan, trim_bench.weights_block(env.vref, in_situ))))
-    bank = trim_bench.weights_from(read_table(env.folder / trim_bench.WEIGHTS_TABLE, ["v(xadc.top)"]), trim_bench.trial(env.vref, 1))
-    trips = trim_bench.searches_from(log, plan)
-    values = offset_parameters(env.vref, weight_msb, trim_bench.offset_points(),
-                               [trips[name] for name in trim_bench.OFFSET_SEARCHES], bank)
-    return values, trips
+        plan.update(search.in_situ_plan(env))
+    lines = search.control(plan, search.weights_block(env.vref, in_situ))
+    log = ngspice.run(env.folder, "offsets", search.deck(env, "* PIERT offsets and trim bank for the model", lines))
+    bank = search.weights_from(read_table(env.folder / search.WEIGHTS_TABLE, ["v(xadc.top)"]), search.trial(env.vref, 1))
+    trips = search.trips_from(log, plan)
+    values = offset_parameters(env.vref, weight_msb, search.offset_points(),
+                               [trips[name] for name in search.OFFSET_SEARCHES], bank)
+    return values, trips, search.point_count(log)
 
 
 def parameters(env, dac, offset_values, noise_rms, point=None):
