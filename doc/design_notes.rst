@@ -107,6 +107,15 @@ Trim bench run time on the larger circuit
    one search step (0.031 mV) of the default solver's. A seeded run took 81 to
    92 s with eight benches running at a time.
 
+   A fifth attempt replaced the bisections by an interpolated search on the
+   latch's regenerative drive (see Interpolated trip-point search under
+   Benches). A seeded run now makes 9 to 13 search transients instead of 21
+   to 23, and took 14.6 to 27.0 s of CPU against 31 to 42 s for the same
+   samples before, with two runs at a time (``signoff sim signoff/piert.toml
+   trim --samples 4`` at tt, ss and ff, schematic blocks with the extracted
+   array). Of a seeded run, the model's DAC weights transient and noise run
+   take about 5 s and the bank's weights transient about 2 s.
+
 
 Top switch leakage at fast, hot and low supply
    The crossings run found top_plate_droop at 2.37 LSB at ff, 85 C and 1.62
@@ -211,6 +220,47 @@ Control-language vectors
    Vectors made with let after an analysis live in that analysis's plot and are
    gone after the next one, which broke the search loop. They are made before
    the first analysis, in the const plot.
+
+Interpolated trip-point search
+   Each search point is one transient through the real sequence, and its
+   latch is read every nanosecond from 14 to 47 ns after the deciding clock
+   edge. The zero of the nearest point each side of the trip, taken at the
+   last read where both are still linear (0.3 V), places the next point, and
+   the search ends when both ends of its bracket lie within 0.15 mV of that
+   zero. Three failures were met on the way:
+
+   - The zero of op - on does not sit still while the latch regenerates. On
+     the nominal instance it stays within 1 uV of the decision's trip point
+     from 4 ns after the clock at tt and ff. On seeded instances it is still
+     0.16 to 0.85 mV away 20 to 24 ns after the clock and closes by about 1.6
+     times a nanosecond, so at the last linear read a pair of points misses
+     by about a fifth of its distance from the trip (20 uV for points 0.1 mV
+     away at ss and -40 C). The reading is now op - on plus half of xp - xn,
+     the drive that both cross-coupled pairs see, whose zero misses by about
+     a twentieth.
+   - With 5 ns steps the onset of regeneration fell inside one or two time
+     steps, so a reading interpolated between them was wrong by tens of uV.
+     Each read is now a breakpoint of the clock's source. Bisections moved
+     with it by up to 0.035 mV (seeded sample 2 at -40 C, 1.62 V, tt), and
+     with the breakpoints they agree within 0.009 mV with 2 ns steps. Once
+     the reads are breakpoints, the default trtol of 7 lands within 0.004 mV
+     of trtol = 1 for three quarters of the solver's iterations.
+   - In a control line outside an if, a > redirects the output to a file,
+     so a decision stored with let came out as the measured voltage. It is
+     set in an if.
+
+   The searches were compared with bisections of 10 steps (0.2 uV) on the
+   same headers, with the same steps and breakpoints and trtol = 1, at the trim point and
+   both drift points. On seeded samples 1 and 2 at tt and on the nominal
+   instance and samples 2 and 3 at ss (``signoff sim signoff/piert.toml
+   trim --samples 4`` and ``--samples 0``, schematic blocks with the
+   extracted array), they agree within 0.007 mV, and offset_drift within
+   0.006 mV. The old 9-step and 6-step bisections were off their own fine
+   bisections by up to 0.043 mV in offset_drift. The in-situ trip points of
+   the conversion bench at tt (``conversion --samples 0``) agree with fine
+   bisections within 0.004 mV.
+   No converted code, power figure, trim code or trim step moved at tt, ss
+   and ff.
 
 Typical run for a new user
    ``make typical`` printed the largest code error but no codes, and in a
