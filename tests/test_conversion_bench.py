@@ -27,3 +27,23 @@ def test_trim_bits_reach_the_logic_lsb_first(tmp_path):
     lines = conversion.deck(env, "", 5).splitlines()
     levels = {line.split()[0]: float(line.split()[-1]) for line in lines if line.startswith("vtrim")}
     assert levels == {"vtrim0": 1.8, "vtrim1": 0, "vtrim2": 1.8, "vtrim3": 0, "vtrim4": 0}
+
+
+def test_in_situ_lines_spread_and_hysteresis():
+    env = SimpleNamespace(temp=27.0, vdd=1.8)
+    trips = {"mid16": -0.01, "mid0": 16.07, "mid31": -15.08, "quarter0": 16.15, "quarter16": 0.07,
+             "quarter31": -15.0, "pattern255": -0.18, "pattern127": 0.03, "after_one": 0.012}
+    lines = conversion.in_situ_lines(env, trips)
+    assert "trip_mid_mv = -0.0100" in lines
+    assert "trip_quarter_code31_mv = -15.0000" in lines
+    # spread over mid16, quarter16 and both patterns, not the end codes
+    assert "trip_spread_mv = 0.2500" in lines
+    assert "hysteresis_mv = 0.0220" in lines
+    with pytest.raises(KeyError):
+        conversion.in_situ_lines(env, {name: value for name, value in trips.items() if name != "pattern127"})
+
+
+def test_eight_level_deck_saves_only_its_table(tmp_path):
+    env = SimpleNamespace(vdd=1.8, vref=1.2, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice")
+    saves = [line for line in conversion.deck(env, "").splitlines() if line.startswith(".save")]
+    assert saves == [".save " + " ".join(conversion.SAVED + list(bench.SUPPLY_COLUMNS))]

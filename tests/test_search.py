@@ -1,8 +1,9 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from piert import search
-from piert import bench
+from piert import bench, search
 from piert.waveform import WaveformError
 
 
@@ -271,3 +272,17 @@ def test_search_prints_one_point_a_transient():
     assert "while (done = 0) & (count < 8)" in text
     # a > outside an if redirects the output, so comparisons stay in if and while lines
     assert not [line for line in lines if ">" in line and not line.strip().startswith(("if", "while"))]
+
+
+def test_in_situ_plan_centres_each_search_on_its_prediction():
+    env = SimpleNamespace(vref=1.2, temp=-40.0, vdd=1.62)
+    plan = search.in_situ_plan(env)
+    assert list(plan) == ["mid16", "mid0", "mid31", "quarter0", "quarter16", "quarter31",
+                          "pattern255", "pattern127", "after_one"]
+    assert "let center = trip_mid16 + shift_zero" in plan["mid0"]
+    assert "let center = trip_mid0 - 0.3" in plan["quarter0"]
+    assert plan["after_one"][:2] == ["alterparam prior_q=1.5", "reset"]
+    # predictions good to a few tens of uV take the small first step
+    assert any(line.strip() == "let next = vin - 0.0001" for line in plan["mid31"])
+    assert any(line.strip() == "let next = vin - 0.0005" for line in plan["pattern127"])
+    assert "option temp=-40" in plan["quarter31"] and "alter vvdda dc = 1.62" in plan["quarter31"]
