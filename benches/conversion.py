@@ -5,6 +5,10 @@ import os
 from piert import bench, codes, logic, model, ngspice, power, search, trim as trim_bank
 from piert.waveform import WaveformError, crossings, read_table, value_at
 
+# rst_n starts high and falls before the release. Held low from 0, it gave Icarus no
+# falling edge, and whether the bridge's first event reset the logic followed the
+# length of the include paths: at ss the first conversion was lost in two run folders.
+RESET_FALL = 20e-9
 RESET_RELEASE = 2.2e-6
 # The input moves in the middle of h12, far from both sampling edges. A move on a
 # clock edge puts two breakpoints a rounding error apart and stops the transient.
@@ -56,7 +60,7 @@ def deck(env, logic_subcircuit, code=trim_bank.MID):
         bench.supplies(vdd, env.vref),
         f"vclk clk 0 pulse(0 {vdd} {bench.EDGE} {bench.EDGE} {bench.EDGE} "
         f"{bench.HALF_CYCLE - bench.EDGE:.12g} {bench.CLOCK_PERIOD:.12g})",
-        f"vrst rst_n 0 {bench.pwl([(0, 0), (RESET_RELEASE, vdd)])}",
+        f"vrst rst_n 0 {bench.pwl([(0, vdd), (RESET_FALL, 0), (RESET_RELEASE, vdd)])}",
         "vtestsel test 0 0",
         *(f"vtrim{bit} trim{bit} 0 {level}" for bit, level in enumerate(trim)),
         f"vvin vin_source 0 {vin}",

@@ -544,20 +544,26 @@ def offset_plan(vref):
 
 
 def in_situ_plan(env):
-    """Searches at the run's own corner, centred on the trim point's search (trip_trim):
-    the 127 to 128 and 63 to 64 transitions at trim codes 0, 16 and 31, DAC patterns
-    255 and 127, and the mid-code transition after a decision of 1. They need the
-    weights transient's shift_zero."""
+    """Searches at the run's own corner: the 127 to 128 and 63 to 64 transitions at trim codes
+    0, 16 and 31, DAC patterns 255 and 127, and the mid-code transition after a decision of 1.
+    Each starts from the trip point that predicts it best, and they need the weights
+    transient's shift_zero."""
     mid, quarter = trial(env.vref, 1), trial(env.vref, 2)
     corner = (env.temp, env.vdd)
+    # an offset search at the corner's own point predicts mid16 within a few uV
+    same = [name for name, point in zip(OFFSET_SEARCHES, offset_points()) if point == corner]
     plan = {
-        "mid16": search("mid16", corner, trim.MID, 1, "trip_trim", env.vref),
+        "mid16": search("mid16", corner, trim.MID, 1, f"trip_{same[0]}", env.vref, CLOSE) if same
+        else search("mid16", corner, trim.MID, 1, "trip_trim", env.vref),
         "mid0": search("mid0", corner, 0, 1, "trip_mid16 + shift_zero", env.vref, CLOSE),
         # the bank is binary, so code 31 sits 15/16 of code 0's shift away on the other side
         "mid31": search("mid31", corner, trim.TOP, 1, "trip_mid16 - shift_zero * 15 / 16", env.vref, CLOSE),
+        "quarter16": search("quarter16", corner, trim.MID, 2, f"trip_mid16 - {mid - quarter:.9g}", env.vref),
     }
-    for code in (0, trim.MID, trim.TOP):
-        plan[f"quarter{code}"] = search(f"quarter{code}", corner, code, 2, f"trip_mid{code} - {mid - quarter:.9g}", env.vref)
+    # the end codes' quarter trials sit as far from their mid trials as code 16's
+    for code in (0, trim.TOP):
+        plan[f"quarter{code}"] = search(f"quarter{code}", corner, code, 2, f"trip_mid{code} + trip_quarter16 - trip_mid16",
+                                        env.vref, CLOSE)
     for pattern in PATTERNS:
         plan[f"pattern{pattern}"] = search(f"pattern{pattern}", corner, trim.MID, 1,
                                            f"trip_mid16 + {env.vref * pattern / 256 - mid:.9g}", env.vref, pattern=pattern)

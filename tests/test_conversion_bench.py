@@ -47,3 +47,9 @@ def test_eight_level_deck_saves_only_its_table(tmp_path):
     env = SimpleNamespace(vdd=1.8, vref=1.2, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice")
     saves = [line for line in conversion.deck(env, "").splitlines() if line.startswith(".save")]
     assert saves == [".save " + " ".join(conversion.SAVED + list(bench.SUPPLY_COLUMNS))]
+
+
+def test_reset_falls_after_the_start_and_releases_later(tmp_path):
+    env = SimpleNamespace(vdd=1.8, vref=1.2, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice")
+    line = next(line for line in conversion.deck(env, "").splitlines() if line.startswith("vrst "))
+    assert line == "vrst rst_n 0 pwl(0 1.8 2e-08 1.8 2.1e-08 0 2.2e-06 0 2.201e-06 1.8)"

@@ -277,10 +277,14 @@ def test_search_prints_one_point_a_transient():
 def test_in_situ_plan_centres_each_search_on_its_prediction():
     env = SimpleNamespace(vref=1.2, temp=-40.0, vdd=1.62)
     plan = search.in_situ_plan(env)
-    assert list(plan) == ["mid16", "mid0", "mid31", "quarter0", "quarter16", "quarter31",
+    assert list(plan) == ["mid16", "mid0", "mid31", "quarter16", "quarter0", "quarter31",
                           "pattern255", "pattern127", "after_one"]
     assert "let center = trip_mid16 + shift_zero" in plan["mid0"]
-    assert "let center = trip_mid0 - 0.3" in plan["quarter0"]
+    assert "let center = trip_mid16 - 0.3" in plan["quarter16"]
+    assert "let center = trip_mid0 + trip_quarter16 - trip_mid16" in plan["quarter0"]
+    # ss sits at the first drift point, which predicts mid16; ff does not
+    assert "let center = trip_drift0" in plan["mid16"]
+    assert "let center = trip_trim" in search.in_situ_plan(SimpleNamespace(vref=1.2, temp=85.0, vdd=1.98))["mid16"]
     assert plan["after_one"][:2] == ["alterparam prior_q=1.5", "reset"]
     # predictions good to a few tens of uV take the small first step
     assert any(line.strip() == "let next = vin - 0.0001" for line in plan["mid31"])
