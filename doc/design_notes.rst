@@ -262,6 +262,18 @@ Interpolated trip-point search
    No converted code, power figure, trim code or trim step moved at tt, ss
    and ff.
 
+Reset edge in the conversion bench
+   At ss two conversion runs lost their first conversion and failed with 7
+   samples for 8 levels, while the same deck passed in another run folder.
+   rst_n was held low from 0, so the logic saw no falling edge, and whether
+   the bridge's first event reached Icarus as a reset followed the length of
+   the include paths in the deck (the deck passed with one run folder's
+   paths and failed with the other's, whichever vvp it ran). rst_n now starts
+   high and falls at 20 ns. The failing deck then read all eight codes, and
+   the three corners read the same codes as before, with the power within
+   0.001 uW (``signoff sim signoff/piert.toml conversion --samples 0``,
+   schematic blocks with the extracted array).
+
 Typical run for a new user
    ``make typical`` printed the largest code error but no codes, and in a
    clean clone it exited with an error, because the model_agreement row had
