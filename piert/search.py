@@ -41,7 +41,7 @@ WEIGHTS_STEP = "5n"
 # interpolating between them moved a zero by tens of uV.
 READS = tuple((14 + index) * 1e-9 for index in range(34))
 # Larger steps between the edges find the same trip points as 5 ns steps within
-# 0.001 mV once the reads are breakpoints.
+# 0.001 mV at tt once the reads are breakpoints.
 STEP = "20n"
 # The reading is the latch's regenerative drive, op - on plus half of xp - xn,
 # the cross-coupled NMOS pair seeing both and the PMOS pair op - on alone. Its
