@@ -1,8 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
-from benches import trim as trim_bench
-from piert import bench, capacitance, model, ngspice, trim as bank, verdict
+from piert import bench, capacitance, model, ngspice, search, trim as bank, verdict
 from piert.ramp import FLAGS
 from trim.ramps import Ramp
 from trim.runner import RampRunner
