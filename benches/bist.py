@@ -109,31 +109,23 @@ def instance_parameters(instance, nominal, noise_seed):
 
 # BLOCK RUNS
 # The nominal offset only centres the drawn offsets, which the trim then cancels, so
-# its search takes two steps to 0.5 mV and not the trim bench's full search, which
-# saves about 55 s a run. The trip_mid row holds the nominal trip within 0.5 mV of the
-# MSB trial, and a search that ends at its bound runs again over a wider span.
-OFFSET_SPAN = 1e-3           # V either side of the MSB trial
-OFFSET_STEPS = 2
-WIDE_SPAN = 4e-3
-WIDE_STEPS = 5
+# its search starts at the MSB trial with the close plan and not the trim bench's full
+# search. The nominal trip sits within about 0.1 mV of the MSB trial at tt, so two points
+# usually end it, and a trip farther off takes more points.
 
-def offset_plan(vref, vdd):
-    mid = trim_bench.trial(vref, 1)
-    lines = [*trim_bench.at_point(bank.TRIM_POINT, trim_bench.conversion(bank.MID, 1)), f"let center = {mid:g}"]
-    lines += trim_bench.bisection("trim", mid, OFFSET_SPAN, OFFSET_STEPS, 1, vdd)
-    lines += ["if (low = floor) | (high = ceiling)"]
-    lines += ["  " + line for line in trim_bench.bisection("trim", mid, WIDE_SPAN, WIDE_STEPS, 1, vdd)]
-    return {"trim": lines + ["end"]}
+def offset_plan(vref):
+    mid = search.trial(vref, 1)
+    return {"trim": search.search("trim", bank.TRIM_POINT, bank.MID, 1, f"{mid:.9g}", vref, search.CLOSE)}
 
 
 def offsets(env, weight_msb, bank_mv):
     """Mid-code offset at the trim point in the model's terms, with the bank's weights. The
     bench runs at 27 C and 1.8 V only, so the offset's drift is not searched and the
     model's offset plane is flat."""
-    plan = offset_plan(env.vref, bank.TRIM_POINT[1])
-    log = ngspice.run(env.folder, "offsets", trim_bench.deck(env, "* PIERT offset for the bist bench", trim_bench.control(plan)))
-    trip = trim_bench.searches_from(log, plan)["trim"]
-    return model.offset_parameters(env.vref, weight_msb, trim_bench.offset_points(), [trip] * 3, bank_mv)
+    plan = offset_plan(env.vref)
+    log = ngspice.run(env.folder, "offsets", search.deck(env, "* PIERT offset for the bist bench", search.control(plan)))
+    trip = search.trips_from(log, plan)["trim"]
+    return model.offset_parameters(env.vref, weight_msb, search.offset_points(), [trip] * 3, bank_mv)
 
 
 def block_runs(env):

@@ -1,7 +1,6 @@
 """Trim bank weights, mid-code offset and its drift, the model's parameters at the trim point, and the production trim on the model."""
 
-from piert import bench, model, ngspice, search, trim
-from piert.waveform import read_table
+from piert import bench, capacitance, model, ngspice, search, trim
 from trim import production
 
 
@@ -13,19 +12,25 @@ def main():
     if one_off is not None:
         print(f"one-off production trim at {one_off:g} C and {trim.TRIM_POINT[1]:g} V on this corner's model, "
               "not a sign-off figure")
-    mid = search.trial(env.vref, 1)
 
     # MID-CODE OFFSET AND ITS DRIFT
     # The in-situ trip points of the nominal instance are measured by the
     # conversion bench, which runs first, so its long searches start early.
     plan = search.offset_plan(env.vref)
-    lines = search.control(plan, search.weights_block(env.vref, False))
-    log = ngspice.run(env.folder, "trim", search.deck(env, "* PIERT trim bench", lines))
-    weights = search.weights_from(read_table(env.folder / search.WEIGHTS_TABLE, ["v(xadc.top)"]), mid)
+    log = ngspice.run(env.folder, "trim", search.deck(env, "* PIERT trim bench", search.control(plan)))
     trips = search.trips_from(log, plan)
     offset = trips["trim"]
     drifts = [trips[f"drift{index}"] for index in range(len(search.DRIFT_POINTS))]
     print(f"offset searches: {search.point_count(log)} transients, {bench.cpu_seconds():.1f} s of CPU")
+
+    # BANK AND DAC WEIGHTS
+    # Both are capacitor ratios, read from the instance's own netlist at the trim point.
+    weights_cpu = bench.cpu_seconds()
+    found = capacitance.measure(env, trim.TRIM_POINT)
+    weights = capacitance.bank_from(found, env.vref)
+    dac = capacitance.dac_from(found, env.vref)
+    print("\n".join(capacitance.describe(found)))
+    print(f"capacitances: {bench.cpu_seconds() - weights_cpu:.1f} s of CPU")
 
     print("bank weights at 27 C, 1.8 V: " + ", ".join(f"{weight:.4f}" for weight in weights) + " mV")
     for (temp, vdd), value in zip(search.DRIFT_POINTS, drifts):
@@ -37,13 +42,12 @@ def main():
 
     # MODEL PARAMETERS AT THE TRIM POINT
     searches_cpu = bench.cpu_seconds()
-    dac = model.dac_weights(env, trim.TRIM_POINT)
     noise = model.comparator_noise(env, trim.TRIM_POINT)
     values = model.offset_parameters(env.vref, dac.weights[-1], search.offset_points(),
                                      [trips[name] for name in search.OFFSET_SEARCHES], weights)
     parameters = model.write_parameters(env.folder / "model.params", model.parameters(env, dac, values, noise, trim.TRIM_POINT))
     print(f"model parameters at {trim.TRIM_POINT[0]:g} C, {trim.TRIM_POINT[1]:g} V written to model.params,"
-          f" block runs {bench.cpu_seconds() - searches_cpu:.1f} s of CPU")
+          f" noise block run {bench.cpu_seconds() - searches_cpu:.1f} s of CPU")
 
     # PRODUCTION TRIM ON THE MODEL
     # with the model's noise at the trim point, or at the one-off temperature

@@ -67,7 +67,6 @@ VECTORS = ("low", "high", "middle", "floor", "ceiling", "center", "low_mv", "hig
            "slope", "step")
 READ_VECTORS = ("cur", "lo", "hi", "prev", "last")
 
-SEARCH = re.compile(r"^search (\S+)(.*)$", re.M)
 UNDECIDED = re.compile(r"^undecided (.*)$", re.M)
 POINT = re.compile(r"^point (\S+)(.*)$", re.M)
 ENDED = re.compile(r"^ended (\S+)(.*)$", re.M)
@@ -148,67 +147,6 @@ def drive(nodes, vdd):
 def at_point(point, nodes):
     temp, vdd = point
     return [f"option temp={temp:g}", f"alter vvdda dc = {vdd:g}", *drive(nodes, vdd)]
-
-
-# BISECTION
-
-def bisection(name, level, span, steps, decision, vdd, step=WEIGHTS_STEP):
-    """Control lines of a binary search on single decisions, from center, leaving low and high."""
-    read = deciding_edge(decision) + READ_AFTER
-    return [
-        "option trtol=1",
-        f"let floor = center - {span:g}",
-        f"let ceiling = center + {span:g}",
-        "let low = floor",
-        "let high = ceiling",
-        f"repeat {steps}",
-        "  let middle = (low + high) / 2",
-        "  alter vvin dc = middle",
-        f"  tran {step} {read + 5e-9:.9g}",
-        f"  meas tran decision find v(cmp) at={read:.9g}",
-        *(f"  meas tran latch_{side} find v(xadc.xcomparator.o{side}) at={read:.9g}" for side in ("p", "n")),
-        # cmp holds the last decision until the latch resolves, so the latch itself is checked
-        f"  if abs(latch_p - latch_n) < {0.6 * vdd:g} | abs(decision - {vdd / 2:g}) < {0.3 * vdd:g}",
-        f"    echo undecided {name} $&middle",
-        "  end",
-        # cmp = 1: the input is above the trial level
-        f"  if decision > {vdd / 2:g}",
-        "    let high = middle",
-        "  else",
-        "    let low = middle",
-        "  end",
-        "end",
-        *(f"let {edge}_mv = ({edge} - {level:.9g}) * 1e3" for edge in ("low", "high", "floor", "ceiling")),
-        f"echo search {name} $&low_mv $&high_mv $&floor_mv $&ceiling_mv",
-    ]
-
-
-def searches_from(log, names):
-    """Trip points in mV from their transition, one for each name, from the log's bisection lines.
-
-    A widened search prints again, and its last line counts. A trip at either bound of
-    its last span, an undecided comparator, or a missing or garbled line fails.
-    """
-    undecided = UNDECIDED.findall(log)
-    if undecided:
-        raise WaveformError(f"comparator undecided in search {undecided[0]}")
-    last = {}
-    for name, fields in SEARCH.findall(log):
-        try:
-            low, high, floor, ceiling = (float(field) for field in fields.split())
-        except ValueError:
-            raise WaveformError(f"garbled search line: search {name}{fields}") from None
-        last[name] = low, high, floor, ceiling
-
-    trips = {}
-    for name in names:
-        if name not in last:
-            raise WaveformError(f"search {name} printed no result")
-        low, high, floor, ceiling = last[name]
-        if not floor < low <= high < ceiling:
-            raise WaveformError(f"search {name}: trip outside {floor:g} to {ceiling:g} mV")
-        trips[name] = (low + high) / 2
-    return trips
 
 
 # INTERPOLATED SEARCH

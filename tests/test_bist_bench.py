@@ -125,13 +125,14 @@ def test_bench_without_run_folder_exits_nonzero():
     assert "= " not in done.stdout
 
 
-def test_offset_search_is_short_at_the_trim_point_and_widens_at_its_bound():
-    lines = bist.offset_plan(1.2, 1.8)["trim"]
+def test_offset_search_is_close_at_the_trim_point():
+    lines = bist.offset_plan(1.2)["trim"]
     assert "option temp=27" in lines and "alter vvdda dc = 1.8" in lines
     assert "let center = 0.6" in lines
-    assert [line.strip() for line in lines if "repeat" in line] == ["repeat 2", "repeat 5"]
-    assert "let floor = center - 0.001" in lines
-    assert any(line.strip() == "let floor = center - 0.004" for line in lines)
+    # the close plan: first step 0.1 mV, span 4 mV, at most 8 points
+    assert any(line.strip() == "let next = vin + 0.0001" for line in lines)
+    assert any("abs(next - center) > 0.004" in line for line in lines)
+    assert any("(count < 8)" in line for line in lines)
 
 
 @pytest.mark.parametrize("given, expected", [(None, "1"), ("3", "3")])

@@ -7,49 +7,6 @@ from piert import bench, search
 from piert.waveform import WaveformError
 
 
-def line(name, low, high, floor, ceiling):
-    return f"search {name} {low} {high} {floor} {ceiling}\n"
-
-
-def test_trip_in_millivolts_with_sign():
-    log = line("trim", -2.40625, -2.390625, -16, 16) + line("drift0", 3.09375, 3.109375, -0.4, 3.6)
-    trips = search.searches_from(log, ["trim", "drift0"])
-    assert trips["trim"] == pytest.approx(-2.3984375)
-    assert trips["drift0"] == pytest.approx(3.1015625)
-
-
-def test_trip_at_either_bound_fails():
-    with pytest.raises(WaveformError):
-        search.searches_from(line("trim", -16, -15.984375, -16, 16), ["trim"])
-    with pytest.raises(WaveformError):
-        search.searches_from(line("trim", 15.984375, 16, -16, 16), ["trim"])
-
-
-def test_widened_search_counts_and_must_hold_its_trip():
-    first = line("drift1", 1.984375, 2, -2, 2)
-    assert search.searches_from(first + line("drift1", 2.5, 2.515625, -8, 8), ["drift1"]) == {"drift1": pytest.approx(2.5078125)}
-    with pytest.raises(WaveformError):
-        search.searches_from(first, ["drift1"])
-    with pytest.raises(WaveformError):
-        search.searches_from(first + line("drift1", 7.984375, 8, -8, 8), ["drift1"])
-
-
-def test_missing_or_garbled_result_fails():
-    with pytest.raises(WaveformError):
-        search.searches_from(line("trim", -0.5, -0.48, -16, 16), ["trim", "drift0"])
-    with pytest.raises(WaveformError):
-        search.searches_from("search trim -0.5 -0.48 -16\n", ["trim"])
-    with pytest.raises(WaveformError):
-        search.searches_from("search trim -0.5 nan? -16 16\n", ["trim"])
-    with pytest.raises(WaveformError):
-        search.searches_from("", ["trim"])
-
-
-def test_undecided_comparator_fails():
-    with pytest.raises(WaveformError):
-        search.searches_from("undecided trim 0.5999\n" + line("trim", -0.5, -0.48, -16, 16), ["trim"])
-
-
 def test_trial_levels():
     # the MSB trial is half of VREF, and the second decision after a dropped MSB a quarter
     assert search.trial(1.2, 1) == pytest.approx(0.6)
