@@ -538,7 +538,8 @@ Covered by column come from the benches named there.
        comparator_resolve and the droop rows would be measured at the old
        common mode.
      - moderate
-     - None needed while VCM stays at 0.9 V, since the mend keeps it. A
-       change of VCM must first set it in one place that every deck, the
-       bench helpers and the datasheet read.
-     - none
+     - VCM stays at 0.9 V, since the mend keeps it. The command benches and
+       the datasheet take it from piert.bench.VCM, and a unit test holds
+       every deck's VCM source and vcm parameter to that value, so a change
+       that misses one place fails.
+     - tests/test_common_mode.py

@@ -13,7 +13,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from piert import linearity, model, trim  # noqa: E402
+from piert import bench, linearity, model, trim  # noqa: E402
 BUILD = ROOT / "build" / "signoff"
 DOC = ROOT / "doc"
 DATASHEET = DOC / "datasheet.md"
@@ -362,7 +362,7 @@ CONDITIONS = [
     ("Supply VDDA", "1.62 to 1.98 V"),
     ("Temperature", "-40 to 85 C"),
     ("Reference VREF, from outside", "1.2 V"),
-    ("Common mode VCM, from outside", "0.9 V"),
+    ("Common mode VCM, from outside", f"{bench.VCM:g} V"),
     ("Clock", "1.2 MHz, 12 cycles a conversion"),
     ("Input range", "0 to 1.2 V single-ended, 1 LSB = 4.6875 mV"),
     ("Sign-off corners", "tt 27 C 1.8 V, ss -40 C 1.62 V, ff 85 C 1.98 V"),
