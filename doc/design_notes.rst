@@ -116,6 +116,13 @@ Trim bench run time on the larger circuit
    array). Of a seeded run, the model's DAC weights transient and noise run
    take about 5 s and the bank's weights transient about 2 s.
 
+   The bank's and the model's DAC weights then came from one AC run of the
+   instance's own netlist (Weights from the capacitances, under Model)
+   instead of those two transients. With the aim set from that profile at 40
+   s of CPU a seeded run under the sign-off's eight-way load, the clean-clone
+   sign-off run of 1ce4e30 took 11.0 to 19.8 s a run (median 14.5 s), and
+   the aim is met.
+
 
 Top switch leakage at fast, hot and low supply
    The crossings run found top_plate_droop at 2.37 LSB at ff, 85 C and 1.62
@@ -216,6 +223,16 @@ Sample clock order with the long top switch
    of the logic's flow. The early
    stages' switching raises the analog power at tt from 1.86 to 1.92 uW and
    at ff from 3.31 to 3.82 uW (conversion bench).
+
+Drift points after the top switch change
+   The nine-point sweep (``make drift``) on the new top switch named -40 C,
+   1.62 V and 85 C, 1.62 V as the points that bound the drift, against -40
+   C, 1.62 V and 85 C, 1.8 V before, because the third seeded instance at tt
+   now moves by +0.158 mV at 85 C and 1.62 V and by +0.109 mV at 1.8 V. The
+   trim bench's drift searches and the model's offset plane follow the sweep.
+   Over the 60 seeded trim runs offset_drift stays at 0.509 mV and
+   offset_trimmed moves from 0.195 to 0.191 LSB (``signoff sim
+   signoff/piert.toml trim --samples 20`` at tt, ss and ff).
 
 Array layout
 ------------
@@ -538,6 +555,13 @@ Bist block runs
    two-step search, 1.5 s for the noise, 0.8 s for the AC run and 1.5 s for
    Icarus.
 
+   The two-step search then gave way to the interpolated search, started at
+   the MSB trial with its close plan, which ends on two transients where the
+   nominal trip lies within 0.1 mV of the trial (2.5 s at tt against about 3
+   s). With the aim set at 20 s of CPU a run under the sign-off's load, the
+   clean-clone sign-off run of 1ce4e30 took 5.0 to 8.5 s a run (median 6.8
+   s), with 50 of 50 verdicts matching.
+
 Sign-off run time
    The first whole run with the model, the self-test and the flow took 2453 s
    and the next 2333 s against the 30 minute aim. The trim bench's 60 seeded
@@ -547,3 +571,14 @@ Sign-off run time
    workers. The in-situ searches moved into the conversion bench, whose runs
    start first, the static transitions are found by bisection, the search,
    weights and conversion decks use KLU, and the flow routes on four threads.
+
+   The clean-clone CI run of 16ca0b7 took 210 CPU minutes (user plus
+   system), which a 2-core machine would need about 105 of CI's 120 minutes
+   for. Every Python process that imported numpy also started an OpenBLAS
+   thread a core, about 0.7 s of CPU on an idle machine and much more with
+   eight benches at a time, so piert holds OpenBLAS to one thread. With the
+   interpolated search, the weights from the capacitances and the shorter
+   noise transient besides, the clean-clone run of 1ce4e30 took 44.6 CPU
+   minutes and 544 s of wall time for make test on 8 cores. Per bench, from
+   the runs' own cpu_s: trim 15.0 minutes (60 runs), conversion 7.4 (3 runs
+   of 143 to 152 s), bist 5.7 (50 runs) and dnl 3.8 (60 runs).

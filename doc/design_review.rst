@@ -492,14 +492,15 @@ within 0.16 mV of every point of the nine-point sweep. Of the 13 single-change
 copies of the RTL, only that of case 35 passed the logic bench (two more passed
 but change no verdict).
 
-Review of the top switch
-------------------------
+Review of the top switch and the sign-off time
+----------------------------------------------
 
 After the crossings run, a reviewer who had not worked on the circuit read
-the specification, the plan's step for the top switch and the circuit as
-built, and checked the ways to mend the top switch on operating points of the
-kit's models. No sign-off bench was run in the review. The figures in the
-Covered by column come from the benches named there.
+the specification, the plan's steps for the top switch and the sign-off's
+CPU time and the circuit as built, and checked the ways to mend the top
+switch on operating points of the kit's models. No sign-off bench was run in
+the review. The figures in the Covered by column come from the benches named
+there, and the CPU figures from the clean-clone CI run of 1ce4e30.
 
 .. list-table::
    :header-rows: 1
@@ -530,7 +531,8 @@ Covered by column come from the benches named there.
      - moderate
      - The chain's first stage grows with the switch (12/24 um) and the
        second with the NMOS (1.68/3.36 um).
-     - sample_lead bench at every corner: at least 0.61 ns (ff), 0.98 ns
+     - sample_lead_pmos and sample_lead_nmos rows (0.3 ns at least) at
+       every corner and at the crossings: at least 0.61 ns (ff), 0.98 ns
        (tt) and 1.75 ns (ss)
    * - 38
      - VCM is written as 0.9 V in six places, eight with the sample_lead
@@ -543,3 +545,20 @@ Covered by column come from the benches named there.
        every deck's VCM source and vcm parameter to that value, so a change
        that misses one place fails.
      - tests/test_common_mode.py
+   * - 39
+     - The CPU targets do not close with the savings listed. A search
+       transient cost about 4.4 s under load, the conversion bench's
+       eight-level transient alone about 350 s, and each bist run repeated
+       the nominal block runs (about 13 s of transients). A shared process
+       and a narrower span give about 135 CPU minutes for make test, against
+       about 110.
+     - serious
+     - Profile first, then fewer and cheaper transients: an interpolated
+       search on the latch's regenerative drive (9 to 13 transients a trim
+       run instead of 21 to 23, within 0.007 mV of fine bisections), bank
+       and DAC weights from one AC run of the netlist's capacitances in the
+       trim and bist benches, and cheap nominal block runs in bist. The
+       profile also found every numpy import starting an OpenBLAS thread a
+       core, which piert now holds to one.
+     - make test's printed CPU minutes: 44.6 (210 before); trim runs 11.0 to
+       19.8 s and bist runs 5.0 to 8.5 s

@@ -4,6 +4,7 @@ import dataclasses
 import re
 
 from piert.bench import BenchError
+from piert.search import offset_points
 
 VREF = 1.2
 LSB = VREF / 256
@@ -11,7 +12,7 @@ TRIM_WEIGHTS = (-1e-3, -2e-3, -4e-3, -8e-3, -16e-3)  # V, a higher code lowers t
 ATTENUATION = 0.96
 
 # trim point first, then the two points that bound the drift
-OFFSET_POINTS = ((27.0, 1.8), (-40.0, 1.62), (85.0, 1.8))
+OFFSET_POINTS = offset_points()
 
 FLAGS = ("ifo", "transition", "inl", "dnl")
 KINDS = ("short", "full")

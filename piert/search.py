@@ -8,7 +8,7 @@ from piert.waveform import WaveformError, value_at
 
 # The two points of the supply and temperature box that bound the drift of the
 # mid-code offset, named by the sweep in doc/drift.rst.
-DRIFT_POINTS = ((-40.0, 1.62), (85.0, 1.8))
+DRIFT_POINTS = ((-40.0, 1.62), (85.0, 1.62))
 
 # DAC patterns with every bit, or every bit but the MSB, pulled up to VREF: the
 # drivers' state at its extremes beside the MSB and quarter trials

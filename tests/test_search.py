@@ -78,10 +78,10 @@ def test_pattern_search_is_referred_to_its_own_level():
 def test_offset_plan_searches_the_trim_point_then_each_drift_point():
     plan = search.offset_plan(1.2)
     assert tuple(plan) == search.OFFSET_SEARCHES == ("trim", "drift0", "drift1")
-    assert search.offset_points() == ((27.0, 1.8), (-40.0, 1.62), (85.0, 1.8))
+    assert search.offset_points() == ((27.0, 1.8), (-40.0, 1.62), (85.0, 1.62))
     assert "option temp=27" in plan["trim"] and "let center = 0.6" in plan["trim"]
     assert "option temp=-40" in plan["drift0"] and "let center = trip_trim" in plan["drift0"]
-    assert "alter vvdda dc = 1.8" in plan["drift1"] and "option temp=85" in plan["drift1"]
+    assert "alter vvdda dc = 1.62" in plan["drift1"] and "option temp=85" in plan["drift1"]
 
 
 # INTERPOLATED SEARCH
@@ -219,7 +219,7 @@ def test_every_read_is_a_breakpoint_of_the_deciding_clock():
 
 
 def test_search_prints_one_point_a_transient():
-    lines = search.search("drift1", (85.0, 1.8), 16, 1, "trip_trim", 1.2)
+    lines = search.search("drift1", (85.0, 1.62), 16, 1, "trip_trim", 1.2)
     text = "\n".join(lines)
     assert len([line for line in lines if line.strip().startswith("tran ")]) == 1
     assert "alter vvin dc = vin" in text

@@ -79,60 +79,72 @@ code and its two neighbours, and then runs one full self-test.
 
 The real-number model (`model/piert_analog_model.sv`) stands in for the
 analog macro at the logic's ports. Every bench that uses it takes its
-parameters from its own block runs at its corner and sample: the bit weights
-and the top plate's attenuation from a transient of the drivers and the
-extracted array, the offset at 27 C and 1.8 V and at the two points that bound
-its drift from searches through a real sample-to-convert sequence, the trim
-bank's weights from its charge-domain reading, and the noise from the
-comparator's .noise estimate on the nominal instance. The bist bench reads the
-bit weights, the attenuation and the bank's weights instead from the
-netlist's capacitances, in one AC run (`piert/capacitance.py`), because a
-transient of those steps only reads back capacitor ratios. The dnl bench
-keeps its transient, which also sees the drivers. The conversion bench
-compares the model's codes with the transistors' at each corner, and in the
-same ngspice process as its offset searches it finds the nominal instance's
-in-situ trip points at the corner.
+parameters from its own block runs at its corner and sample. The trim and
+bist benches read the bit weights, the top plate's attenuation and the trim
+bank's weights from the netlist's capacitances in one AC run
+(`piert/capacitance.py`), because a transient of those steps only reads back
+capacitor ratios. The conversion and dnl benches take the bit weights from a
+transient of the drivers and the extracted array, which also sees the
+drivers. The offset at 27 C and 1.8 V and at the two points that bound its
+drift comes from searches through a real sample-to-convert sequence
+(`piert/search.py`), each of which reads the latch's regenerative drive at a
+few inputs and interpolates its zero. The noise is the comparator's .noise
+estimate on the nominal instance. The conversion bench compares the model's
+codes with the transistors' at each corner, and in the same ngspice process
+as its offset searches it finds the nominal instance's in-situ trip points at
+the corner.
+
+The top switch and its copy on the held plate are a long LVT PMOS (23/1.5 um)
+beside an LVT NMOS (10/0.15 um). The length keeps the PMOS's leakage off the
+held charge at 85 C and 1.62 V, where the first trial lifts the top plate to
+within 0.15 V of its gate, and the NMOS carries half of the sampling current
+at ss, -40 C, 1.62 V, where the long PMOS alone would use up the sampling
+path's budget.
 
 ## Results
 
-Every figure below comes from the sign-off run that `make test` makes in a
-clean clone (`HOME=$(mktemp -d) CI=true bash .ci/run`, 8 cores), whose verdict
-was SIGNOFF PASS for both configurations; it took 1797 s, of which `make test`
-took 1790 s, just inside the 30 minute aim. doc/datasheet.md lists the same run
-row by row, with the least and greatest value of each. Transistor figures are
-from the schematic blocks with both arrays simulated from the array's
-extracted layout (capacitance only); signoff labels them "met on the
-schematic" because four of the five blocks are schematics. Model figures come
-from the real-number model, whose parameters each bench measures in its own
-block runs on those same netlists at its corner and sample.
+Every figure below comes from the sign-off run that `make test` made in a
+clean clone of 1ce4e30 (`HOME=$(mktemp -d) CI=true bash .ci/run`, 8 cores),
+whose verdict was SIGNOFF PASS for both configurations. `make test` took 544
+s of wall time and 44.6 CPU minutes (user plus system), and the whole of
+`.ci/run` 550 s. doc/datasheet.md lists the same run row by row, with the
+least and greatest value of each; the commits after 1ce4e30 change only
+documents and signoff/pending. Transistor figures are from the schematic
+blocks with both arrays simulated from the array's extracted layout
+(capacitance only); signoff labels them "met on the schematic" because four
+of the five blocks are schematics. Model figures come from the real-number
+model, whose parameters each bench measures in its own block runs on those
+same netlists at its corner and sample.
 
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
 | levels_typical, largest code error of 8 levels at code centres, trim at mid-code | 1 code | 0 | tt_27C_1v80 | conversion | transistors |
 | levels_corners, the same at every corner | 1 code | 0, 0, 0 | tt, ss, ff | conversion | transistors |
 | levels_exact (own row) | 0 codes | 0, 0, 0 | tt, ss, ff | conversion | transistors |
-| analog_power, VDDA, VREF and VCM | 5 uW (stretch 3) | 1.86 uW | tt_27C_1v80 | conversion | transistors |
-| sampling_settling, worst of six steps after 1.67 us | 0.25 LSB | 0.0002 LSB | ss_n40C_1v62 | settling | transistors |
+| analog_power, VDDA, VREF and VCM | 5 uW (stretch 3) | 1.93 uW | tt_27C_1v80 | conversion | transistors |
+| sampling_settling, worst of six steps after 1.67 us | 0.25 LSB | 0.0004 LSB | ss_n40C_1v62 | settling | transistors |
 | comparator_resolve, 1.2 mV either sign | 200 ns | 33.2 ns | ss_n40C_1v62 | comparator | schematic |
 | comparator_noise, estimate from .noise | 1.4 mV rms | 0.159 mV | ss_n40C_1v62 | comparator_noise | schematic |
-| trim_step, largest of 20 seeded samples | 2 mV | 1.16 mV | worst of tt, ss, ff | trim | transistors |
-| trim_range, ideal code mean and 3 sigma of 20 samples | 0 to 31 | 4.83 to 25.40 | worst of tt, ss, ff | trim | transistors |
-| trim_centre (own row), the same | 4 to 27 | 4.83 to 25.40 | worst of tt, ss, ff | trim | transistors |
-| offset_drift (own row), worst of 20 samples | 0.8 mV | 0.45 mV | ff_85C_1v98 | trim | transistors |
-| offset_trimmed, worst over 1.62 to 1.98 V and -40 to 85 C, 20 samples | 0.5 LSB | 0.19 LSB | tt_27C_1v80 | trim | model |
-| offset_untrimmed (stretch, printed) | none | up to 1.73 LSB | worst of tt, ss, ff | trim | model |
+| trim_step, largest of 20 seeded samples | 2 mV | 1.11 mV | worst of tt, ss, ff | trim | transistors |
+| trim_range, ideal code mean and 3 sigma of 20 samples | 0 to 31 | 4.65 to 25.29 | worst of tt, ss, ff | trim | transistors |
+| trim_centre (own row), the same | 4 to 27 | 4.65 to 25.29 | worst of tt, ss, ff | trim | transistors |
+| offset_drift (own row), worst of 20 samples | 0.8 mV | 0.51 mV | ff_85C_1v98 | trim | transistors |
+| offset_trimmed, worst over 1.62 to 1.98 V and -40 to 85 C, 20 samples | 0.5 LSB | 0.20 LSB | ff_85C_1v98 | trim | model |
+| offset_untrimmed (stretch, printed) | none | up to 1.70 LSB | worst of tt, ss, ff | trim | model |
 | dnl, worst of 20 samples | 0.5 LSB (stretch 0.3) | 0.047 LSB | worst of tt, ss, ff | dnl | model, extracted capacitances |
 | model_agreement, model against transistors on the 8 levels | 1 code | 0, 0, 0 | tt, ss, ff | conversion | model and transistors |
 | bist_agreement, verdicts matching a direct INL and DNL computation | 48 of 50 | 50 of 50 | tt_27C_1v80 | bist | model |
-| logic_bench, failed checks of the SAR and the self-test around the model | 0 | 0 | none | logic | RTL |
-| logic_reset, unknown outputs after reset | 0 | 0 | none | reset | RTL |
-| flow_violations, after the stock OpenROAD flow | 0 | 0 | slow and fast | flow | logic layout |
-| flow_setup_slack, 5% derate | 0 ns | 215.7 ns | slow and fast | flow | logic layout |
-| flow_hold_slack, 5% derate | 0 ns | 0.256 ns | slow and fast | flow | logic layout |
-| trip_mid (own row), 127 to 128 at code 16, nominal | 0.5 mV | -0.016, -0.016, -0.016 mV | tt, ss, ff | conversion | transistors |
-| trip_quarter (own row), 63 to 64 at code 16, nominal | 0.5 mV | 0.094, 0.031, 0.063 mV | tt, ss, ff | conversion | transistors |
-| trip_spread (own row), two trials and DAC patterns 255 and 127 | 0.5 mV | 0.281, 0.250, 0.250 mV | tt, ss, ff | conversion | transistors |
-| top_plate_droop (own row), top minus ref over a conversion | 0.05 LSB | 0.0004 LSB | worst of tt, ss, ff | top_junction | transistors |
+| logic_bench, failed checks of the SAR and the self-test around the model | 0 | 0 | no corner | logic | RTL |
+| logic_reset, unknown outputs after reset | 0 | 0 | no corner | reset | RTL |
+| flow_violations, after the stock OpenROAD flow | 0 | 0 | no corner | flow | logic layout |
+| flow_setup_slack, 5% derate | 0 ns | 215.7 ns | slow and fast Liberty | flow | logic layout |
+| flow_hold_slack, 5% derate | 0 ns | 0.256 ns | slow and fast Liberty | flow | logic layout |
+| trip_mid (own row), 127 to 128 at code 16, nominal | 0.5 mV | -0.060, -0.002, -0.223 mV | tt, ss, ff | conversion | transistors |
+| trip_quarter (own row), 63 to 64 at code 16, nominal | 0.5 mV | 0.017, 0.041, -0.188 mV | tt, ss, ff | conversion | transistors |
+| trip_spread (own row), two trials and DAC patterns 255 and 127 | 0.5 mV | 0.254, 0.267, 0.223 mV | tt, ss, ff | conversion | transistors |
+| top_plate_droop (own row), top minus ref over a conversion | 0.05 LSB | 0.0005 LSB | worst of tt, ss, ff | top_junction | transistors |
+| top_plate_droop_low_supply (own row), the same at ff, 85 C, 1.62 V | 0.05 LSB | 0.022 LSB | ff_85C_1v98 at 1.62 V | top_junction | transistors |
+| sample_lead_pmos and sample_lead_nmos (own rows), top gates off before a bottom gate opens | 0.3 ns | 0.61 ns | ff_85C_1v98 | sample_lead | transistors |
 | array_dnl, worst of 20 samples | 0.5 LSB | 0.030 LSB | worst of tt, ss, ff | array (cdac_array.toml) | extracted layout |
 | unit_sigma (own row), mean over 20 samples | 0.05 to 0.2% | 0.10% | tt, ss, ff | array (cdac_array.toml) | extracted layout |
 
@@ -141,16 +153,17 @@ fails comparator_resolve (417 ns), the MSB driver's pull-up on VDDA fails dnl
 (45 to 83 LSB), a unit moved in the array's layout fails LVS, and a moved DNL
 counter preset fails logic_bench (6 checks). The held plate and the top plate
 each add about 21 uV of kT/C noise at 85 C, which is not in the
-comparator_noise figure. At ff the analog power is 3.31 uW, where no row
-applies.
+comparator_noise figure. At ff the analog power is 3.82 uW, where no row
+applies. In the same run a seeded trim run took 11.0 to 19.8 s of CPU and a
+bist run 5.0 to 8.5 s.
 
-Three design aims stay open on signoff/pending: a trim run of 90 s of CPU, a
-bist run of 30 s, and the top plate's droop at the fast, hot, low-supply
-crossing. The DNL detector's window, which m = 2 cannot make exact, is listed
-there too. The drift of the offset over supply and temperature is in
-doc/drift.rst, the crossings beyond the sign-off corners in doc/crossings.rst,
-and the levels at the trim code found for the nominal instance in
-doc/levels.rst.
+The DNL detector's window, which m = 2 cannot make exact, is the one item on
+signoff/pending. Every crossing of process, supply, temperature and passives
+beyond the sign-off corners passes (doc/crossings.rst, `make crossings` on
+1ce4e30). The drift of the offset over supply and temperature is in
+doc/drift.rst and the levels at the trim code found for the nominal instance
+in doc/levels.rst; both were made before the top switch was changed and have
+not been run again.
 
 ## Use
 
@@ -165,13 +178,13 @@ make test       # the test command: build, unit tests, signoff run on each confi
 ```
 
 `make typical` runs the whole conversion bench at tt, which also makes the
-model's block runs and the in-situ trip searches, so it takes about ten
-minutes of one core. `make trim` takes CORNER as tt, ss or ff (the process and passives of that
+model's block runs and the in-situ trip searches, so it takes about two and a
+half minutes of one core. `make trim` takes CORNER as tt, ss or ff (the process and passives of that
 sign-off corner) and TEMP from -40 to 85 C; it refuses anything else before
 simulating. It makes the trim bench's block runs on the nominal instance at
-that corner, about a minute and a half of CPU, and then trims the model.
+that corner, about 15 s of CPU, and then trims the model.
 `make datasheet` runs the sign-off first when build/ holds none, which takes
-about half an hour on eight cores.
+about ten minutes on eight cores.
 
 `make test` builds the logic and checks the generated array netlist, runs the
 pytest tests of the measurement code, runs `signoff run` whole on
