@@ -7,12 +7,12 @@ instance at the trim code that the trim bench finds for it, the nearest code
 to its ideal_code.
 
 The trim bench (``signoff sim signoff/piert.toml trim --corner CORNER --samples 0``)
-found ideal codes of 15.97 at tt_27C_1v80, 16.03 at ss_n40C_1v62 and 15.97 at
-ff_85C_1v98, because the held plate leaves the nominal instance's offset
-within 0.04 mV of zero. The nearest code is 16 at every corner, so the run at
-the found code is the mid-code run itself, and no other simulation was made.
-Its codes come from ``signoff sim signoff/piert.toml conversion --corner
-CORNER`` on the extracted array.
+found ideal codes of 15.94 at tt_27C_1v80, 15.98 at ss_n40C_1v62 and 15.85 at
+ff_85C_1v98 with the long top switch, because the held plate leaves the
+nominal instance's offset within 0.14 mV of zero. The nearest code is 16 at
+every corner, so the run at the found code is the mid-code run itself, and no
+other simulation was made. Its codes come from the conversion bench of the
+clean-clone sign-off run on the extracted array.
 
 =========  ==========  =====================  =====================  =====================
 Level      Input       tt_27C_1v80            ss_n40C_1v62           ff_85C_1v98
