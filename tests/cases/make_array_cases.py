@@ -9,18 +9,24 @@ TOP_PARASITIC = 180e-15
 UNITS = {"b0": 1, "b1": 2, "b2": 4, "b3": 8, "b4": 16, "b5": 32, "b6": 64, "b7": 128, "bd": 1}
 
 
-def table(extra_units=None, drop=None, replace=None):
-    """One AC row as the bench writes it; extra_units adds fractions of a unit to some bits."""
-    weights = {name: (count + (extra_units or {}).get(name, 0.0)) * UNIT for name, count in UNITS.items()}
-    values = {"frequency": 1e6, "c_top": sum(weights.values()) + TOP_PARASITIC}
-    values.update({f"c_{name}": value for name, value in weights.items()})
+def ac_row(header, values, drop=None, replace=None):
+    """A one-row table as wrdata writes it, less the column drop, with replace's (column, text) written in."""
+    values = dict(values)
     if drop:
         del values[drop]
     fields = [f"{value:.10e}" for value in values.values()]
     if replace:
         column, text = replace
         fields[list(values).index(column)] = text
-    return "\n".join([HEADER, " " + " ".join(values), " " + " ".join(fields)]) + "\n"
+    return "\n".join([header, " " + " ".join(values), " " + " ".join(fields)]) + "\n"
+
+
+def table(extra_units=None, drop=None, replace=None):
+    """One AC row as the bench writes it; extra_units adds fractions of a unit to some bits."""
+    weights = {name: (count + (extra_units or {}).get(name, 0.0)) * UNIT for name, count in UNITS.items()}
+    values = {"frequency": 1e6, "c_top": sum(weights.values()) + TOP_PARASITIC}
+    values.update({f"c_{name}": value for name, value in weights.items()})
+    return ac_row(HEADER, values, drop, replace)
 
 
 def cases():
