@@ -120,7 +120,7 @@ Trim bench run time on the larger circuit
    instance's own netlist (Weights from the capacitances, under Model)
    instead of those two transients. With the aim set from that profile at 40
    s of CPU a seeded run under the sign-off's eight-way load, the clean-clone
-   sign-off run of 1ce4e30 took 11.0 to 19.8 s a run (median 14.5 s), and
+   sign-off run of 74ee3f5 took 10.8 to 20.8 s a run (median 14.7 s), and
    the aim is met.
 
 
@@ -559,7 +559,7 @@ Bist block runs
    the MSB trial with its close plan, which ends on two transients where the
    nominal trip lies within 0.1 mV of the trial (2.5 s at tt against about 3
    s). With the aim set at 20 s of CPU a run under the sign-off's load, the
-   clean-clone sign-off run of 1ce4e30 took 5.0 to 8.5 s a run (median 6.8
+   clean-clone sign-off run of 74ee3f5 took 4.9 to 7.0 s a run (median 5.5
    s), with 50 of 50 verdicts matching.
 
 Sign-off run time
@@ -578,7 +578,7 @@ Sign-off run time
    thread a core, about 0.7 s of CPU on an idle machine and much more with
    eight benches at a time, so piert holds OpenBLAS to one thread. With the
    interpolated search, the weights from the capacitances and the shorter
-   noise transient besides, the clean-clone run of 1ce4e30 took 44.6 CPU
-   minutes and 544 s of wall time for make test on 8 cores. Per bench, from
-   the runs' own cpu_s: trim 15.0 minutes (60 runs), conversion 7.4 (3 runs
-   of 143 to 152 s), bist 5.7 (50 runs) and dnl 3.8 (60 runs).
+   noise transient besides, the clean-clone run of 74ee3f5 took 41.9 CPU
+   minutes and 518 s of wall time for make test on 8 cores. Per bench, from
+   the runs' own cpu_s: trim 14.5 minutes (60 runs), conversion 7.2 (3 runs
+   of 139 to 147 s), bist 4.7 (50 runs) and dnl 3.4 (60 runs).

@@ -500,7 +500,7 @@ the specification, the plan's steps for the top switch and the sign-off's
 CPU time and the circuit as built, and checked the ways to mend the top
 switch on operating points of the kit's models. No sign-off bench was run in
 the review. The figures in the Covered by column come from the benches named
-there, and the CPU figures from the clean-clone CI run of 1ce4e30.
+there, and the CPU figures from the clean-clone CI run of 74ee3f5.
 
 .. list-table::
    :header-rows: 1
@@ -560,5 +560,5 @@ there, and the CPU figures from the clean-clone CI run of 1ce4e30.
        trim and bist benches, and cheap nominal block runs in bist. The
        profile also found every numpy import starting an OpenBLAS thread a
        core, which piert now holds to one.
-     - make test's printed CPU minutes: 44.6 (210 before); trim runs 11.0 to
-       19.8 s and bist runs 5.0 to 8.5 s
+     - make test's printed CPU minutes: 41.9 (210 before); trim runs 10.8 to
+       20.8 s and bist runs 4.9 to 7.0 s

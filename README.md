@@ -104,12 +104,11 @@ path's budget.
 ## Results
 
 Every figure below comes from the sign-off run that `make test` made in a
-clean clone of 1ce4e30 (`HOME=$(mktemp -d) CI=true bash .ci/run`, 8 cores),
-whose verdict was SIGNOFF PASS for both configurations. `make test` took 544
-s of wall time and 44.6 CPU minutes (user plus system), and the whole of
-`.ci/run` 550 s. doc/datasheet.md lists the same run row by row, with the
-least and greatest value of each; the commits after 1ce4e30 change only
-documents and signoff/pending. Transistor figures are from the schematic
+clean clone of 74ee3f5 (`HOME=$(mktemp -d) CI=true bash .ci/run`, 8 cores),
+whose verdict was SIGNOFF PASS for both configurations. `make test` took 518
+s of wall time and 41.9 CPU minutes (user plus system), and the whole of
+`.ci/run` 522 s. doc/datasheet.md lists the same run row by row, with the
+least and greatest value of each. Transistor figures are from the schematic
 blocks with both arrays simulated from the array's extracted layout
 (capacitance only); signoff labels them "met on the schematic" because four
 of the five blocks are schematics. Model figures come from the real-number
@@ -129,8 +128,8 @@ same netlists at its corner and sample.
 | trim_range, ideal code mean and 3 sigma of 20 samples | 0 to 31 | 4.65 to 25.29 | worst of tt, ss, ff | trim | transistors |
 | trim_centre (own row), the same | 4 to 27 | 4.65 to 25.29 | worst of tt, ss, ff | trim | transistors |
 | offset_drift (own row), worst of 20 samples | 0.8 mV | 0.51 mV | ff_85C_1v98 | trim | transistors |
-| offset_trimmed, worst over 1.62 to 1.98 V and -40 to 85 C, 20 samples | 0.5 LSB | 0.20 LSB | ff_85C_1v98 | trim | model |
-| offset_untrimmed (stretch, printed) | none | up to 1.70 LSB | worst of tt, ss, ff | trim | model |
+| offset_trimmed, worst over 1.62 to 1.98 V and -40 to 85 C, 20 samples | 0.5 LSB | 0.19 LSB | tt_27C_1v80 | trim | model |
+| offset_untrimmed (stretch, printed) | none | up to 1.71 LSB | worst of tt, ss, ff | trim | model |
 | dnl, worst of 20 samples | 0.5 LSB (stretch 0.3) | 0.047 LSB | worst of tt, ss, ff | dnl | model, extracted capacitances |
 | model_agreement, model against transistors on the 8 levels | 1 code | 0, 0, 0 | tt, ss, ff | conversion | model and transistors |
 | bist_agreement, verdicts matching a direct INL and DNL computation | 48 of 50 | 50 of 50 | tt_27C_1v80 | bist | model |
@@ -154,16 +153,16 @@ fails comparator_resolve (417 ns), the MSB driver's pull-up on VDDA fails dnl
 counter preset fails logic_bench (6 checks). The held plate and the top plate
 each add about 21 uV of kT/C noise at 85 C, which is not in the
 comparator_noise figure. At ff the analog power is 3.82 uW, where no row
-applies. In the same run a seeded trim run took 11.0 to 19.8 s of CPU and a
-bist run 5.0 to 8.5 s.
+applies. In the same run a seeded trim run took 10.8 to 20.8 s of CPU and a
+bist run 4.9 to 7.0 s.
 
 The DNL detector's window, which m = 2 cannot make exact, is the one item on
 signoff/pending. Every crossing of process, supply, temperature and passives
 beyond the sign-off corners passes (doc/crossings.rst, `make crossings` on
-1ce4e30). The drift of the offset over supply and temperature is in
-doc/drift.rst and the levels at the trim code found for the nominal instance
-in doc/levels.rst; both were made before the top switch was changed and have
-not been run again.
+1ce4e30, whose circuit and benches of those rows are those of 74ee3f5). The
+drift of the offset over supply and temperature is in doc/drift.rst (`make
+drift`, which names the two points that bound it) and the levels at the trim
+code found for the nominal instance in doc/levels.rst.
 
 ## Use
 

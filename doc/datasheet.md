@@ -28,7 +28,7 @@ or start-up row applies.
 
 ## Figures
 
-Every figure below comes from the sign-off run of 2026-12-24 07:21 UTC on commit 772ee26. Source says what made it: the schematic (blocks simulated from their SPICE netlists, with the blocks named as extracted taken from the layout with capacitance only), the extracted layout, the real-number model (its parameters taken from block runs of the same bench at the same corner and sample), or the logic. Runs names the row's bench with its corners and seeded samples, and Spread gives the least and greatest value that they printed. A row marked pending is on signoff/pending with its reason.
+Every figure below comes from the sign-off run of 2026-12-24 18:25 UTC on commit 74ee3f5. Source says what made it: the schematic (blocks simulated from their SPICE netlists, with the blocks named as extracted taken from the layout with capacitance only), the extracted layout, the real-number model (its parameters taken from block runs of the same bench at the same corner and sample), or the logic. Where gives the corner and sample of the figure, and for the logic's rows the Liberty corners that the flow timed, or no corner. Runs names the row's bench with its corners and seeded samples, and Spread gives the least and greatest value that they printed. Status is the row's verdict, and a row marked pending is on signoff/pending with its reason.
 
 ### Converter
 
@@ -38,31 +38,34 @@ Verdict of `signoff run signoff/piert.toml`: PASS.
 |---|---|---|---|---|---|---|---|---|---|
 | levels_typical | 8 bench levels, trim at mid-code, largest code error (transistors, typical) | at most 1 | 0 | codes | tt_27C_1v80 |  | schematic, piert_cdac_array extracted | conversion bench, tt_27C_1v80 | pass |
 | levels_corners | 8 bench levels, trim at mid-code, largest code error (transistors, every corner) | at most 1 | 0 | codes | tt_27C_1v80 | 0 to 0 | schematic, piert_cdac_array extracted | conversion bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
-| analog_power | VDDA, VREF and VCM power at 100 kS/s, reference current included (transistors, typical) | at most 5 | 1.864 | uW | tt_27C_1v80 |  | schematic, piert_cdac_array extracted | conversion bench, tt_27C_1v80 | pass |
-| analog_power_stretch (stretch) | stretch: analog power at typical (transistors) | at most 3 | 1.864 | uW | tt_27C_1v80 |  | schematic, piert_cdac_array extracted | conversion bench, tt_27C_1v80 | stretch, met on the schematic |
-| sampling_settling | sampled error after 1.67 us from a 1 kohm source, worst of steps ending at 0 V, mid-range and 1.2 V (transistors) | at most 0.25 | 0.0002 | LSB | ss_n40C_1v62 |  | schematic, piert_cdac_array extracted | settling bench, ss_n40C_1v62 | pass |
+| analog_power | VDDA, VREF and VCM power at 100 kS/s, reference current included (transistors, typical) | at most 5 | 1.926 | uW | tt_27C_1v80 |  | schematic, piert_cdac_array extracted | conversion bench, tt_27C_1v80 | pass |
+| analog_power_stretch (stretch) | stretch: analog power at typical (transistors) | at most 3 | 1.926 | uW | tt_27C_1v80 |  | schematic, piert_cdac_array extracted | conversion bench, tt_27C_1v80 | stretch, met |
+| sampling_settling | sampled error after 1.67 us from a 1 kohm source, worst of steps ending at 0 V, mid-range and 1.2 V (transistors) | at most 0.25 | 0.0004 | LSB | ss_n40C_1v62 |  | schematic, piert_cdac_array extracted | settling bench, ss_n40C_1v62 | pass |
 | comparator_resolve | time to resolve a 1.2 mV input, either sign (schematic) | at most 200 | 33.21 | ns | ss_n40C_1v62 |  | schematic, piert_cdac_array extracted | comparator bench, ss_n40C_1v62 | pass |
 | comparator_noise | input-referred rms noise, an estimate from .noise (schematic) | at most 1.4 | 0.1586 | mV | ss_n40C_1v62 |  | schematic | comparator_noise bench, ss_n40C_1v62 | pass |
-| trim_step | largest step between adjacent trim codes, input-referred (transistors) | at most 2 | 1.157 | mV | ss_n40C_1v62 sample 17 | 0.9104 to 1.157 | schematic, piert_cdac_array extracted | trim bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
-| trim_range | trim code that cancels the untrimmed offset, mean and 3 sigma within the 5-bit range (transistors) | at least 0, at most 31 | 4.829 | code | ff_85C_1v98, 3sigma of 20 samples | 4.829 to 25.4 | schematic, piert_cdac_array extracted | trim bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
-| offset_trimmed | offset after the production trim at 27 C and 1.8 V, worst over 1.62 to 1.98 V and -40 to 85 C (model) | at most 0.5 | 0.1929 | LSB | tt_27C_1v80 sample 7 | 0.0134 to 0.1929 | model | trim bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
-| offset_untrimmed (stretch) | offset before trim, printed (model) | printed | 0.3169 | LSB | tt_27C_1v80 sample 1 | 0.0264 to 1.733 | model | trim bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | stretch, measured on the schematic |
+| trim_step | largest step between adjacent trim codes, input-referred (transistors) | at most 2 | 1.111 | mV | ss_n40C_1v62 sample 17 | 0.9103 to 1.111 | schematic, piert_cdac_array extracted | trim bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| trim_range | trim code that cancels the untrimmed offset, mean and 3 sigma within the 5-bit range (transistors) | at least 0, at most 31 | 4.646 | code | ff_85C_1v98, 3sigma of 20 samples | 4.646 to 25.29 | schematic, piert_cdac_array extracted | trim bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| offset_trimmed | offset after the production trim at 27 C and 1.8 V, worst over 1.62 to 1.98 V and -40 to 85 C (model) | at most 0.5 | 0.191 | LSB | tt_27C_1v80 sample 7 | 0.025 to 0.191 | model | trim bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| offset_untrimmed (stretch) | offset before trim, printed (model) | printed | 0.3084 | LSB | tt_27C_1v80 sample 1 | 0.027 to 1.709 | model | trim bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | stretch, measured |
 | dnl | largest DNL over every code (model with extracted DAC capacitances) | at most 0.5 | 0.0469 | LSB | tt_27C_1v80 sample 12 | 0.0156 to 0.0469 | model | dnl bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
-| dnl_stretch (stretch) | stretch: largest DNL (model with extracted DAC capacitances) | at most 0.3 | 0.0469 | LSB | tt_27C_1v80 sample 12 | 0.0156 to 0.0469 | model | dnl bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | stretch, met on the schematic |
+| dnl_stretch (stretch) | stretch: largest DNL (model with extracted DAC capacitances) | at most 0.3 | 0.0469 | LSB | tt_27C_1v80 sample 12 | 0.0156 to 0.0469 | model | dnl bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | stretch, met |
 | model_agreement | model against transistors on the 8 bench levels, largest code difference | at most 1 | 0 | codes | tt_27C_1v80 | 0 to 0 | model beside transistors | conversion bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
 | bist_agreement | share of 50 seeded model instances whose self-test verdict matches a direct INL and DNL computation, at least 48 (model) | at least 0.96 | 1 | share of 50 | tt_27C_1v80, mean of 50 samples |  | model | bist bench, 50 seeded samples at each of tt_27C_1v80 | pass |
-| logic_bench | self-checking bench of the SAR and self-test RTL around the model | at most 0 | 0 | checks | tt_27C_1v80 |  | RTL in Icarus, around the model | logic bench, once | pass |
-| logic_reset | outputs still unknown after reset, in Icarus | at most 0 | 0 | outputs | tt_27C_1v80 |  | RTL in Icarus | reset bench, once | pass |
-| flow_violations | routing violations of the logic after the kit's stock OpenROAD flow | at most 0 | 0 | violations | tt_27C_1v80 |  | logic placed and routed by OpenROAD | flow bench, once | pass |
-| flow_setup_slack | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 215.7 | ns | tt_27C_1v80 |  | logic placed and routed by OpenROAD | flow bench, once | pass |
-| flow_hold_slack | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.256 | ns | tt_27C_1v80 |  | logic placed and routed by OpenROAD | flow bench, once | pass |
-| top_plate_droop | drift of top minus the held plate from the first decision to the last, at the first trial with the comparator clocked, input 0 V and 1.2 V (extracted array); a junction on either plate that forward-biases drains it | at most 0.05 | 0.00042 | LSB | tt_27C_1v80 | 0.00024 to 0.00042 | schematic, piert_cdac_array extracted | top_junction bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| logic_bench | self-checking bench of the SAR and self-test RTL around the model | at most 0 | 0 | checks | no corner |  | RTL in Icarus, around the model | logic bench, once | pass |
+| logic_reset | outputs still unknown after reset, in Icarus | at most 0 | 0 | outputs | no corner |  | RTL in Icarus | reset bench, once | pass |
+| flow_violations | routing violations of the logic after the kit's stock OpenROAD flow | at most 0 | 0 | violations | no corner |  | logic placed and routed by OpenROAD | flow bench, once | pass |
+| flow_setup_slack | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 215.7 | ns | sky130_fd_sc_hd ss_n40C_1v60 and ff_n40C_1v95 Liberty |  | logic placed and routed by OpenROAD | flow bench, once | pass |
+| flow_hold_slack | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.256 | ns | sky130_fd_sc_hd ss_n40C_1v60 and ff_n40C_1v95 Liberty |  | logic placed and routed by OpenROAD | flow bench, once | pass |
+| top_plate_droop | drift of top minus the held plate from the first decision to the last, at the first trial with the comparator clocked, input 0 V and 1.2 V (extracted array); a junction on either plate that forward-biases drains it | at most 0.05 | 0.00045 | LSB | tt_27C_1v80 | 0.00018 to 0.00045 | schematic, piert_cdac_array extracted | top_junction bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| top_plate_droop_low_supply | the same droop at ff and 85 C on the lowest supply, where the top switch's PMOS gate is only 0.15 V above the top plate in the first trial (extracted array) | at most 0.05 | 0.02221 | LSB | ff_85C_1v98 vdd=1.62 |  | schematic, piert_cdac_array extracted | top_junction bench, ff_85C_1v98 | pass |
+| sample_lead_pmos | time from both top PMOS gates reaching 98% of vdda to the first bottom gate leaving its rail at the falling sample edge, input 0.9 V (extracted array); half the least lead of the sized chain, 0.61 ns at ff | at least 0.3 | 0.6254 | ns | ff_85C_1v98 | 0.6254 to 1.765 | schematic, piert_cdac_array extracted | sample_lead bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| sample_lead_nmos | the same lead from both top NMOS gates reaching 2% of vdda (extracted array) | at least 0.3 | 0.6138 | ns | ff_85C_1v98 | 0.6138 to 1.751 | schematic, piert_cdac_array extracted | sample_lead bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
 | levels_exact | 8 bench levels at code centres, trim at mid-code, read exactly at every corner (transistors, extracted array) | at most 0 | 0 | codes | tt_27C_1v80 | 0 to 0 | schematic, piert_cdac_array extracted | conversion bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
-| trip_mid | in-situ trip point of the 127 to 128 transition at trim code 16, through the real sequence, nominal instance (transistors, extracted array) | at least -0.5, at most 0.5 | -0.0156 | mV | tt_27C_1v80 | -0.0156 to -0.0156 | schematic, piert_cdac_array extracted | conversion bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
-| trip_quarter | in-situ trip point of the 63 to 64 transition at trim code 16, nominal instance (transistors, extracted array) | at least -0.5, at most 0.5 | 0.0938 | mV | tt_27C_1v80 | 0.0312 to 0.0938 | schematic, piert_cdac_array extracted | conversion bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
-| trip_spread | spread of the trip point over the MSB and quarter trials and DAC patterns 255 and 127, nominal instance (transistors, extracted array) | at most 0.5 | 0.2807 | mV | tt_27C_1v80 | 0.2495 to 0.2807 | schematic, piert_cdac_array extracted | conversion bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
-| trim_centre | ideal trim code, mean and 3 sigma, within codes 4 to 27 (transistors, extracted array) | at least 4, at most 27 | 4.829 | code | ff_85C_1v98, 3sigma of 20 samples | 4.829 to 25.4 | schematic, piert_cdac_array extracted | trim bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
-| offset_drift | largest change of the mid-code offset from 27 C, 1.8 V to the two points that bound it, every seeded instance (transistors, extracted array) | at most 0.8 | 0.4531 | mV | ff_85C_1v98 sample 7 | 0.0156 to 0.4531 | schematic, piert_cdac_array extracted | trim bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| trip_mid | in-situ trip point of the 127 to 128 transition at trim code 16, through the real sequence, nominal instance (transistors, extracted array) | at least -0.5, at most 0.5 | -0.223 | mV | ff_85C_1v98 | -0.223 to -0.0018 | schematic, piert_cdac_array extracted | conversion bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| trip_quarter | in-situ trip point of the 63 to 64 transition at trim code 16, nominal instance (transistors, extracted array) | at least -0.5, at most 0.5 | -0.1879 | mV | ff_85C_1v98 | -0.1879 to 0.0409 | schematic, piert_cdac_array extracted | conversion bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| trip_spread | spread of the trip point over the MSB and quarter trials and DAC patterns 255 and 127, nominal instance (transistors, extracted array) | at most 0.5 | 0.2674 | mV | ss_n40C_1v62 | 0.2232 to 0.2674 | schematic, piert_cdac_array extracted | conversion bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| trim_centre | ideal trim code, mean and 3 sigma, within codes 4 to 27 (transistors, extracted array) | at least 4, at most 27 | 4.646 | code | ff_85C_1v98, 3sigma of 20 samples | 4.646 to 25.29 | schematic, piert_cdac_array extracted | trim bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| offset_drift | largest change of the mid-code offset from 27 C, 1.8 V to the two points that bound it, every seeded instance (transistors, extracted array) | at most 0.8 | 0.5087 | mV | ff_85C_1v98 sample 7 | 0.0255 to 0.5087 | schematic, piert_cdac_array extracted | trim bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
 
 Planted faults, each a patch applied to a copy:
 
@@ -70,7 +73,7 @@ Planted faults, each a patch applied to a copy:
 |---|---|---|
 | logic_dnl_preset | pass | caught by spec:logic_bench: 6 checks (at most 0) at tt_27C_1v80 |
 | comparator_missing_reset | pass | caught by spec:comparator_resolve: 417 ns (at most 200) at ss_n40C_1v62 |
-| msb_pullup_vdda | pass | caught by spec:dnl: 83.0781 LSB (at most 0.5) at ff_85C_1v98 sample 1; 60 values from 44.781 to 83.078, 60 outside |
+| msb_pullup_vdda | pass | caught by spec:dnl: 83.0937 LSB (at most 0.5) at ff_85C_1v98 sample 1; 60 values from 44.781 to 83.094, 60 outside |
 
 ### Drawn array
 
@@ -93,9 +96,6 @@ These are listed in signoff/pending, with their reasons.
 
 | Item | Reason |
 |---|---|
-| trim_cpu | a trim run is designed for 90 s of CPU or less; a seeded run measured 78 to 142 s (median 104 s) with eight runs at a time before the model's block runs, after three attempts recorded in doc/design_notes.rst (KLU solver, 5 ns steps, earlier decision read with shorter bank holds and searches), and the model's DAC weights and noise block runs add about 7 s and the production trim on the model about 1.6 s; each search transient of the whole converter with its held plate costs 3 to 6 s; the nominal instance's ten in-situ trip searches moved to the conversion bench, which runs first |
-| bist_cpu | a bist run is aimed at 30 s of CPU; measured 26 to 43 s (median 34 s) over the 50 seeded runs at tt with two runs at a time, of which the nominal instance's block runs take 18 to 33 s (median 24 s: DAC weights about 9 s, bank reading 7 s, a two-step offset search 6 s, noise 5 s) and the two static-transition ramps 6 s |
-| crossing_ff_85C_1v62_droop | top_plate_droop fails at the ff, 85 C, 1.62 V crossing (doc/crossings.rst): 2.37 LSB against 0.05, input 0 V, every other crossing 0.0007 LSB or less; the top plate at 1.47 V leaks through the 9 um LVT top switch, whose gate sits only 0.15 V above it at 1.62 V, about 2 mV/us, while ref stays at vcm; in a conversion the top plate sits that high during the MSB trial only, about 1.6 mV lost below mid-scale (computed), and the levels there still read exactly; not yet mended (a stacked or longer top switch must keep the 15 kohm sampling path at ss) |
 | dnl_window_exact | the specification asks for counter widths and presets that make each window exact; the offset and INL windows are (noise-free verdicts are level comparisons on ramp samples), but at m = 2 a transition falls anywhere between quarter-LSB ramp samples, so the DNL detector's accepted intervals of 3, 4 and 5 samples pass every code within 0.25 LSB and fail every code at 0.5 LSB or more, and between them the ramp's phase decides (doc/design_review.rst, case 33); a larger m narrows the band, at a longer ramp |
 
 ## Plots
