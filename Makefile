@@ -87,7 +87,7 @@ CPU_MINUTES := awk '{ for (i = 1; i <= NF; i++) { split($$i, part, "m"); total +
 
 # the nominal instance at each corner and three seeded ones at tt over the supply
 # and temperature box; run outside CI after a circuit change, it rewrites doc/drift.rst
-drift:
+drift: build
 	$(PYTHON) -m piert.drift
 
 # each block's shortest bench at the crossings beyond the sign-off corners; a

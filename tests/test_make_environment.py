@@ -4,6 +4,8 @@ import shutil
 import subprocess
 import sys
 
+import pytest
+
 ROOT = pathlib.Path(__file__).parent.parent
 TOOLS = ("iverilog", "yosys", "magic", "ngspice", "vvp", "signoff")
 STUB = """#!/bin/sh
@@ -63,3 +65,23 @@ def test_make_trim_keeps_temp_and_corner_out_of_every_recipe(tmp_path):
     for tool, _, seen in made:
         assert "TEMP" not in seen and "CORNER" not in seen, tool
         assert "TEMP=" not in seen.get("MAKEFLAGS", "") and "CORNER=" not in seen.get("MAKEFLAGS", ""), tool
+
+
+@pytest.mark.parametrize("target, simulation", [
+    ("typical", "signoff sim signoff/piert.toml conversion"),
+    ("bist", "signoff sim signoff/piert.toml bist"),
+    ("drift", "-m piert.drift"),
+    ("crossings", "signoff run crossings/crossings.toml"),
+])
+def test_customer_target_draws_the_array_before_it_simulates(tmp_path, target, simulation):
+    # the extracted array is read from build/layout, which a fresh clone lacks
+    project = tmp_path / "project"
+    fresh_copy(project)
+    done = subprocess.run(["make", "--no-print-directory", "-n", target], cwd=project,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    drawn = [index for index, line in enumerate(lines) if "magic" in line and "piert_cdac_array.tcl" in line]
+    simulated = [index for index, line in enumerate(lines) if simulation in line]
+    assert drawn and simulated, done.stdout
+    assert drawn[0] < simulated[0]
