@@ -399,6 +399,13 @@ Trim target in a fresh clone
    runs the target in a copy of the project with every tool replaced by a
    stub that records its environment.
 
+Drift sweep in a fresh clone
+   ``make drift`` as the first command of a fresh clone failed at once,
+   because signoff found no drawn array in build/layout and the target did
+   not build first. It now depends on the build, and a test runs each
+   simulating customer target dry in a copy without build/ and checks that
+   Magic draws the array before anything is simulated.
+
 Sinking source in the power figure
    The analog power clipped the VCM source's mean power at zero when it sank
    charge (0.036 uW at tt). A sinking source stands for a buffer that burns
