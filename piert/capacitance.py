@@ -3,10 +3,9 @@
 from dataclasses import dataclass
 
 from piert import bench, ngspice, trim
-from piert.model import BITS, DacWeights
+from piert.model import BITS, LINES, DacWeights
 from piert.waveform import read_table
 
-LINES = (*(f"b{bit}" for bit in range(BITS)), "bd")
 FAR_PLATES = tuple(f"far{bit}" for bit in range(trim.BITS))
 COLUMNS = ("c_top", *(f"c_{line}" for line in LINES), *(f"c_{plate}" for plate in FAR_PLATES))
 TABLE = "capacitance.txt"
@@ -127,16 +126,6 @@ def bank_from(capacitances, vref):
     """Bank weights in mV, negative as the trim bench reads them: setting a bit drops its far
     plates from VREF to ground, which takes charge off the top plate."""
     return [-vref * value / capacitances.array * 1e3 for value in capacitances.bank]
-
-
-def dac_weights(env, point=None):
-    """Bit weights and attenuation of this run's instance at its corner (or at point), one AC run."""
-    return dac_from(measure(env, point), env.vref)
-
-
-def bank_weights(env, point=None):
-    """The five bank weights of this run's instance in mV, one AC run."""
-    return bank_from(measure(env, point), env.vref)
 
 
 def describe(capacitances):

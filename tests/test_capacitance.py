@@ -130,11 +130,11 @@ def test_schematic_at_tt_reads_binary_weights(tmp_path):
     assert found.dummy * 1e15 == pytest.approx(units[0], rel=1e-9)
     assert [value * 1e15 for value in found.bank] == pytest.approx([7.81 * 2**bit for bit in range(5)], rel=1e-3)
 
-    dac = capacitance.dac_weights(run)
+    dac = capacitance.dac_from(found, VREF)
     assert [weight / LSB for weight in dac.weights] == pytest.approx([2**bit for bit in range(8)], rel=1e-9)
     assert 0.9 < dac.attenuation < 0.99
     assert dac.attenuation == pytest.approx(found.array / found.top, rel=1e-12)
-    bank = capacitance.bank_weights(run)
+    bank = capacitance.bank_from(found, VREF)
     assert bank[0] == pytest.approx(-VREF * 7.81 / (256 * units[0]) * 1e3, rel=1e-3)
     assert bank[0] == pytest.approx(-1.063, abs=0.02)
     assert re.search(r"^vc_far0 ", (tmp_path / "capacitance.sp").read_text(), re.M)
