@@ -61,8 +61,7 @@ SHORT = {"first": 0.5, "span": 4.0, "points": 8}
 CLOSE = {"first": 0.1, "span": 4.0, "points": 8}  # a prediction good to a few tens of uV
 
 # made before the first analysis, so they live in the const plot and outlast each tran
-VECTORS = ("low", "high", "middle", "floor", "ceiling", "center", "low_mv", "high_mv", "floor_mv", "ceiling_mv",
-           "shift_zero", "vin", "next", "count", "done", "dec", "have_lo", "have_hi", "lo_vin", "hi_vin",
+VECTORS = ("center", "shift_zero", "vin", "next", "count", "done", "dec", "have_lo", "have_hi", "lo_vin", "hi_vin",
            "prev_vin", "last_vin", "zero", "far_lo", "far_hi", "margin", "jstar", "j", "offset_mv", "reading",
            "slope", "step")
 READ_VECTORS = ("cur", "lo", "hi", "prev", "last")
