@@ -1,7 +1,7 @@
 # PIERT 8-bit SAR ADC
 
 PYTHON ?= python3
-CONFIGS := signoff/piert.toml signoff/cdac_array.toml
+CONFIGS := signoff/piert.toml signoff/cdac_array.toml signoff/comparator.toml
 BUILD := build
 
 # make trim reads CORNER and TEMP from the command line. Make would export them to every
@@ -51,9 +51,13 @@ layout:
 	rm -f $(BUILD)/layout/piert_cdac_array.gds $(BUILD)/layout/piert_cdac_array.mag
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/piert_cdac_array.tcl </dev/null >$(BUILD)/layout.log 2>&1 || { cat $(BUILD)/layout.log; exit 1; }
 	test -s $(BUILD)/layout/piert_cdac_array.gds || { cat $(BUILD)/layout.log; exit 1; }
+	rm -f $(BUILD)/layout/piert_comparator.gds $(BUILD)/layout/piert_comparator.mag
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/piert_comparator.tcl </dev/null >$(BUILD)/layout_comparator.log 2>&1 || { cat $(BUILD)/layout_comparator.log; exit 1; }
+	test -s $(BUILD)/layout/piert_comparator.gds || { cat $(BUILD)/layout_comparator.log; exit 1; }
 
 picture: layout
 	$(PYTHON) tools/plot_layout.py
+	$(PYTHON) tools/plot_layout.py piert_comparator
 
 # TESTS
 
@@ -124,7 +128,8 @@ bist: build
 
 # every figure of the last sign-off run; with none in build/, the sign-off runs first
 datasheet:
-	@if [ ! -f $(BUILD)/signoff/piert/report.json ] || [ ! -f $(BUILD)/signoff/cdac_array/report.json ]; then \
+	@if [ ! -f $(BUILD)/signoff/piert/report.json ] || [ ! -f $(BUILD)/signoff/cdac_array/report.json ] \
+		|| [ ! -f $(BUILD)/signoff/comparator/report.json ]; then \
 		echo "make datasheet: no sign-off run in $(BUILD)/signoff, so make signoff runs first (about 25 minutes on 8 cores)"; \
 		$(MAKE) --no-print-directory build signoff || true; \
 	fi

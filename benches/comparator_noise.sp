@@ -5,9 +5,10 @@ PIERT comparator, input-referred noise estimated from .noise
 * 1. A transient with both inputs at VCM gives the integration time T, from the internal
 *    clock edge until the latch outputs have fallen by a tenth of VDDA. That is before the
 *    latch regenerates and short of the real integration, so the estimate errs high.
-* 2. A replica of one input device, with the cell's own width and length, is biased at the
-*    pair's gate, drain and body voltages halfway through T. .noise gives its input-referred
-*    density.
+* 2. A replica of one input device, with the cell's own width and length (the sum of the
+*    widths of the halves on inp), is biased at the pair's gate, drain and body voltages
+*    halfway through T. .noise gives its input-referred density. The extraction renumbers the
+*    devices, so the size is a parameter here, which a unit test holds to the cell.
 * 3. Twice that density (two devices) is integrated from 1 kHz to 1/(2 T), the noise bandwidth
 *    of an integration over T. Starting at 10 Hz instead adds about 1%.
 * The tail's noise is common to both sides. The latch devices are left out, because their
@@ -49,8 +50,6 @@ hcurrent current 0 vsense 1
 
 .control
 * INTEGRATION TIME AND BIAS
-let pairwidth = @m.xdut.xinp.msky130_fd_pr__nfet_01v8[w]*1e6
-let pairlength = @m.xdut.xinp.msky130_fd_pr__nfet_01v8[l]*1e6
 save v(vdda) v(inp) v(xdut.clki) v(xdut.tail) v(xdut.xp) v(xdut.op) v(xdut.on)
 * The outputs fall 19 to 27 ns after the clock edge at the sign-off corners and nothing later
 * is read, so the transient stops at 100 ns. Steps of 0.2 ns give the estimate of 0.05 ns
@@ -72,14 +71,12 @@ let bodysource = -tailmid
 let bandwidth = 0.5/integration
 let integrationns = integration*1e9
 set bandwidthvalue = $&bandwidth
-echo "integration time $&integrationns ns; pair $&pairwidth by $&pairlength um at vgs $&gatesource V, vds $&drainsource V"
+echo "integration time $&integrationns ns; pair at vgs $&gatesource V, vds $&drainsource V"
 
 * INPUT-REFERRED DENSITY
 alterparam gate = $&gatesource
 alterparam drain = $&drainsource
 alterparam body = $&bodysource
-alterparam width = $&pairwidth
-alterparam length = $&pairlength
 reset
 noise v(current) vgate dec 20 1k $bandwidthvalue
 setplot noise2

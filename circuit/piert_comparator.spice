@@ -18,10 +18,17 @@ xtail tail clki vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 p
 * device slowly, and the channel charge it gives back moves the floating top plate by up to
 * 0.06 LSB over a conversion; held at vdda, both input devices are off in reset.
 xtailpre tail clki vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* 4 um2 each for about 2.4 mV offset sigma, and W/L of 4 at a few uA keeps gm/Id high
-xinp xp inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* 4 um2 each for about 2.4 mV offset sigma, and W/L of 4 at a few uA keeps gm/Id high.
+* Each input device is drawn as two halves in a common-centroid quad (ABBA), so the
+* halves are matched one for one.
+xinp1 xp inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xinp2 xp inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * matched to xinp
-xinn xn inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xinn1 xn inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xinn2 xn inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* dummies at both ends of the quad give the outer halves the same neighbours as the inner ones
+xdummyl vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdummyr vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * integration capacitor, about 50 fF as an NMOS gate, holds the noise under 0.3 mV at ff and 85 C
 xintp vss xp vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * matched to xintp
@@ -245,33 +252,5 @@ xheldtrim4_12 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
 xheldtrim4_13 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
 xheldtrim4_14 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
 xheldtrim4_15 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-
-* WIRE LOADS
-* estimates for a compact cell beside the array
-cwinp inp vss 5f
-* inn carries the copy of the bank, so its wiring matches inp's
-cwinn inn vss 5f
-cwclki clki vss 3f
-cwtail tail vss 1f
-cwxp xp vss 1f
-cwxn xn vss 1f
-cwop op vss 1f
-cwon on vss 1f
-cwq q vss 0.5f
-cwqb qb vss 0.5f
-cwopb opb vss 0.5f
-cwonb onb vss 0.5f
-cwcmp cmp vss 2f
-* far plates span their units, about 5 um of met1 a unit
-cwfar0 far0 vss 0.5f
-cwfar1 far1 vss 1f
-cwfar2 far2 vss 2f
-cwfar3 far3 vss 4f
-cwfar4 far4 vss 8f
-cwheldfar0 heldfar0 vss 0.5f
-cwheldfar1 heldfar1 vss 1f
-cwheldfar2 heldfar2 vss 2f
-cwheldfar3 heldfar3 vss 4f
-cwheldfar4 heldfar4 vss 8f
 
 .ends piert_comparator

@@ -155,6 +155,14 @@ def test_netlist_source_names_the_extracted_cell(tmp_path):
     assert datasheet.netlist_source([run]) == "schematic, piert_cdac_array extracted"
 
 
+def test_netlist_source_with_both_drawn_blocks(tmp_path):
+    run = tmp_path / "ss_n40C_1v62"
+    run.mkdir()
+    (run / "cells.spice").write_text("* piert_comparator, extracted by Magic\n.subckt y\n"
+                                     "* piert_cdac_array, extracted by Magic\n.subckt x\n* piert_amux\n")
+    assert datasheet.netlist_source([run]) == "extracted layout of piert_comparator, piert_cdac_array, schematic of the rest"
+
+
 def test_netlist_source_without_extraction(tmp_path):
     run = tmp_path / "tt_27C_1v80"
     run.mkdir()

@@ -17,7 +17,9 @@ from piert import bench, linearity, model, trim  # noqa: E402
 BUILD = ROOT / "build" / "signoff"
 DOC = ROOT / "doc"
 DATASHEET = DOC / "datasheet.md"
-CONFIGS = ("signoff/piert.toml", "signoff/cdac_array.toml")
+CONFIGS = ("signoff/piert.toml", "signoff/cdac_array.toml", "signoff/comparator.toml")
+DRAWN = ("piert_cdac_array", "piert_comparator")
+TITLES = {"piert": "Converter", "cdac_array": "Drawn array", "comparator": "Drawn comparator"}
 VREF = 1.2
 
 # figures that the real-number model makes, from block runs of the same bench
@@ -142,6 +144,8 @@ def netlist_source(folders):
         if cells.is_file():
             text = cells.read_text()
             extracted = re.findall(r"^\* (\w+), extracted by Magic", text, re.M)
+            if set(DRAWN) <= set(extracted):
+                return f"extracted layout of {', '.join(extracted)}, schematic of the rest"
             if extracted:
                 return f"schematic, {', '.join(extracted)} extracted"
             return "schematic"
@@ -154,7 +158,7 @@ def source_of(config_name, row, run):
         return MODEL_FIGURES[row["figure"]]
     if bench in LOGIC_SOURCES:
         return LOGIC_SOURCES[bench]
-    if config_name == "cdac_array":
+    if config_name in ("cdac_array", "comparator"):
         return "extracted layout"
     return netlist_source(run_folders(run, bench))
 
@@ -482,7 +486,7 @@ def main(arguments):
         made = datetime.datetime.fromtimestamp((run / "report.json").stat().st_mtime, datetime.timezone.utc)
         stamps.append(made)
         runs[config_name] = (run, values)
-        title = "Converter" if config_name == "piert" else "Drawn array"
+        title = TITLES[config_name]
         sections.append((title, config_name, row_table(config_name, config, run, report, values),
                          fault_lines(report), report["verdict"]))
 
@@ -495,9 +499,11 @@ def main(arguments):
         caption = maker(out / picture)
         if caption:
             plots.append((picture, caption))
-    layout = DOC / "piert_cdac_array.png"
-    if layout.is_file():
-        plots.append((os.path.relpath(layout, out), "Layout of the array, 16 x 16 units in a ring of dummies (make picture)"))
+    for picture, caption in (("piert_cdac_array.png", "Layout of the array, 16 x 16 units in a ring of dummies (make picture)"),
+                             ("piert_comparator.png", "Layout of the comparator with its trim bank and the bank's copy on inn (make picture)")):
+        layout = DOC / picture
+        if layout.is_file():
+            plots.append((os.path.relpath(layout, out), caption))
     sheet = out / DATASHEET.name
     sheet.write_text(render(sections, stamp, plots))
     print(f"wrote {os.path.relpath(sheet, ROOT)} from the sign-off run {stamp}")
