@@ -91,10 +91,12 @@ xoutp cmp qb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436
 * TRIM BANK
 * Far plate k sits at VREF when tk = 0, so a higher code raises the trip point by one step.
 * The drivers are never gated, because a floating far plate would lose the trim.
-* Units are 4.4 x 4.6 um vpp capacitors of 7.8 fF, one a bank LSB, which against
-* about 9.4 pF on inp gives a step near 1.0 mV (a 2 x 2 um MIM would be 9.3 fF and
-* shares no corner with the vpp). Their first terminal carries the substrate
-* parasitic and goes on the driven side.
+* Units are 2 x 2 um MIM capacitors of 9.25 fF at tt, one a bank LSB, which against
+* the array's 8.8 pF gives a step near 1.3 mV. A MIM unit is extracted as a device,
+* follows the array's own MIM units over the capacitor corners, and its larger step
+* leaves more centring range than the 7.8 fF vpp unit did. The met3 plate carries
+* the substrate parasitic and goes on the driven far plate, the capm plate (first)
+* on inp.
 * bit 0 input buffer, minimum size
 xtin0n tbar0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size
@@ -103,12 +105,12 @@ xtin0p tbar0 t0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1
 xtbuf0n tbuf0 tbar0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size
 xtbuf0p tbuf0 tbar0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* bit 0 driver, minimum size settles 7.81 fF within a few ns
+* bit 0 driver, minimum size settles 9.25 fF within a few ns
 xtdrv0n far0 tbuf0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size, source and n-well at vref
 xtdrv0p far0 tbuf0 vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * bit 0: 1 unit
-xtrim0_0 far0 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim0_0 inp far0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * bit 1 input buffer, minimum size
 xtin1n tbar1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size
@@ -117,13 +119,13 @@ xtin1p tbar1 t1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1
 xtbuf1n tbuf1 tbar1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size
 xtbuf1p tbuf1 tbar1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* bit 1 driver, minimum size settles 15.6 fF within a few ns
+* bit 1 driver, minimum size settles 18.5 fF within a few ns
 xtdrv1n far1 tbuf1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size, source and n-well at vref
 xtdrv1p far1 tbuf1 vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * bit 1: 2 units
-xtrim1_0 far1 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xtrim1_1 far1 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim1_0 inp far1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrim1_1 inp far1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * bit 2 input buffer, minimum size
 xtin2n tbar2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size
@@ -132,15 +134,15 @@ xtin2p tbar2 t2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1
 xtbuf2n tbuf2 tbar2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size
 xtbuf2p tbuf2 tbar2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* bit 2 driver, minimum size settles 31.2 fF within a few ns
+* bit 2 driver, minimum size settles 37.0 fF within a few ns
 xtdrv2n far2 tbuf2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size, source and n-well at vref
 xtdrv2p far2 tbuf2 vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * bit 2: 4 units
-xtrim2_0 far2 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xtrim2_1 far2 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xtrim2_2 far2 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xtrim2_3 far2 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim2_0 inp far2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrim2_1 inp far2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrim2_2 inp far2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrim2_3 inp far2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * bit 3 input buffer, minimum size
 xtin3n tbar3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size
@@ -149,19 +151,19 @@ xtin3p tbar3 t3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1
 xtbuf3n tbuf3 tbar3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size
 xtbuf3p tbuf3 tbar3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* bit 3 driver, minimum size settles 62.5 fF within a few ns
+* bit 3 driver, minimum size settles 74.0 fF within a few ns
 xtdrv3n far3 tbuf3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size, source and n-well at vref
 xtdrv3p far3 tbuf3 vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * bit 3: 8 units
-xtrim3_0 far3 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xtrim3_1 far3 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xtrim3_2 far3 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xtrim3_3 far3 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xtrim3_4 far3 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xtrim3_5 far3 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xtrim3_6 far3 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xtrim3_7 far3 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim3_0 inp far3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrim3_1 inp far3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrim3_2 inp far3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrim3_3 inp far3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrim3_4 inp far3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrim3_5 inp far3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrim3_6 inp far3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrim3_7 inp far3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * bit 4 input buffer, minimum size
 xtin4n tbar4 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size
@@ -170,27 +172,27 @@ xtin4p tbar4 t4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1
 xtbuf4n tbuf4 tbar4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size
 xtbuf4p tbuf4 tbar4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* bit 4 driver, minimum size settles 125 fF within a few ns
+* bit 4 driver, minimum size settles 148 fF within a few ns
 xtdrv4n far4 tbuf4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * minimum size, source and n-well at vref
 xtdrv4p far4 tbuf4 vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * bit 4: 16 units
-xtrim4_0 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xtrim4_1 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xtrim4_2 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xtrim4_3 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xtrim4_4 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xtrim4_5 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xtrim4_6 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xtrim4_7 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xtrim4_8 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xtrim4_9 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xtrim4_10 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xtrim4_11 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xtrim4_12 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xtrim4_13 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xtrim4_14 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xtrim4_15 far4 inp vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xtrim4_0 inp far4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrim4_1 inp far4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrim4_2 inp far4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrim4_3 inp far4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrim4_4 inp far4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrim4_5 inp far4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrim4_6 inp far4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrim4_7 inp far4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrim4_8 inp far4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrim4_9 inp far4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrim4_10 inp far4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrim4_11 inp far4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrim4_12 inp far4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrim4_13 inp far4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrim4_14 inp far4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrim4_15 inp far4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * TRIM LOAD ON INN
 * A copy of the bank on inn, far plates held at code 10000 by copies of the
@@ -201,56 +203,56 @@ xheldtdrv0n heldfar0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218
 * copy of xtdrv0p
 xheldtdrv0p heldfar0 vss vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * copy of bit 0
-xheldtrim0_0 heldfar0 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim0_0 inn heldfar0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * copy of xtdrv1n, input tied so the far plate sits at vref
 xheldtdrv1n heldfar1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * copy of xtdrv1p
 xheldtdrv1p heldfar1 vss vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * copy of bit 1
-xheldtrim1_0 heldfar1 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xheldtrim1_1 heldfar1 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim1_0 inn heldfar1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xheldtrim1_1 inn heldfar1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * copy of xtdrv2n, input tied so the far plate sits at vref
 xheldtdrv2n heldfar2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * copy of xtdrv2p
 xheldtdrv2p heldfar2 vss vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * copy of bit 2
-xheldtrim2_0 heldfar2 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xheldtrim2_1 heldfar2 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xheldtrim2_2 heldfar2 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xheldtrim2_3 heldfar2 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim2_0 inn heldfar2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xheldtrim2_1 inn heldfar2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xheldtrim2_2 inn heldfar2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xheldtrim2_3 inn heldfar2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * copy of xtdrv3n, input tied so the far plate sits at vref
 xheldtdrv3n heldfar3 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * copy of xtdrv3p
 xheldtdrv3p heldfar3 vss vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * copy of bit 3
-xheldtrim3_0 heldfar3 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xheldtrim3_1 heldfar3 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xheldtrim3_2 heldfar3 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xheldtrim3_3 heldfar3 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xheldtrim3_4 heldfar3 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xheldtrim3_5 heldfar3 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xheldtrim3_6 heldfar3 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xheldtrim3_7 heldfar3 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim3_0 inn heldfar3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xheldtrim3_1 inn heldfar3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xheldtrim3_2 inn heldfar3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xheldtrim3_3 inn heldfar3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xheldtrim3_4 inn heldfar3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xheldtrim3_5 inn heldfar3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xheldtrim3_6 inn heldfar3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xheldtrim3_7 inn heldfar3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * copy of xtdrv4n, input tied so the far plate sits at vss
 xheldtdrv4n heldfar4 vdda vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * copy of xtdrv4p
 xheldtdrv4p heldfar4 vdda vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * copy of bit 4
-xheldtrim4_0 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xheldtrim4_1 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xheldtrim4_2 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xheldtrim4_3 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xheldtrim4_4 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xheldtrim4_5 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xheldtrim4_6 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xheldtrim4_7 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xheldtrim4_8 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xheldtrim4_9 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xheldtrim4_10 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xheldtrim4_11 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xheldtrim4_12 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xheldtrim4_13 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xheldtrim4_14 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-xheldtrim4_15 heldfar4 inn vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xheldtrim4_0 inn heldfar4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xheldtrim4_1 inn heldfar4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xheldtrim4_2 inn heldfar4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xheldtrim4_3 inn heldfar4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xheldtrim4_4 inn heldfar4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xheldtrim4_5 inn heldfar4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xheldtrim4_6 inn heldfar4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xheldtrim4_7 inn heldfar4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xheldtrim4_8 inn heldfar4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xheldtrim4_9 inn heldfar4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xheldtrim4_10 inn heldfar4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xheldtrim4_11 inn heldfar4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xheldtrim4_12 inn heldfar4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xheldtrim4_13 inn heldfar4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xheldtrim4_14 inn heldfar4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xheldtrim4_15 inn heldfar4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .ends piert_comparator

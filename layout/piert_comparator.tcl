@@ -382,94 +382,126 @@ rect nwell [expr {-$core_half - 2.0}] -18.2 [expr {$core_half + 2.0}] -12.0
 
 # TRIM BLOCKS
 # The bank on inp fills the left block and its copy on inn the right one, the mirror image.
-# Columns count outwards from the axis. A column of one bit has its units' rings (C0) joined,
-# and every unit's inner plate (C1, on the met2 spine) joins the next one up. The outer
-# column holds bit 1 twice, bit 0 above it and the empty slot on top; bit 0 reaches its far
-# plate line outside the block. Every joint to a ring is made on met2, the layer of the
-# unit's C0 label, so a hierarchical extraction of the primitive sees it too.
-set unit_cell sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
-set unit_w 4.38
-set unit_h 4.59
+# Each unit is one instance of the kit's 2 x 2 um MIM from the generator. Columns count
+# outwards from the axis and pair up as in the array: contacts face contacts 0.4 um apart and
+# plates face plates 1.14 um apart, which is capm.11's 1.34 um from a MIM to other met3. Both
+# end columns have their contacts on the block's edge, so the core's met3 and the far plate
+# lines keep clear of the plates.
+# Rows count upwards. The MSB takes a checkerboard, and the other bits take cells in pairs
+# placed by a half turn about the block's centre. Bit 0 and the empty cell share the
+# central pair.
+set unit_half_w 1.93
+set contact_offset 1.67
+set plate_offset 0.73
+set plate_half 0.805
 set block_inner 12.5
-set column_pitch 5.18
-set row_pitch 5.19
-set block_bottom -20.16
+set row_pitch 3.54
+set y_row_top -2.0                 ;# top plates 1.43 um under the met3 of the top plate drop
 set y_spine_bus 0.6
-set column_bits {4 3 4 2 4 3 4 1}
-set outer_bits {1 1 0 {}}
-set spine_offset 2.19
-
-proc unit_left {side column} {
-    set inner [expr {$::block_inner + $column * $::column_pitch}]
-    expr {$side < 0 ? -$inner - $::unit_w : $inner}
+set block_bits {
+    {3 4 2 4 1 4 3 4}
+    {4 3 4 0 4 3 4 2}
+    {2 4 3 4 {} 4 3 4}
+    {4 3 4 1 4 2 4 3}
 }
-proc unit_bottom {row} {
-    expr {$::block_bottom + $row * $::row_pitch}
+set rows [llength $block_bits]
+set columns [llength [lindex $block_bits 0]]
+
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 seed w 2 l 2
+set unit_cell [instance list celldef seed]
+set generated(mim/2/2) $unit_cell  ;# written with the transistors
+select cell seed
+delete
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
+# column centres from the axis, and the side each column's contact faces (1 outwards)
+set centre [expr {$block_inner + $unit_half_w}]
+for {set column 0} {$column < $columns} {incr column} {
+    lappend column_centre $centre
+    lappend column_facing [expr {$column % 2 ? 1 : -1}]
+    set gap [expr {$column % 2 ? 0.4 : 1.14}]
+    set centre [expr {$centre + 2 * $unit_half_w + $gap}]
+}
+set block_outer [expr {[lindex $column_centre end] + $unit_half_w}]
+proc row_y {row} {
+    expr {$::y_row_top - ($::rows - 1 - $row) * $::row_pitch}
+}
+
+# Far plate tracks: met2 under each row's plates, one for each bit of the row, highest bit
+# on top. The plates shield them from the top plate fingers above.
+for {set row 0} {$row < $rows} {incr row} {
+    set present [lsort -integer -decreasing -unique [lsearch -all -inline -not [lindex $block_bits $row] {}]]
+    set offset [expr {([llength $present] - 1) * 0.25}]
+    foreach bit $present {
+        set track_y($row,$bit) [expr {[row_y $row] + $offset}]
+        set offset [expr {$offset - 0.5}]
+    }
+}
+
+# Far plate lines: met3 outside the outer column, bit 4 nearest, each from its far plate bus
+# up to its last track. Lower buses take the outer lines, so no bus crosses a line.
 set y_far_bus(4) -21.0
 set y_far_bus(3) -21.7
 set y_far_bus(2) -22.4
 set y_far_bus(1) -23.1
 set y_far_bus(0) -23.8
-foreach side {-1 1} {
-    set outer_x {}
-    for {set column 0} {$column < 8} {incr column} {
-        set left [unit_left $side $column]
-        set spine_x [expr {$left + $spine_offset}]
-        for {set row 0} {$row < 4} {incr row} {
-            set bit [expr {$column == 7 ? [lindex $outer_bits $row] : [lindex $column_bits $column]}]
-            set bottom [unit_bottom $row]
-            if {$bit ne {}} {
-                if {$side < 0} {
-                    getcell $unit_cell child 0 0 parent [um $left] [um $bottom]
-                } else {
-                    getcell $unit_cell h child 0 0 parent [um [expr {$left + $unit_w}]] [um $bottom]
-                }
-                lappend units($side,$bit) [list $left $bottom]
-            } else {
-                # the spine runs on through the empty slot
-                rect m2 [expr {$spine_x - 0.135}] $bottom [expr {$spine_x + 0.135}] [expr {$bottom + $unit_h}]
-            }
-            if {$row > 0} {
-                # spine across the gap below
-                rect m2 [expr {$spine_x - 0.135}] [expr {$bottom - $row_pitch + $unit_h}] [expr {$spine_x + 0.135}] $bottom
-                if {$bit ne {} && $bit eq $previous} {
-                    set gap_bottom [expr {$bottom - $row_pitch + $unit_h}]
-                    rect m1 $left $gap_bottom [expr {$left + $unit_w}] $bottom
-                    rect m2 $left $gap_bottom [expr {$spine_x - 0.275}] $bottom
-                    rect m2 [expr {$spine_x + 0.275}] $gap_bottom [expr {$left + $unit_w}] $bottom
-                }
-            }
-            set previous $bit
-        }
+foreach bit {4 3 2 1 0} {
+    set line_offset($bit) [expr {$block_outer + 0.57 + (4 - $bit) * 0.74}]
+}
+set trim_outer [expr {$line_offset(0) + 0.17}]
 
-        # spine up to the bus over the block, and the far plate line down from the bottom ring
-        rect m2 [expr {$spine_x - 0.135}] [expr {$block_bottom + 3 * $row_pitch + $unit_h}] [expr {$spine_x + 0.135}] [expr {$y_spine_bus + 0.15}]
-        set bit [expr {$column == 7 ? [lindex $outer_bits 0] : [lindex $column_bits $column]}]
-        set drop_x [expr {$side < 0 ? $left + 0.9 : $left + $unit_w - 0.9}]
-        rect m2 [expr {$drop_x - 0.15}] $y_far_bus($bit) [expr {$drop_x + 0.15}] [expr {$block_bottom + 0.2}]
-        via2 $drop_x $y_far_bus($bit)
-        lappend drops($side,$bit) $drop_x
-        if {$column == 7} {set outer_x $left}
+foreach side {-1 1} {
+    # units, far plate vias and top plate fingers
+    for {set column 0} {$column < $columns} {incr column} {
+        set unit_x [expr {$side * [lindex $column_centre $column]}]
+        set facing [expr {$side * [lindex $column_facing $column]}]
+        set contact_x [expr {$unit_x + $facing * $contact_offset}]
+        set finger_x [expr {$unit_x - $facing * $plate_offset}]
+        for {set row 0} {$row < $rows} {incr row} {
+            set bit [lindex $block_bits $row $column]
+            if {$bit eq {}} continue
+            box values 0 0 0 0
+            getcell $unit_cell [expr {$facing < 0 ? "h" : "0"}] child 0 0 parent [um $unit_x] [um [row_y $row]]
+            via2 $contact_x $track_y($row,$bit)
+            lappend reach($side,$row,$bit) $contact_x
+        }
+        rect m4 [expr {$finger_x - $plate_half}] [expr {[row_y 0] - $plate_half}] \
+            [expr {$finger_x + $plate_half}] [expr {$y_spine_bus + 0.25}]
+        if {$column == $columns - 1} {set finger_end [expr {$finger_x + $side * $plate_half}]}
     }
 
-    # bit 0: a met2 line outside the outer column, joined to the ring at its side
-    set unit [lindex $units($side,0) 0]
-    set line_x [expr {$side < 0 ? $outer_x - 0.65 : $outer_x + $unit_w + 0.65}]
-    set edge_x [expr {$side < 0 ? $outer_x + 0.2 : $outer_x + $unit_w - 0.2}]
-    # joined above the unit's middle, where C1's met2 bar reaches the cell's sides
-    set ring_y [expr {[lindex $unit 1] + 3.6}]
-    rect m2 $edge_x [expr {$ring_y - 0.25}] $line_x [expr {$ring_y + 0.25}]
-    rect m2 [expr {$line_x - 0.15}] $y_far_bus(0) [expr {$line_x + 0.15}] [expr {$ring_y + 0.25}]
-    via2 $line_x $y_far_bus(0)
-    lappend drops($side,0) $line_x
-}
+    # tracks from the line of their bit to their innermost unit
+    foreach key [array names reach $side,*] {
+        lassign [split $key ,] key_side row bit
+        set line_x [expr {$side * $line_offset($bit)}]
+        set inner [lindex [lsort -real -increasing [lmap x $reach($key) {expr {abs($x)}}]] 0]
+        set inner_x [expr {$side * ($inner - 0.14)}]
+        rect m2 $inner_x [expr {$track_y($row,$bit) - 0.14}] [expr {$line_x + $side * 0.14}] [expr {$track_y($row,$bit) + 0.14}]
+        via2 $line_x $track_y($row,$bit)
+        lappend line_rows($side,$bit) $track_y($row,$bit)
+    }
+    foreach bit {0 1 2 3 4} {
+        set line_x [expr {$side * $line_offset($bit)}]
+        set line_top [expr {[tcl::mathfunc::max {*}$line_rows($side,$bit)] + 0.165}]
+        rect m3 [expr {$line_x - 0.17}] [expr {$y_far_bus($bit) - 0.17}] [expr {$line_x + 0.17}] $line_top
+        lappend drops($side,$bit) $line_x
+    }
 
-# the spine buses, joined to the inputs
-set outer_spine [expr {[unit_left -1 7] + $spine_offset}]
-rect m2 [expr {$outer_spine - 0.135}] [expr {$y_spine_bus - 0.15}] -$input_x [expr {$y_spine_bus + 0.15}]
-rect m2 $input_x [expr {$y_spine_bus - 0.15}] [expr {-$outer_spine + 0.135}] [expr {$y_spine_bus + 0.15}]
+    # Top plates: the fingers meet a met4 bus over the block, which drops to met2 at the
+    # block's inner corner and runs on to the core's input wire.
+    set drop_x [expr {$side * ($block_inner + 0.3)}]
+    rect m4 [expr {$drop_x - $side * 0.165}] [expr {$y_spine_bus - 0.25}] $finger_end [expr {$y_spine_bus + 0.25}]
+    via3 $drop_x $y_spine_bus
+    via2 $drop_x $y_spine_bus
+    rect m3 $drop_x [expr {$y_spine_bus - 0.165}] [expr {$drop_x + $side * 0.8}] [expr {$y_spine_bus + 0.165}]
+    rect m2 [expr {$side * $input_x}] [expr {$y_spine_bus - 0.15}] [expr {$drop_x + $side * 0.14}] [expr {$y_spine_bus + 0.15}]
+}
 
 # TRIM DRIVERS
 # Each bank bit has three inverters below its far plate bus: input, buffer and driver, each
@@ -554,7 +586,7 @@ foreach side {-1 1} {
 }
 
 # SUPPLIES
-set outer [expr {[unit_left -1 7] - 1.2}]
+set outer [expr {-$trim_outer}]
 ptap $outer [expr {-$outer}] $y_nrail
 track $y_vref_line $outer [expr {-$outer}]
 track $y_vdda_line [expr {[lindex $driver_x 0] - 2.565}] 46.0

@@ -123,18 +123,18 @@ def test_schematic_at_tt_reads_binary_weights(tmp_path):
     run = Run(tmp_path)
     found = capacitance.measure(run)
 
-    # 4 x 4 um schematic units at tt, about 34.4 fF each, and vpp bank units of 7.81 fF
+    # 4 x 4 um schematic units at tt, about 34.4 fF each, and 2 x 2 um bank units of 9.245 fF
     units = [value * 1e15 for value in found.bits]
     assert units[0] == pytest.approx(34.4, rel=0.02)
     assert units == pytest.approx([units[0] * 2**bit for bit in range(8)], rel=1e-9)
     assert found.dummy * 1e15 == pytest.approx(units[0], rel=1e-9)
-    assert [value * 1e15 for value in found.bank] == pytest.approx([7.81 * 2**bit for bit in range(5)], rel=1e-3)
+    assert [value * 1e15 for value in found.bank] == pytest.approx([9.245 * 2**bit for bit in range(5)], rel=1e-3)
 
     dac = capacitance.dac_from(found, VREF)
     assert [weight / LSB for weight in dac.weights] == pytest.approx([2**bit for bit in range(8)], rel=1e-9)
     assert 0.9 < dac.attenuation < 0.99
     assert dac.attenuation == pytest.approx(found.array / found.top, rel=1e-12)
     bank = capacitance.bank_from(found, VREF)
-    assert bank[0] == pytest.approx(-VREF * 7.81 / (256 * units[0]) * 1e3, rel=1e-3)
-    assert bank[0] == pytest.approx(-1.063, abs=0.02)
+    assert bank[0] == pytest.approx(-VREF * 9.245 / (256 * units[0]) * 1e3, rel=1e-3)
+    assert bank[0] == pytest.approx(-1.258, abs=0.02)
     assert re.search(r"^vc_far0 ", (tmp_path / "capacitance.sp").read_text(), re.M)
