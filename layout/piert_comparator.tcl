@@ -64,9 +64,8 @@ proc ntap {x1 x2 y} {
 
 # DEVICES
 # The kit's generator draws one cell for each size, without a guard ring, and every device of
-# that size is an instance of it centred on (x, y). Source is the left strip and drain the
-# right, or the other way round for a device wired as its neighbour's mirror image (flip 1).
-proc device {name kind w l x y {flip 0}} {
+# that size is an instance of it.
+proc generated_cell {kind w l} {
     set size $kind/$w/$l
     if {![info exists ::generated($size)]} {
         box values 0 0 0 0
@@ -75,8 +74,15 @@ proc device {name kind w l x y {flip 0}} {
         select cell seed
         delete
     }
+    return $::generated($size)
+}
+
+# An upright device is centred on (x, y). Source is the left strip and drain the right, or the
+# other way round for a device wired as its neighbour's mirror image (flip 1).
+proc device {name kind w l x y {flip 0}} {
+    set cell [generated_cell $kind $w $l]
     box values 0 0 0 0
-    getcell $::generated($size) child 0 0 parent [um $x] [um $y]
+    getcell $cell child 0 0 parent [um $x] [um $y]
     set ::device($name) [list $kind $w $l $x $y $flip]
 
     # both gate pads widened to met1's minimum area, whether or not a via lands on them
@@ -140,245 +146,378 @@ proc join_pins {first second} {
     vertical [lindex $first 0] [lindex $first 1] [lindex $second 1]
 }
 
-# STRONGARM CORE
-# Rows from the top: input quad, tail and integration devices with the latch NMOS, then the
-# PMOS. Partners are placed by translation, so each pair has the same source and drain order
-# and the same gate direction. Their pins are therefore not mirror images, and every wire of a
-# balanced pair is drawn over the same span as its partner's.
-set y_inp -0.5
-set y_inn -1.2
-set y_tail -5.05
-set y_xp -5.8
-set y_xn -6.55
-set y_rail_top -7.3
-set y_pair -11.4
-set y_clki -14.3
-set y_rail_mid -14.8
-set core_half 10.0
-set y_edge -32.4
-set input_x 4.8
-set inn_trim 1.0
-set op_trim 0.21
-set onb_trim 0.5
-set xp_trim 0.06
+# TURNED DEVICES
+# The core's devices are turned by 90 degrees: gate poly horizontal, source and drain strips
+# above and below it, gate pads left and right. A mirror image about the axis then keeps each
+# device's source on the same side of its drain, so partners stay in one orientation.
+proc turned {name kind w l x y} {
+    set cell [generated_cell $kind $w $l]
+    box values 0 0 0 0
+    getcell $cell 90 child 0 0 parent [um $x] [um $y]
+    set ::turned($name) [list $kind $w $l $x $y]
 
-# input quad, ABBA between dummies
-set quad_y -3.3
-foreach {name x} {dummyl -6.0 inp1 -3.6 inn1 -1.2 inn2 1.2 inp2 3.6 dummyr 6.0} {
-    device $name nfet 2 1 $x $quad_y
-}
-foreach name {inp1 inp2} {
-    to_track [gate $name 1] $y_inp
-    to_track [pin $name s -1] $y_tail
-    to_track [pin $name d -1] $y_xp $y_xn
-}
-foreach name {inn1 inn2} {
-    to_track [gate $name 1] $y_inn $y_inp
-    to_track [pin $name s -1] $y_tail
-    to_track [pin $name d -1] $y_xn
-}
-foreach name {dummyl dummyr} {
-    foreach pin [list [pin $name s -1] [pin $name d -1] [gate $name -1]] {
-        to_line $pin $y_rail_top
+    # short pads widened outwards to met1's minimum area
+    if {$l < 0.4} {
+        foreach side {-1 1} {
+            set inner [expr {[pad_x $name $side] - $side * 0.115}]
+            rect m1 $inner [expr {$y - 0.145}] [expr {$inner + $side * 0.29}] [expr {$y + 0.145}]
+        }
     }
 }
-
-# inputs from the cell's top edge
-set y_top 1.0
-foreach {x track} [list -$input_x $y_inp $input_x $y_inn] {
-    to_track [list $x $y_top] $track $y_inn
+proc pad_x {name side} {
+    lassign $::turned($name) kind w l x
+    expr {$x + $side * ($w / 2.0 + ($kind eq "pfet" ? 0.32 : 0.275))}
 }
-track $y_inp [expr {-$input_x - 0.165}] [expr {$input_x + 0.165}]
-track $y_inn [expr {-$input_x - 0.165 - $inn_trim}] [expr {$input_x + 0.165 + $inn_trim}]
+proc strip_y {name side} {
+    lassign $::turned($name) kind w l x y
+    expr {$y + $side * ($l / 2.0 + 0.145)}
+}
 
-# second row
-set row_y -9.1
-device tail nfet 0.42 4 0.3 $row_y
-device intp nfet 2 3 -4.8 $row_y
-device intn nfet 2 3 4.8 $row_y
-device latchnp nfet 1 0.3 -7.8 $row_y
-device latchnn nfet 1 0.3 7.8 $row_y
-device bufpn nfet 0.42 0.15 -9.3 $row_y
-device bufnn nfet 0.42 0.15 9.74 $row_y
+# via1 on the strip above (1) or below (-1) the gate, at x or over the device's centre
+proc contact {name side {at {}}} {
+    lassign $::turned($name) kind w l x
+    if {$at ne {}} {set x $at}
+    set y [strip_y $name $side]
+    via1 $x $y x
+    list $x $y
+}
+
+# via1 on the gate pad left (-1) or right (1) of the device, carried out on met1 to x when given
+proc pad {name side {at {}}} {
+    lassign $::turned($name) kind w l x y
+    set pad_x [pad_x $name $side]
+    if {$at eq {}} {
+        set at $pad_x
+    } else {
+        rect m1 $pad_x [expr {$y - 0.13}] $at [expr {$y + 0.13}]
+    }
+    via1 $at $y
+    list $at $y
+}
+
+# a strip joined on met1 to a rail or line at rail_y
+proc strap {name side rail_y} {
+    lassign $::turned($name) kind w l x
+    rect m1 [expr {$x - $w / 2.0}] [strip_y $name $side] [expr {$x + $w / 2.0}] $rail_y
+}
+
+# PAIR CHANNELS
+# Two nets that cross the axis run at one height, one over the other: the first on met3 left
+# of the axis and on met4 right of it, the second the other way round, so each carries the
+# same wire on each layer. Each net's met3 half runs to the far end of its own side and its
+# met4 half lies over the partner's met3. At the axis the first bridges on met3 above the run
+# and the second on met3 below it.
+set bridge_x 0.6
+set bridge_rise 0.7
+set landing_offset 0.75
+set pair_half 0.19
+proc horizontal {layer y x1 x2} {
+    rect $layer $x1 [expr {$y - $::pair_half}] $x2 [expr {$y + $::pair_half}]
+}
+# carried past both ends by half a width, so that corners are square
+proc upright {layer x y1 y2} {
+    set ends [lsort -real [list $y1 $y2]]
+    rect $layer [expr {$x - $::pair_half}] [expr {[lindex $ends 0] - $::pair_half}] \
+        [expr {$x + $::pair_half}] [expr {[lindex $ends 1] + $::pair_half}]
+}
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect m4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+proc pair_channel {y reach first_reach second_reach} {
+    set a $::bridge_x
+    set edge [expr {$a + $::pair_half}]
+    set rise $::bridge_rise
+    horizontal m3 $y [expr {-$reach}] [expr {-$a}]
+    horizontal m3 $y $a $reach
+    horizontal m4 $y $a $first_reach
+    horizontal m4 $y [expr {-$second_reach}] [expr {-$a}]
+
+    # first net over the axis
+    upright m3 [expr {-$a}] $y [expr {$y + $rise}]
+    horizontal m3 [expr {$y + $rise}] [expr {-$edge}] $edge
+    via3 $a [expr {$y + $rise}]
+    upright m4 $a $y [expr {$y + $rise}]
+
+    # second net under it
+    upright m4 [expr {-$a}] $y [expr {$y - $rise}]
+    via3 [expr {-$a}] [expr {$y - $rise}]
+    horizontal m3 [expr {$y - $rise}] [expr {-$edge}] $edge
+    upright m3 $a [expr {$y - $rise}] $y
+}
+
+# a met2 run from from_y to a channel's met3 half at y
+proc onto3 {x y from_y} {
+    vertical $x $from_y $y
+    via2 $x $y
+}
+# A met4 half is reached through a met4 stub to a landing clear of the met3 half below it,
+# above the channel (dir 1) or below it (-1); the met2 run from from_y is left out when empty.
+proc onto4 {x y from_y dir} {
+    set landing [expr {$y + $dir * $::landing_offset}]
+    upright m4 $x $y $landing
+    rect m3 [expr {$x - 0.25}] [expr {$landing - 0.25}] [expr {$x + 0.25}] [expr {$landing + 0.25}]
+    via3 $x $landing
+    via2 $x $landing
+    if {$from_y ne {}} {vertical $x $from_y $landing}
+}
+
+# STRONGARM CORE
+# From the top: the input channel, the xp and xn channel, the input quad over its tail plate,
+# the NMOS row with the tail device on the axis, the op and on channel over the vss rail, and
+# the PMOS row. The left half is drawn for side -1 and its mirror image for side 1, and single
+# devices sit on the axis.
+set y_top 1.0
+set input_x 4.8
+set core_half 10.0
+set y_edge -32.4
+
+# rows
+set y_in -0.2
+set y_x [expr {$y_in - 3.4}]   ;# far enough below that the two channels' bridges barely couple
+set y_quad [expr {$y_x - 2.0}]
+set y_plate_top [expr {$y_quad - 0.64}]
+set y_plate_bottom [expr {$y_quad - 1.33}]
+set y_tail [expr {$y_quad - 3.47}]
+set y_int [expr {$y_quad - 3.6}]
+set y_jumper [expr {$y_quad - 2.6}]
+set y_latch [expr {$y_quad - 5.2}]
+set y_rail_top [expr {$y_quad - 6.3}]
+set y_pair $y_rail_top
+set y_prow [expr {$y_quad - 7.5}]
+set y_rail_mid [expr {$y_quad - 8.45}]
+
+# columns, distances from the axis
+set quad_pitch 3.4
+set reset_x_column 1.9             ;# under the inner pad of the integration device
+set int_column 3.175
+set reset_o_column 4.45
+set latch_column 6.8               ;# under the gap between the outer input half and its dummy
+set buffer_column 9.6
+set clki_x 0.5
+
+# input quad, ABBA between dummies
+foreach {name position} {dummyl -2.5 inp1 -1.5 inn1 -0.5 inn2 0.5 inp2 1.5 dummyr 2.5} {
+    turned $name nfet 2 1 [expr {$position * $quad_pitch}] $y_quad
+}
+
+# inputs from the cell's top edge, inp to the inner pads of its halves and inn to the outer ones
+pair_channel $y_in [expr {$input_x + 0.2}] [expr {[pad_x inp2 -1] + 0.15}] [expr {-[pad_x inn1 -1] + 0.15}]
+onto3 -$input_x $y_in $y_top
+onto3 $input_x $y_in $y_top
+onto3 [lindex [pad inp1 1] 0] $y_in $y_quad
+onto4 [lindex [pad inp2 -1] 0] $y_in $y_quad -1
+onto3 [lindex [pad inn2 1] 0] $y_in $y_quad
+onto4 [lindex [pad inn1 -1] 0] $y_in $y_quad -1
+
+# Drains run up to the x channel from the inner end of each outer half and the outer end of
+# each inner half. Both met4 halves reach out to the outer halves' drops, so the channel is its
+# own mirror image with xp and xn exchanged; cut back to the inner drop, the xn half left xp
+# about 0.13 fF heavier. xp and xn leave the channel beside the dummies.
+lassign $::turned(inp2) kind w l outer_x
+lassign $::turned(inn2) kind w l inner_x
+set drain_a [expr {$outer_x - $w / 2.0 + 0.15}]
+set drain_b [expr {$inner_x + $w / 2.0 - 0.15}]
+pair_channel $y_x [expr {$latch_column + 0.2}] [expr {$drain_a + 0.15}] [expr {$drain_a + 0.15}]
+onto3 -$drain_a $y_x [lindex [contact inp1 1 -$drain_a] 1]
+onto4 $drain_a $y_x [lindex [contact inp2 1 $drain_a] 1] -1
+onto3 $drain_b $y_x [lindex [contact inn2 1 $drain_b] 1]
+onto4 -$drain_b $y_x [lindex [contact inn1 1 -$drain_b] 1] -1
+
+# Sources sit on one met1 plate, which the tail device's drain strip reaches from below. It
+# runs under every gate pad of the four halves, so that each pad sees the same plate.
+set plate_x [expr {[pad_x inp2 1] + 0.225}]
+rect m1 -$plate_x $y_plate_bottom $plate_x $y_plate_top
+
+# dummies: strips and pads ringed on met1, down to the vss rail
+foreach name {dummyl dummyr} {
+    lassign $::turned($name) kind w l x
+    foreach side {-1 1} {
+        set pad_x [pad_x $name $side]
+        set strip_y [strip_y $name $side]
+        rect m1 [expr {$pad_x - 0.115}] [expr {$y_quad - 0.76}] [expr {$pad_x + 0.115}] [expr {$y_quad + 0.76}]
+        rect m1 [expr {$x - 1.39}] [expr {$strip_y - 0.115}] [expr {$x + 1.39}] [expr {$strip_y + 0.115}]
+    }
+    to_line [contact $name -1] $y_rail_top
+}
+
+# NMOS row: tail on the axis, then integration devices, latch NMOS and op buffers outwards
+turned tail nfet 0.42 4 0 $y_tail
+strap tail -1 $y_rail_top
+foreach {side int latchn bufn} {-1 intp latchnp bufpn 1 intn latchnn bufnn} {
+    turned $int nfet 2 3 [expr {$side * $int_column}] $y_int
+    turned $latchn nfet 1 0.3 [expr {$side * $latch_column}] $y_latch
+    turned $bufn nfet 0.42 0.15 [expr {$side * $buffer_column}] $y_latch
+    strap $int -1 $y_rail_top
+    strap $bufn -1 $y_rail_top
+    join_pins [contact $int 1] [contact $int -1]
+}
 ptap [expr {-$core_half - 1.2}] [expr {$core_half + 1.2}] $y_rail_top
 
-to_line [pin tail s 1] $y_rail_top
-set tail_drain [pin tail d 1]
-to_track $tail_drain $y_tail
-set tail_gate [gate tail -1 -1.4]
-foreach name {intp intn bufpn bufnn} {
-    to_line [pin $name s 1] $y_rail_top
+# PMOS row: tail precharge on the axis, then resets, latch PMOS and buffers
+turned tailpre pfet 0.42 0.15 0 $y_prow
+strap tailpre -1 $y_rail_mid
+foreach {side resetx reseto latchp bufp} {-1 resetxp resetop latchpp bufpp 1 resetxn reseton latchpn bufnp} {
+    turned $resetx pfet 0.42 0.15 [expr {$side * $reset_x_column}] $y_prow
+    turned $reseto pfet 0.42 0.15 [expr {$side * $reset_o_column}] $y_prow
+    turned $latchp pfet 1 0.3 [expr {$side * $latch_column}] $y_prow
+    turned $bufp pfet 0.42 0.15 [expr {$side * $buffer_column}] $y_prow
+    foreach name [list $resetx $reseto $latchp $bufp] {strap $name -1 $y_rail_mid}
 }
-foreach name {intp intn} {
-    to_line [pin $name d 1] $y_rail_top
-}
-set intp_gate [gate intp 1]
-set intn_gate [gate intn 1]
-to_track $intp_gate $y_xp
-to_track $intn_gate $y_xn $y_xp
-to_track [pin latchnp s 1] $y_xp
-to_track [pin latchnn s 1] $y_xn $y_xp
-
-# tail over xp, and a vss shield of the same span under xn
-track $y_tail -4.41 4.41
-track $y_xp [expr {-8.3 - $xp_trim}] [expr {8.3 + $xp_trim}]
-track $y_xn -8.3 8.3
-track $y_rail_top -4.41 4.41
-foreach x {-4.3 4.3} {stack $x $y_rail_top}
-
-# PMOS row
-set row_y -13.3
-device latchpp pfet 1 0.3 -7.8 $row_y
-device latchpn pfet 1 0.3 7.8 $row_y
-device bufpp pfet 0.42 0.15 -9.3 $row_y
-device bufnp pfet 0.42 0.15 9.74 $row_y
-device resetop pfet 0.42 0.15 -6.62 $row_y
-device reseton pfet 0.42 0.15 6.18 $row_y
-device resetxp pfet 0.42 0.15 -5.02 $row_y
-device resetxn pfet 0.42 0.15 4.58 $row_y
-device tailpre pfet 0.42 0.15 2.225 $row_y
 ntap [expr {-$core_half - 1.8}] [expr {$core_half + 1.8}] $y_rail_mid
-foreach name {latchpp latchpn bufpp bufnp resetop reseton resetxp resetxn tailpre} {
-    to_line [pin $name s -1] $y_rail_mid
+
+# xp and xn from the channel to the latch NMOS sources, across both integration pads on a
+# met1 line, and on down to the reset drains
+foreach {side int latchn resetx} {-1 intp latchnp resetxp 1 intn latchnn resetxn} {
+    set x [expr {$side * $latch_column}]
+    via2 $x $y_x
+    join_pins [list $x $y_x] [contact $latchn 1]
+    via1 $x $y_jumper
+    set inner [pad_x $int [expr {-$side}]]
+    line1 $y_jumper $x $inner
+    via1 $inner $y_jumper
+    join_pins [list $inner $y_jumper] [contact $resetx 1]
 }
 
-# latch: drains and gates of each column in one met2 run
-join_pins [pin latchnp d -1] [pin latchpp d 1]
-join_pins [gate latchnp -1 s] [gate latchpp 1 s]
-join_pins [pin latchnn d -1] [pin latchpn d 1]
-join_pins [gate latchnn -1 s] [gate latchpn 1 s]
-join_pins [gate bufpn -1 s] [gate bufpp 1 s]
-join_pins [gate bufnn -1 s] [gate bufnp 1 s]
-set opb_pin [pin bufpp d -1]
-set onb_pin [pin bufnp d -1]
-set drop_top [lindex [pin bufpn d -1] 1]
-join_pins [list [lindex $opb_pin 0] $drop_top] $opb_pin
-join_pins [pin bufnn d -1] $onb_pin
-
-# resets, and the xp, xn and tail drains carried up past the second row
-to_line [pin resetop d 1] $y_pair
-to_line [pin reseton d 1] $y_pair
-join_pins [pin resetxp d 1] $intp_gate
-join_pins [pin resetxn d 1] $intn_gate
-join_pins [pin tailpre d 1] $tail_drain
-
-# clki under the PMOS row, where the reset gates drop to it
-foreach name {resetop reseton resetxp resetxn tailpre} {
-    to_track [gate $name -1 d] $y_clki
+# tail from the precharge drain up to the plate, and clki down both sides of it from the
+# tail gate through the precharge gate to the clock driver
+join_pins [contact tailpre 1] [contact tail 1]
+foreach side {-1 1} {
+    set x [expr {$side * $clki_x}]
+    via1 $x $y_latch
+    via1 $x $y_prow
 }
-via2 [lindex $tail_gate 0] $y_clki
-track $y_clki -6.565 6.565
+
+# reset gates strung on met1 from the precharge gate outwards
+foreach {side resetx reseto} {-1 resetxp resetop 1 resetxn reseton} {
+    line1 $y_prow [pad_x tailpre $side] [pad_x $resetx [expr {-$side}]]
+    line1 $y_prow [pad_x $resetx $side] [pad_x $reseto [expr {-$side}]]
+}
 
 # CROSS-COUPLING
-# op and on run at one height, one over the other: op on met1 and on on met3 left of the
-# axis, the other way round right of it, so each carries the same wire. Near the axis op
-# crosses over on met3 and on under on met1.
-set pair_half 9.685
-line1 $y_pair [expr {-$pair_half - $op_trim}] -0.7
-track $y_pair 0.7 [expr {$pair_half + $op_trim}]
-track $y_pair -$pair_half -0.25
-line1 $y_pair 0.25 $pair_half
-set over [expr {$y_pair + 0.7}]
-set under [expr {$y_pair - 0.7}]
-via1 -0.7 $y_pair
-via2 0.7 $y_pair
-foreach x {-0.7 0.7} {
-    vertical $x $y_pair $over
-    via2 $x $over
-}
-track $over -0.865 0.865
-via2 -0.25 $y_pair
-via1 0.25 $y_pair
-foreach x {-0.25 0.25} {
-    vertical $x $under $y_pair
-    via1 $x $under
-}
-line1 $under -0.41 0.41
+# op runs left of the axis on met3 from the op buffer's gate past its latch drains and reset
+# drain, and right of it on met4 to the gates of the other latch pair; on is its mirror image.
+set gate_column [pad_x latchpn -1]   ;# the PMOS pad, which the NMOS pad reaches
+pair_channel $y_pair 9.3 [expr {$gate_column + 0.15}] [expr {$gate_column + 0.15}]
+foreach {side latchn latchp reseto bufn bufp} {-1 latchnp latchpp resetop bufpn bufpp 1 latchnn latchpn reseton bufnn bufnp} {
+    set inward [expr {-$side}]
 
-foreach x {-7.505 -9.52} {via1 $x $y_pair}
-via2 7.505 $y_pair
-via2 -8.095 $y_pair
-foreach x {8.095 9.52} {via1 $x $y_pair}
+    # drains
+    join_pins [contact $latchn -1] [contact $latchp 1]
+    via2 [expr {$side * $latch_column}] $y_pair
+    onto3 [expr {$side * $reset_o_column}] $y_pair [lindex [contact $reseto 1] 1]
+
+    # gates of this pair, from the other net's met4 half
+    set x [expr {$side * $gate_column}]
+    join_pins [pad $latchn $inward $x] [pad $latchp $inward $x]
+    onto4 $x $y_pair {} -1
+
+    # buffer gates
+    set x [pad_x $bufn $inward]
+    join_pins [pad $bufn $inward] [pad $bufp $inward $x]
+    via2 $x $y_pair
+}
 
 # SR LATCH, OUTPUT AND CLOCK BUFFERS
-# Each PMOS sits above its NMOS, so drains and gates of a column share one met2 run across
-# the tracks. The set half is the mirror image of the clear half, so opb and onb meet their
-# gates alike. The series PMOS of each half are joined drain to source by a met1 bridge.
-set y_sides -18.4
-set y_q -19.1
-set y_qb -19.8
-set y_clkb -20.5
-set y_clk -21.2
-set y_rail_bottom -23.9
-set row_y -16.6
-foreach {name w x flip} {clearpd 0.84 -8.0 0 clearpf 0.84 -6.9 0 setpd 0.84 8.0 1 setpf 0.84 6.9 1
-        outp 0.84 3.5 0 clk1p 0.84 -3.0 0 clk2p 2 -1.62 0} {
-    device $name pfet $w 0.15 $x $row_y $flip
-}
-set row_y -22.6
-foreach {name w x flip} {clearnd 0.42 -8.0 0 clearnf 0.42 -6.9 0 setnd 0.42 8.0 1 setnf 0.42 6.9 1
-        outn 0.42 3.5 0 clk1n 0.42 -3.0 0 clk2n 1 -1.62 0} {
-    device $name nfet $w 0.15 $x $row_y $flip
-}
-ptap [expr {-$core_half - 1.2}] [expr {$core_half + 1.2}] $y_rail_bottom
-
-foreach name {clearpd setpd outp clk1p clk2p} {
-    to_line [pin $name s 1] $y_rail_mid
-}
-foreach name {clearnd clearnf setnd setnf outn clk1n clk2n} {
-    to_line [pin $name s -1] $y_rail_bottom
-}
-foreach {upper lower} {clearpd clearpf setpd setpf} {
-    set ends [lsort -real [list [strip_x $upper d] [strip_x $lower s]]]
-    line1 [lindex $::device($upper) 4] [expr {[lindex $ends 0] - 0.115}] [expr {[lindex $ends 1] + 0.115}]
-}
-foreach {upper lower} {clearpd clearnd clearpf clearnf setpd setnd setpf setnf outp outn clk1p clk1n clk2p clk2n} {
-    join_pins [gate $upper -1 s] [gate $lower 1 s]
-}
-foreach {upper lower} {clearpf clearnf setpf setnf outp outn clk1p clk1n clk2p clk2n} {
-    join_pins [pin $upper d -1] [pin $lower d 1]
-}
-
-# opb and onb come down from the buffers to one height, each on its own half
-foreach {drop gate} [list $opb_pin clearpd $onb_pin setpd] {
-    set x [lindex $drop 0]
-    join_pins $drop [list $x $y_sides]
-    via2 $x $y_sides
-    via2 [strip_x $gate s] $y_sides
-}
-track $y_sides -10.125 -8.055
-track $y_sides 8.055 [expr {10.125 + $onb_trim}]
-
-# Each drop has an open-ended twin at the mirror image of its partner's drop, so the buffer
-# gate runs of op and on have opb or onb on both sides alike.
-foreach {drop twin_x} [list $opb_pin [expr {-[lindex $onb_pin 0]}] $onb_pin [expr {-[lindex $opb_pin 0]}]] {
-    vertical $twin_x $drop_top $y_sides
-    via2 $twin_x $y_sides
-}
-
-# q and qb
-to_track [pin clearnd d 1] $y_q
-foreach x [list [strip_x clearpf d] [strip_x setpf s]] {via2 $x $y_q}
-track $y_q -7.945 7.285
-to_track [pin setnd d 1] $y_qb
-foreach x [list [strip_x clearpf s] [strip_x outp s] [strip_x setpf d]] {via2 $x $y_qb}
-track $y_qb -7.285 7.945
-
-# clock buffer: the tail gate's run carries clki on down to the second stage's drains
-join_pins $tail_gate [pin clk2p d 1]
-foreach x [list [strip_x clk1p d] [strip_x clk2p s]] {via2 $x $y_clkb}
-track $y_clkb -2.945 -1.675
+# Each PMOS sits above its NMOS. The clear half is drawn left of the axis and the set half is
+# its mirror image. The clki driver sits on the axis, with the first clock inverter to its left
+# and the output buffer in the mirror position to its right.
+set y_srp [expr {$y_rail_mid - 0.85}]
+set y_srn [expr {$y_srp - 1.3}]
+set y_rail_bottom [expr {$y_srn - 0.9}]
+set y_q [expr {$y_rail_bottom - 1.7}]
+set y_clk [expr {$y_q - 1.4}]
+set inverter_column 2.9
+set feedback_column 6.6
+set input_column 8.86              ;# PMOS gate pad under the buffer column
 set clk_x -4.5
 set cmp_x 5.0
-via2 [strip_x clk1p s] $y_clk
-track $y_clk [expr {$clk_x - 0.165}] -3.055
-to_track [list $clk_x $y_edge] $y_clk
-via2 [strip_x outp d] $y_clkb
-track $y_clkb 3.555 [expr {$cmp_x + 0.165}]
-to_track [list $cmp_x $y_edge] $y_clkb
 
-# wells of the core
-rect nwell [expr {-$core_half - 2.0}] -18.2 [expr {$core_half + 2.0}] -12.0
+turned clk2p pfet 2 0.15 0 $y_srp
+turned clk2n nfet 1 0.15 0 $y_srn
+foreach {name x} [list clk1 -$inverter_column out $inverter_column] {
+    turned ${name}p pfet 0.84 0.15 $x $y_srp
+    turned ${name}n nfet 0.42 0.15 $x $y_srn
+}
+foreach {side pd pf nd nf} {-1 clearpd clearpf clearnd clearnf 1 setpd setpf setnd setnf} {
+    turned $pd pfet 0.84 0.15 [expr {$side * $input_column}] $y_srp
+    turned $pf pfet 0.84 0.15 [expr {$side * $feedback_column}] $y_srp
+    turned $nd nfet 0.42 0.15 [expr {$side * $input_column}] $y_srn
+    turned $nf nfet 0.42 0.15 [expr {$side * $feedback_column}] $y_srn
+    strap $pd 1 $y_rail_mid
+    strap $nd -1 $y_rail_bottom
+    strap $nf -1 $y_rail_bottom
+}
+foreach name {clk2p clk1p outp} {strap $name 1 $y_rail_mid}
+foreach name {clk2n clk1n outn} {strap $name -1 $y_rail_bottom}
+ptap [expr {-$core_half - 1.2}] [expr {$core_half + 1.2}] $y_rail_bottom
+
+# one n-well over both PMOS rows
+rect nwell [expr {-$core_half - 2.0}] [expr {$y_srp - 0.565}] [expr {$core_half + 2.0}] [expr {$y_rail_top - 0.55}]
+
+# drains of each inverter joined on met1 between its rows
+foreach name {clk2 clk1 out} {
+    lassign $::turned(${name}p) kind w l x
+    rect m1 [expr {$x - 0.15}] [strip_y ${name}p -1] [expr {$x + 0.15}] [strip_y ${name}n 1]
+}
+
+# Series PMOS of each half are joined drain to source by a met1 bridge below their pads, and
+# the NMOS drains by one above theirs.
+foreach {side pd pf nd nf bufn bufp} {-1 clearpd clearpf clearnd clearnf bufpn bufpp 1 setpd setpf setnd setnf bufnn bufnp} {
+    set outer [expr {$side * $input_column}]
+    set inner [expr {$side * $feedback_column}]
+    rect m1 $outer [expr {$y_srp - 0.56}] $inner [expr {$y_srp - 0.29}]
+    rect m1 $outer [expr {$y_srn + 0.29}] $inner [expr {$y_srn + 0.56}]
+
+    # opb or onb down from the buffer drains to the outer gates
+    join_pins [contact $bufn 1] [pad $nd $side [expr {$side * $buffer_column}]]
+    contact $bufp 1
+    pad $pd $side
+
+    # q or qb from the feedback drain down to the channel
+    join_pins [contact $pf 1] [list $inner $y_q]
+    via1 $inner [expr {$y_srn + 0.425}]
+    via2 $inner $y_q
+
+    # the other output up from its met4 half to the inner gates
+    set x [pad_x $pf [expr {-$side}]]
+    join_pins [pad $pf [expr {-$side}]] [pad $nf [expr {-$side}] $x]
+    onto4 $x $y_q $y_srn 1
+}
+set gate_reach [expr {[pad_x setpf -1] + 0.15}]
+pair_channel $y_q [expr {$feedback_column + 0.2}] $gate_reach $gate_reach
+
+# clki from the driver up both sides of the axis
+foreach side {-1 1} {
+    set x [expr {$side * $clki_x}]
+    via1 $x [strip_y clk2p -1] x
+    vertical $x $y_latch [strip_y clk2p -1]
+}
+
+# clkb on met1 from the first inverter's drains to the driver's left gate pads
+set y_middle [expr {($y_srp + $y_srn) / 2.0}]
+set clkb_x [pad_x clk2p -1]
+line1 $y_middle -$inverter_column $clkb_x
+rect m1 [expr {$clkb_x - 0.115}] $y_srn [expr {$clkb_x + 0.115}] $y_srp
+line1 $y_srn $clkb_x [pad_x clk2n -1]
+
+# clk and cmp: each inverter's inner gate pads on one met2 run, and the ports from the bottom edge
+set clk_pad [pad_x clk1p 1]
+join_pins [pad clk1p 1] [pad clk1n 1 $clk_pad]
+vertical $clk_pad $y_srn $y_clk
+via2 $clk_pad $y_clk
+track $y_clk [expr {$clk_x - 0.165}] [expr {$clk_pad + 0.165}]
+to_track [list $clk_x $y_edge] $y_clk
+
+set out_pad [pad_x outp -1]
+join_pins [pad outp -1] [pad outn -1 $out_pad]
+onto3 $out_pad $y_q $y_srn
+via1 $inverter_column $y_middle
+vertical $inverter_column $y_middle $y_clk
+via2 $inverter_column $y_clk
+track $y_clk [expr {$inverter_column - 0.165}] [expr {$cmp_x + 0.165}]
+to_track [list $cmp_x $y_edge] $y_clk
 
 # TRIM BLOCKS
 # The bank on inp fills the left block and its copy on inn the right one, the mirror image.
@@ -560,7 +699,7 @@ track $y_vref_line $outer [expr {-$outer}]
 track $y_vdda_line [expr {[lindex $driver_x 0] - 2.565}] 46.0
 
 # vss rails joined at both sides of the core, vdda from the core's rail to the drivers' line.
-# Both runs keep well clear of the outer columns of the core, whose pins are not mirror images.
+# Both runs keep well clear of the core's outer columns.
 foreach side {-1 1} {
     set x [expr {$side * ($core_half + 1.0)}]
     vertical $x $y_nrail $y_rail_top
@@ -591,9 +730,9 @@ port_label vref metal3 0 $y_vref_line
 port_label vss metal1 0 $y_nrail
 
 # internal nets named for the extraction
-foreach {name layer x y} [list op metal3 5.0 $y_pair on metal1 5.0 $y_pair xp metal3 -8.0 $y_xp \
-        xn metal3 8.0 $y_xn opb metal3 -9.0 $y_sides onb metal3 9.0 $y_sides q metal3 0 $y_q \
-        qb metal3 0 $y_qb clki metal3 3.0 $y_clki tail metal3 -3.0 $y_tail] {
+foreach {name layer x y} [list op metal3 -3.0 $y_pair on metal3 3.0 $y_pair xp metal3 -3.0 $y_x \
+        xn metal3 3.0 $y_x opb metal2 -9.6 $y_srp onb metal2 9.6 $y_srp q metal3 -3.0 $y_q \
+        qb metal3 3.0 $y_q clki metal2 $clki_x $y_rail_mid tail metal1 3.4 [expr {$y_quad - 1.0}]] {
     box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $name c $layer
 }
