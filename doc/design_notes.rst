@@ -266,6 +266,46 @@ MIM mismatch in the sign-off models
    sign-off is larger than the plan's estimate of about 0.3 LSB. The unit stays
    at 4 x 4 um, which holds the 0.5 LSB row with either model.
 
+Comparator layout
+-----------------
+
+Trim bank units lost in LVS
+   The bank was first drawn from the kit's 4.4 x 4.6 um vpp cell, placed by
+   name. The kit marks that cell as a device primitive, which only a
+   hierarchical extraction keeps, and the sign-off extracts the flattened
+   layout, so LVS found none of the 62 units and the capacitance extraction
+   turned their fingers into about 10.4 fF of wiring a unit against the
+   model's 7.8 fF. A project extraction that keeps the primitive is refused
+   too, because it must match the flattened one. The bank and its copy now use
+   2 x 2 um MIM units (9.25 fF at tt), which are extracted as devices and
+   follow the array's own MIM units over the capacitor corners. The step grows
+   from about 1.06 to 1.26 mV on the schematic at tt, and the extracted unit
+   with its wiring is about 10.0 fF (AC run of the extraction, each far plate
+   driven in turn).
+
+Trip point from translated partners
+   The first drawing placed each matched pair by translation, so both devices
+   of a pair kept one source and drain order but their pins were not mirror
+   images. Padding wires evened the node totals to 0.01 fF, yet the extracted
+   cell alone tripped at -0.51 mV at tt (comparator_trip bench), because the
+   couplings to the moving nodes differed: xp to tail 1.50 fF against 1.11 fF
+   for xn, op to its own buffer output 0.97 fF against 1.12 fF. Every core
+   device is now turned by 90 degrees, so a left-right mirror keeps its
+   source above its drain, the core is drawn as its own mirror image, and the
+   padding is gone. The pairs cross the axis in channels with each net half on
+   met3 and half on met4.
+
+Crossing bridges too close
+   The first mirrored drawing tripped at +0.14 mV, with xp 0.28 fF heavier than
+   xn. The input channel's bridge sat 0.8 um from the x channel's and coupled
+   inn to xp, and in the ABBA quad the xn drain drop lies nearer the axis than
+   the xp drop, which left xn's met4 half 1.7 um short. The channels are now
+   3.4 um apart and both met4 halves reach the outer drop. The extracted cell
+   trips at +0.017, +0.017 and +0.014 mV at tt, ss and ff, with op and on 0.047
+   fF and xp and xn 0.058 fF apart (comparator_trip bench). What is left comes
+   from the ABBA drops, which cannot be mirror images of each other, and from
+   the crossing, which is point-symmetric.
+
 Benches
 -------
 

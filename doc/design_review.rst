@@ -562,3 +562,39 @@ there, and the CPU figures from the clean-clone CI run of 74ee3f5.
        core, which piert now holds to one.
      - make test's printed CPU minutes: 41.9 (210 before); trim runs 10.8 to
        20.8 s and bist runs 4.9 to 7.0 s
+
+Review of the drawn comparator
+------------------------------
+
+Before the comparator was drawn, a reviewer who had not worked on the circuit
+read the plan's step for its layout against the circuit and the kit's
+matching models, by hand. The same reviewer changed the row after reading the
+gain trim's plan, so the row below stands as changed. The figures in the
+Covered by column come from the comparator configuration's sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - The drawn comparator's matching rules move no simulated figure,
+       because the kit draws mismatch at random whatever the placement,
+       while any wiring imbalance lands whole on the trip rows. About 0.5 fF
+       more on one latch node takes the 0.5 mV trip window, and trim_centre
+       keeps 0.75 mV at ff. A crossing of the cross-coupled wires drawn once
+       puts one net on met2 over the other.
+     - moderate
+     - Changed. The cross-coupled pairs cross the axis with each net half on
+       met3 and half on met4, and the core is drawn as its own mirror image.
+       The comparator_trip bench holds the extracted cell's nominal trip
+       point alone to 0.1 mV at every corner and prints the capacitance
+       differences of op and on, xp and xn, opb and onb, inp and inn beside
+       it.
+     - comparator_trip_nominal in signoff/comparator.toml: +0.017, +0.017
+       and +0.014 mV at tt, ss and ff, with op and on 0.047 fF and xp and xn
+       0.058 fF apart

@@ -9,6 +9,7 @@ import sys
 from piert import trim
 from piert.search import DRIFT_POINTS
 
+DRAWN = ("piert_cdac_array", "piert_comparator")
 TEMPERATURES = (-40.0, 27.0, 85.0)
 SUPPLIES = (1.62, 1.8, 1.98)
 POINTS = [(temp, vdd) for temp in TEMPERATURES for vdd in SUPPLIES]
@@ -163,8 +164,9 @@ def main():
         if not said or not columns:
             sys.exit("make drift: the sweep's output names no netlists, or it left no runs")
         netlists = said.group(1)[0].lower() + said.group(1)[1:]
-        if "piert_cdac_array" not in netlists:
-            netlists += ", with piert_cdac_array extracted from its layout"
+        drawn = [cell for cell in DRAWN if cell not in netlists]
+        if drawn:
+            netlists += f", with {' and '.join(drawn)} extracted from " + ("its layout" if len(drawn) == 1 else "their layouts")
         for column in columns:
             log = ROOT / out / "spec" / "drift" / column / "command.log"
             if not log.is_file():

@@ -16,15 +16,15 @@ Crossings
 The sign-off corners hold process, supply and temperature together (slow, cold
 and low, fast, hot and high). The specification's ranges also allow the
 crossings below, so each block's shortest bench is run once at each of them,
-outside CI, on the same netlists as the sign-off (the array extracted with
-capacitance only wherever a bench holds it). The limits are those of the same rows in
+outside CI, on the same netlists as the sign-off (the array and the comparator
+extracted with capacitance only wherever a bench holds them). The limits are those of the same rows in
 signoff/piert.toml. A
 crossing that fails stays in the table as it was measured.
 
 The table was made by ``make crossings`` (``{command}``). A value marked none
 was not measured at that crossing. The Netlist column is signoff's label, which
 reads schematic whenever any block of a bench's netlist is a schematic, as
-every block but the array is here.
+every block but the array and the comparator is here.
 """
 
 

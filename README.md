@@ -35,6 +35,24 @@ clock, the channel charge and the top switch's injection reach both inputs
 alike. The held plate is a second instance of the drawn array, so both plates
 are simulated from the same extraction.
 
+## Drawn cells
+
+Two cells are drawn in Magic from the kit's devices, each by a Tcl script in
+`layout/` (`make layout`), and every bench of the converter simulates both
+from their extraction with capacitance only. The other blocks (mux, sampler,
+DAC drivers) are still schematics with estimated wire loads.
+
+| Cell | Area | Drawing |
+|---|---|---|
+| piert_cdac_array | 13723 um2 | 256 MIM units of 4 x 4 um, common-centroid, with a dummy ring (`doc/piert_cdac_array.png`) |
+| piert_comparator | 3538 um2 | StrongARM core drawn as its own mirror image, the trim bank and its copy on inn as two mirrored blocks of 2 x 2 um MIM units (`doc/piert_comparator.png`) |
+
+In the comparator every core device is turned by 90 degrees, so its mirror
+partner keeps the same source and drain order. The input pair is a
+common-centroid quad with a dummy at each end, and the pairs op and on, xp and
+xn, inp and inn cross the axis with each net half on met3 and half on met4.
+The extracted cell alone trips within 0.02 mV of zero at every corner.
+
 ## Logic and self-test
 
 The logic (`rtl/piert_logic.sv`) holds the sequencer and the static self-test,
@@ -187,7 +205,7 @@ about ten minutes on eight cores.
 
 `make test` builds the logic and checks the generated array netlist, runs the
 pytest tests of the measurement code, runs `signoff run` whole on
-`signoff/piert.toml` and `signoff/cdac_array.toml`, prints `signoff/pending`,
+`signoff/piert.toml`, `signoff/cdac_array.toml` and `signoff/comparator.toml`, prints `signoff/pending`,
 its wall time and the CPU minutes of everything that it ran, simulators
 included, and fails on SIGNOFF FAIL or ERROR. `.ci/run` installs what it
 needs and calls it.
@@ -199,19 +217,19 @@ needs and calls it.
   check that failed is on `signoff/pending`.
 - ngspice 45 with XSPICE d_cosim and Icarus Verilog 13 (ivlng), the SKY130 kit
   in `$PDK_ROOT`, and Yosys with read_slang.
-- Magic 8.3 with the kit's `sky130A.magicrc`, which draws the array (`make layout`).
+- Magic 8.3 with the kit's `sky130A.magicrc`, which draws the array and the comparator (`make layout`).
 - OpenROAD-flow-scripts in `$FLOW_HOME` with the sky130hd platform, for the
   logic's flow (`flow/`).
 - Python 3 with NumPy and Matplotlib (the datasheet's plots), and pytest for the
-  unit tests. `make picture` renders `doc/piert_cdac_array.png` with the
-  `klayout` Python package. `.ci/run` installs all four.
+  unit tests. `make picture` renders `doc/piert_cdac_array.png` and
+  `doc/piert_comparator.png` with the `klayout` Python package. `.ci/run` installs all four.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `circuit/` | the five leaf cells, and the two levels above them (piert_cdac, piert_analog) |
-| `layout/` | the Magic Tcl script that draws the capacitor array |
+| `layout/` | the Magic Tcl scripts that draw the capacitor array and the comparator |
 | `rtl/` | the logic: SAR sequencer, self-test, clock gate, the logic's top and its d_cosim wrapper |
 | `model/` | the real-number model of the analog macro and its Icarus testbenches |
 | `trim/` | the production trim program (`make trim`) |
