@@ -350,6 +350,15 @@ Wrong decisions and the planted fault
    clock falls now counts as unresolved in its half cycle (416.7 ns, the most
    the logic allows), and the fault fails comparator_resolve with that figure.
 
+Planted reset fault on a schematic that is no longer simulated
+   Once the converter's configuration took the comparator's layout, its
+   benches simulated the extraction, and the planted fault, which removed
+   the reset device from the schematic, changed nothing that was simulated:
+   the sign-off run reported that no item of comparator_resolve went from
+   pass to fail. The fault is now a slip in the drawing (the reset device's
+   drain left unjoined to op), built by make layout, and fails
+   comparator_resolve at 417 ns again.
+
 Trim bench run time
    Six binary searches per supply and temperature point took about 4 minutes a
    mismatch sample. The bank weights are now read in the charge domain: with

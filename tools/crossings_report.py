@@ -24,7 +24,9 @@ crossing that fails stays in the table as it was measured.
 The table was made by ``make crossings`` (``{command}``). A value marked none
 was not measured at that crossing. The Netlist column is signoff's label, which
 reads schematic whenever any block of a bench's netlist is a schematic, as
-every block but the array and the comparator is here.
+every block but the array and the comparator is here, and configured where a
+bench holds only drawn blocks, as the comparator benches do (the extracted
+comparator loaded by the extracted array).
 """
 
 
