@@ -3,7 +3,7 @@ import re
 from benches.logic import LogicBenchError, echo, run_folder, run_testbench, summary_counts
 from piert import bench
 
-OUTPUT_BITS = 36
+OUTPUT_BITS = 52
 SUMMARY = re.compile(r"tb_reset summary: checks (\d+) unknown outputs (\d+)")
 
 

@@ -15,14 +15,15 @@ module tb_reset;
   logic       rst_n = 1'bx;
   logic       test = 1'bx;
   logic [4:0] trim = 5'bx;
+  logic [5:0] gtrim = 6'bx;
   logic       cmp = 1'bx;
   logic       ramp_start = 1'bx;
   logic       ramp_full = 1'bx;
   logic       sample, convert, cmp_clk, done;
   logic [7:0] dac, data;
-  logic [4:0] tdrv;
+  logic [4:0] tdrv, gain_up, gain_down;
   logic       flag_ifo, flag_transition, flag_inl, flag_dnl, test_done;
-  logic [5:0] first_position;
+  logic [5:0] first_position, last_position;
 
   piert_logic dut (.*);
 
@@ -34,27 +35,30 @@ module tb_reset;
   end
 
   // PROBES
-  localparam int OUTPUT_BITS = 36;
+  localparam int OUTPUT_BITS = 52;
   logic [OUTPUT_BITS-1:0] outputs;
   logic [OUTPUT_BITS-1:0] ever_unknown = '0;
   int checks = 0;
 
-  assign outputs = {sample, convert, dac, cmp_clk, tdrv, data, done,
-                    flag_ifo, flag_transition, flag_inl, flag_dnl, first_position, test_done};
+  assign outputs = {sample, convert, dac, cmp_clk, tdrv, data, done, gain_up, gain_down,
+                    flag_ifo, flag_transition, flag_inl, flag_dnl, first_position, last_position, test_done};
 
   function automatic string bit_name(int position);
-    if (position == 35) return "sample";
-    if (position == 34) return "convert";
-    if (position >= 26) return $sformatf("dac[%0d]", position - 26);
-    if (position == 25) return "cmp_clk";
-    if (position >= 20) return $sformatf("tdrv[%0d]", position - 20);
-    if (position >= 12) return $sformatf("data[%0d]", position - 12);
-    if (position == 11) return "done";
-    if (position == 10) return "flag_ifo";
-    if (position == 9) return "flag_transition";
-    if (position == 8) return "flag_inl";
-    if (position == 7) return "flag_dnl";
-    if (position >= 1) return $sformatf("first_position[%0d]", position - 1);
+    if (position == 51) return "sample";
+    if (position == 50) return "convert";
+    if (position >= 42) return $sformatf("dac[%0d]", position - 42);
+    if (position == 41) return "cmp_clk";
+    if (position >= 36) return $sformatf("tdrv[%0d]", position - 36);
+    if (position >= 28) return $sformatf("data[%0d]", position - 28);
+    if (position == 27) return "done";
+    if (position >= 22) return $sformatf("gain_up[%0d]", position - 22);
+    if (position >= 17) return $sformatf("gain_down[%0d]", position - 17);
+    if (position == 16) return "flag_ifo";
+    if (position == 15) return "flag_transition";
+    if (position == 14) return "flag_inl";
+    if (position == 13) return "flag_dnl";
+    if (position >= 7) return $sformatf("first_position[%0d]", position - 7);
+    if (position >= 1) return $sformatf("last_position[%0d]", position - 1);
     return "test_done";
   endfunction
 
@@ -105,10 +109,13 @@ module tb_reset;
     @(negedge clk);
     probe_half("released, clock low");
 
-    // first conversion and the start of the next, trim known from h2
+    // first conversion and the start of the next, trim and gain code known from h2
     @(posedge clk);
     for (int h = 0; h < 30; h++) begin
-      if (h == 2) trim = 5'b01011;
+      if (h == 2) begin
+        trim = 5'b01011;
+        gtrim = 6'd45;
+      end
       probe_half($sformatf("h%0d after release", h));
       @(clk);
     end

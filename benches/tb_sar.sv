@@ -9,19 +9,21 @@ module tb_sar;
   localparam int SPREAD_COUNT = 64;
   localparam int MESSAGE_LIMIT = 30;
   localparam logic [4:0] TRIM_ZERO = 5'b10000;
+  localparam logic [5:0] GAIN_UNITY = 6'd32;
 
   logic       clk = 1'b0;
   logic       rst_n;
   logic       test = 1'b0;
   logic [4:0] trim = TRIM_ZERO;
+  logic [5:0] gtrim = GAIN_UNITY;
   logic       cmp;
   logic       ramp_start = 1'b0;
   logic       ramp_full = 1'b0;
   logic       sample, convert, cmp_clk, done;
   logic [7:0] dac, data;
-  logic [4:0] tdrv;
+  logic [4:0] tdrv, gain_up, gain_down;
   logic       flag_ifo, flag_transition, flag_inl, flag_dnl, test_done;
-  logic [5:0] first_position;
+  logic [5:0] first_position, last_position;
 
   piert_logic dut (.*);
 

@@ -13,7 +13,7 @@ set_timing_derate -late 1.05
 # a late release as a lost cycle.
 set_input_delay -clock clk -max 200.0 [get_ports cmp]
 set_input_delay -clock clk -min 0.0 [get_ports cmp]
-set_input_delay -clock clk [expr 0.2 * $period] [get_ports {test trim[*] ramp_start ramp_full}]
+set_input_delay -clock clk [expr 0.2 * $period] [get_ports {test trim[*] gtrim[*] ramp_start ramp_full}]
 set_false_path -from [get_ports rst_n]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 [all_inputs]
 

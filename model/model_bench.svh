@@ -6,6 +6,7 @@
   logic       rst_n = 1'b0;
   logic       test = 1'b0;
   logic [4:0] trim;
+  logic [5:0] gtrim = 6'd32;
   logic       cmp;
   logic       sample, convert, cmp_clk, done;
   logic [7:0] dac, data;
@@ -13,7 +14,8 @@
   logic       ramp_start = 1'b0;     // self-test idle, as in the transistor benches
   logic       ramp_full = 1'b0;
   logic       flag_ifo, flag_transition, flag_inl, flag_dnl, test_done;
-  logic [5:0] first_position;
+  logic [5:0] first_position, last_position;
+  logic [4:0] gain_up, gain_down;
   real        vin = 0.0;
   real        vtest = 0.0;
 

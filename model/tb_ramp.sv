@@ -15,6 +15,7 @@ module tb_ramp;
   logic       rst_n = 1'b0;
   logic       test = 1'b1;
   logic [4:0] trim = 5'b10000;
+  logic [5:0] gtrim = 6'd32;
   logic       ramp_start = 1'b0;
   logic       ramp_full = 1'b0;
   logic       cmp;
@@ -22,7 +23,8 @@ module tb_ramp;
   logic [7:0] dac, data;
   logic [4:0] tdrv;
   logic       flag_ifo, flag_transition, flag_inl, flag_dnl, test_done;
-  logic [5:0] first_position;
+  logic [5:0] first_position, last_position;
+  logic [4:0] gain_up, gain_down;
   real        vin = 0.0;
   real        vtest = 0.0;
 

@@ -5,6 +5,7 @@ module piert_logic (
     input  logic       rst_n,
     input  logic       test,            // 1 selects vtest at the mux
     input  logic [4:0] trim,
+    input  logic [5:0] gtrim,           // gain trim, 32 is unity
     input  logic       cmp,             // 1 keeps the trial bit
     input  logic       ramp_start,
     input  logic       ramp_full,
@@ -15,11 +16,14 @@ module piert_logic (
     output logic [4:0] tdrv,
     output logic [7:0] data,
     output logic       done,
+    output logic [4:0] gain_up,
+    output logic [4:0] gain_down,
     output logic       flag_ifo,        // 1 = fail
     output logic       flag_transition,
     output logic       flag_inl,
     output logic       flag_dnl,
     output logic [5:0] first_position,
+    output logic [5:0] last_position,
     output logic       test_done
 );
 
@@ -28,6 +32,7 @@ module piert_logic (
       .rst_n,
       .test,
       .trim,
+      .gtrim,
       .cmp,
       .sample,
       .convert,
@@ -35,7 +40,9 @@ module piert_logic (
       .cmp_clk,
       .tdrv,
       .data,
-      .done
+      .done,
+      .gain_up,
+      .gain_down
   );
 
   piert_selftest selftest (
@@ -51,6 +58,7 @@ module piert_logic (
       .flag_inl,
       .flag_dnl,
       .first_position,
+      .last_position,
       .test_done
   );
 

@@ -5,6 +5,7 @@ module piert_sar (
     input  logic       rst_n,
     input  logic       test,     // mux select, not read by the sequencer
     input  logic [4:0] trim,
+    input  logic [5:0] gtrim,    // 32 is unity gain
     input  logic       cmp,      // 1 keeps the trial bit
     output logic       sample,
     output logic       convert,
@@ -12,11 +13,14 @@ module piert_sar (
     output logic       cmp_clk,
     output logic [4:0] tdrv,
     output logic [7:0] data,
-    output logic       done
+    output logic       done,
+    output logic [4:0] gain_up,  // groups on the top plate
+    output logic [4:0] gain_down // groups on the held plate
 );
 
   localparam logic [4:0] TRIM_ZERO = 5'b10000;
   localparam logic [3:0] LAST_CYCLE = 4'd11;
+  localparam logic [5:0] GAIN_UNITY = 6'd32;
 
   // RISING-EDGE STATE
   logic       running;
@@ -24,16 +28,21 @@ module piert_sar (
   logic [3:0] cycle_next;
   logic       convert_to_h21;
   logic [4:0] trim_held;
+  logic [5:0] gain_held;
 
   // FALLING-EDGE STATE
   logic       convert_from_h5;
   logic       deciding;
   logic [7:0] trial;             // bit under decision, one-hot
 
+  logic       tracking_starts;   // sample rises at the next rising edge
+  logic [4:0] gain_held_units;
+
   // Decodes are written with ?: rather than if or case, so that a state
   // left unknown shows as X on the outputs in simulation and is not hidden.
   assign cycle_next = (!running || cycle == LAST_CYCLE) ? 4'd0 : cycle + 4'd1;
   assign trial = (cycle >= 4'd3 && cycle <= 4'd10) ? 8'd1 << (4'd10 - cycle) : 8'd0;
+  assign tracking_starts = running && cycle == LAST_CYCLE;
 
   // Release of rst_n may come at any time. On the first edge after it every
   // register but running loads its own reset value, and running is read one
@@ -45,12 +54,14 @@ module piert_sar (
       sample         <= 1'b1;
       convert_to_h21 <= 1'b1;
       trim_held      <= TRIM_ZERO;
+      gain_held      <= GAIN_UNITY;
     end else begin
       running        <= 1'b1;
       cycle          <= cycle_next;
       sample         <= cycle_next < 4'd2;
       convert_to_h21 <= cycle_next != LAST_CYCLE;
       trim_held      <= (cycle_next == 4'd2) ? trim : trim_held;
+      gain_held      <= tracking_starts ? gtrim : gain_held;
     end
   end
 
@@ -80,6 +91,13 @@ module piert_sar (
   // reaches the comparator clock or the drivers.
   assign convert = convert_from_h5 & convert_to_h21;
   assign tdrv    = convert ? trim_held : TRIM_ZERO;
+
+  // GAIN CODE
+  // The code is taken as tracking starts, so the bank selection is settled
+  // long before the sampling instant. Code 0 acts as 1, 31 units held.
+  assign gain_held_units = (gain_held[4:0] == 5'd0) ? 5'd1 : gain_held[4:0];
+  assign gain_up         = gain_held[5] ? gain_held[4:0] : 5'd0;
+  assign gain_down       = gain_held[5] ? 5'd0 : 5'd0 - gain_held_units;
 
   piert_clock_gate comparator_clock (
       .clk,

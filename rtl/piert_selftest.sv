@@ -13,6 +13,7 @@ module piert_selftest (
     output logic       flag_inl,
     output logic       flag_dnl,
     output logic [5:0] first_position,
+    output logic [5:0] last_position,   // first sample of code 255
     output logic       test_done
 );
 
@@ -21,7 +22,8 @@ module piert_selftest (
   // sample i sits at (i - 12) / 4 LSB and the ideal first transition (1 LSB)
   // at sample 16. The full ramp stops on the upper edge of the last
   // transition's window, so its final code reads 255 exactly when transition
-  // 255 lies below 255.5 LSB.
+  // 255 lies below 255.5 LSB. For the gain trim the tester starts the short
+  // ramp 254 LSB higher, which puts the ideal last transition on sample 16.
   localparam logic [10:0] SHORT_LAST = 11'd31;      // 4.75 LSB
   localparam logic [10:0] FULL_LAST = 11'd1034;     // 255.5 LSB
 
@@ -62,9 +64,10 @@ module piert_selftest (
   logic        rising;                // its up/down flag
   logic        interval_open;         // a transition has been counted
   logic        position_found;
+  logic        top_found;
 
   logic ramp_rise, armed_now, sampled, start, take, last, transition, skip, first_code;
-  logic       nonzero, accepted, rising_next;
+  logic       nonzero, top_code, accepted, rising_next;
   logic [1:0] updown_next;
 
   assign ramp_rise = ramp_start & ~ramp_start_last;
@@ -79,6 +82,7 @@ module piert_selftest (
   assign take = running & done;
   assign last = index == (full ? FULL_LAST : SHORT_LAST);
   assign nonzero = data != 8'd0;
+  assign top_code = data == 8'hff;
   assign first_code = index == 11'd0;
 
   // TRANSITION DETECTOR
@@ -138,6 +142,8 @@ module piert_selftest (
       interval_open   <= 1'b0;
       position_found  <= 1'b0;
       first_position  <= 6'd0;
+      top_found       <= 1'b0;
+      last_position   <= 6'd0;
       flag_ifo        <= 1'b0;
       flag_transition <= 1'b0;
       flag_inl        <= 1'b0;
@@ -154,6 +160,8 @@ module piert_selftest (
       interval_open   <= 1'b0;
       position_found  <= 1'b0;
       first_position  <= 6'd0;
+      top_found       <= 1'b0;
+      last_position   <= 6'd0;
       flag_ifo        <= 1'b0;
       flag_transition <= 1'b0;
       flag_inl        <= 1'b0;
@@ -173,9 +181,15 @@ module piert_selftest (
           if (last) flag_ifo <= 1'b1;
         end
       end
-      // the short ramp ends at code 4, so only the full ramp's final code is checked
-      if (last && full && data != 8'hff) flag_ifo <= 1'b1;
-      if (full && data == 8'hff && index < FULL_TOP_FIRST) flag_ifo <= 1'b1;
+      // only the full ramp's final code is judged
+      if (last && full && !top_code) flag_ifo <= 1'b1;
+      if (full && top_code && index < FULL_TOP_FIRST) flag_ifo <= 1'b1;
+
+      // CODE 255 POSITION
+      if (!top_found) begin
+        if (top_code) top_found <= 1'b1;
+        else if (last_position != POSITION_TOP) last_position <= last_position + 6'd1;
+      end
 
       // TRANSITION, INL, DNL
       if (skip) flag_transition <= 1'b1;

@@ -61,7 +61,7 @@ def test_reset_missing_fails():
 
 def test_reset_more_unknown_than_outputs_fails():
     with pytest.raises(LogicBenchError):
-        parse_unknown_outputs("tb_reset summary: checks 93 unknown outputs 37\n")
+        parse_unknown_outputs("tb_reset summary: checks 93 unknown outputs 53\n")
 
 
 @pytest.mark.parametrize("bench", ["benches.logic", "benches.reset", "benches.flow"])
