@@ -10,8 +10,30 @@ ROUTE_METRICS = "logs/sky130hd/piert_logic/base/5_2_route.json"
 FLOW_TIMEOUT = 1800
 SYNTH_TIMEOUT = 300
 
+NAND2 = "sky130_fd_sc_hd__nand2_1"
+
 # the reference paper's BIST for an 8-bit ADC at a half-LSB tolerance, m = 2 (Table 1)
 PAPER_GATES = 162
+
+# PARTS OF THE LOGIC
+# Registers by their names in the flat netlist, and output ports.
+SEQUENCER = {
+    "sequencer": ("sar.running", "sar.cycle", "sar.sample", "sar.convert_to_h21", "sar.trim_held",
+                  "sar.convert_from_h5", "sar.deciding", "sar.dac", "sar.data", "sar.done",
+                  "sample", "convert", "dac", "cmp_clk", "tdrv", "data", "done"),
+    "gain code capture": ("sar.gain_held", "gain_up", "gain_down"),
+}
+SELFTEST = {
+    "ramp control": ("selftest.ramp_start_last", "selftest.armed", "selftest.sample_last", "selftest.running",
+                     "selftest.full", "selftest.test_done", "test_done"),
+    "sample counter": ("selftest.index",),
+    "first position": ("selftest.position_found", "selftest.first_position", "first_position"),
+    "last position": ("selftest.top_found", "selftest.last_position", "last_position"),
+    "IFO detector": ("selftest.flag_ifo", "flag_ifo"),
+    "transition detector": ("selftest.expected", "selftest.flag_transition", "flag_transition"),
+    "INL detector": ("selftest.reference", "selftest.flag_inl", "flag_inl"),
+    "DNL detector": ("selftest.updown", "selftest.rising", "selftest.interval_open", "selftest.flag_dnl", "flag_dnl"),
+}
 
 
 class FlowBenchError(bench.BenchError):
@@ -38,8 +60,8 @@ def read(path):
     return path.read_text()
 
 
-def nand2_equivalents(folder, top, liberty):
-    """Cell area of a module mapped to the typical hd Liberty, over the area of nand2_1."""
+def synthesise(folder, top, liberty, netlist=None):
+    """Map a module flat to the typical hd Liberty and return its cell area in um^2, writing its JSON netlist if asked."""
     sources = " ".join(str(bench.ROOT / path) for path in RTL)
     dont_use = "-dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe*"
     script = (
@@ -47,9 +69,22 @@ def nand2_equivalents(folder, top, liberty):
         f"dfflibmap -liberty {liberty} {dont_use}; abc -liberty {liberty} {dont_use}; opt_clean; "
         f"stat -liberty {liberty}"
     )
+    # the cells' pin directions and areas go into the netlist with the Liberty read as black boxes
+    if netlist:
+        script += f"; read_liberty -lib {liberty}; write_json {netlist}"
     environment = {**os.environ, "TMPDIR": "/tmp", "TERM": os.environ.get("TERM", "dumb")}
     text = run(["yosys", "-p", script], folder, f"size_{top}.log", SYNTH_TIMEOUT, environment)
-    return flow.chip_area(text, top) / flow.cell_area(read(liberty), "sky130_fd_sc_hd__nand2_1")
+    return flow.chip_area(text, top)
+
+
+def part_sizes(folder, liberty, nand2):
+    """NAND2 equivalents of each part of the whole logic, and of the whole."""
+    netlist = folder / "piert_logic.json"
+    whole = synthesise(folder, "piert_logic", liberty, netlist)
+    areas = flow.part_areas(read(netlist), "piert_logic", {**SEQUENCER, **SELFTEST})
+    if abs(sum(areas.values()) - whole) > 1e-6 * whole:
+        raise FlowBenchError(f"the parts add up to {sum(areas.values()):.3f} um2, the logic to {whole:.3f}")
+    return {part: area / nand2 for part, area in areas.items()}, whole / nand2
 
 
 def main():
@@ -60,10 +95,15 @@ def main():
         raise FlowBenchError("PDK_ROOT is not set")
     liberty = pathlib.Path(kit) / TYPICAL_LIBERTY
 
-    selftest = nand2_equivalents(folder, "piert_selftest", liberty)
-    whole = nand2_equivalents(folder, "piert_logic", liberty)
+    nand2 = flow.cell_area(read(liberty), NAND2)
+    selftest = synthesise(folder, "piert_selftest", liberty) / nand2
+    parts, whole = part_sizes(folder, liberty, nand2)
     print(f"size at tt: self-test {selftest:.0f} NAND2 equivalents, whole logic {whole:.0f}, "
           f"against {PAPER_GATES} gates for the reference paper's 8-bit self-test")
+    print("size by part of the whole logic, NAND2 equivalents:")
+    for part in (*SEQUENCER, *SELFTEST, flow.SHARED):
+        print(f"  {part} {parts[part]:.1f}")
+    print(f"  self-test parts together {sum(parts[part] for part in SELFTEST):.1f}")
 
     run([str(bench.ROOT / "flow" / "run.sh"), str(folder)], folder, "flow.log", FLOW_TIMEOUT)
     timing = read(folder / "timing.log")
@@ -78,6 +118,7 @@ def main():
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {flow.worst(slack, 'setup'):.4f}")
     print(f"hold_slack_ns = {flow.worst(slack, 'hold'):.4f}")
+    print(f"gain_capture_nand2 = {parts['gain code capture']:.1f}")
 
 
 if __name__ == "__main__":

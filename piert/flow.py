@@ -115,3 +115,112 @@ def cell_area(liberty, cell):
     if value <= 0:
         raise FlowError(f"area of {cell} is {value}")
     return value
+
+
+# PARTS OF A FLAT NETLIST
+
+# clock and latch enable pins of the kit's sequential cells
+SEQUENTIAL_PINS = ("CLK", "CLK_N", "GATE", "GATE_N")
+SHARED = "shared"
+
+
+def netlist_module(text, top):
+    """The top module of a Yosys JSON netlist, with the area of every library cell it reads."""
+    try:
+        netlist = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise FlowError(f"netlist is not JSON: {error}") from None
+    modules = netlist.get("modules") if isinstance(netlist, dict) else None
+    if not isinstance(modules, dict) or top not in modules:
+        raise FlowError(f"netlist holds no module {top}")
+    areas = {}
+    for name, module in modules.items():
+        area = module.get("attributes", {}).get("area")
+        if area is not None:
+            areas[name] = number(area, f"area of {name}")
+    return modules[top], areas
+
+
+def part_areas(text, top, parts):
+    """Cell area in um^2 of each part of a flat Yosys JSON netlist, and under SHARED the logic of several parts.
+
+    parts maps a part to the registers and output ports that it holds. A flop
+    goes to the part that names its output net, and logic to every part whose
+    flop inputs or output ports it feeds.
+    """
+    module, areas = netlist_module(text, top)
+    owner = {}
+    for part, names in parts.items():
+        for name in names:
+            if name in owner:
+                raise FlowError(f"{name} is in both {owner[name]} and {part}")
+            owner[name] = part
+
+    names_of = {}
+    for name, net in module.get("netnames", {}).items():
+        if not net.get("hide_name"):
+            for bit in net["bits"]:
+                names_of.setdefault(bit, []).append(name)
+
+    cells = module.get("cells", {})
+    driver, flops, used = {}, {}, set()
+    for name, cell in cells.items():
+        if cell["type"] not in areas:
+            raise FlowError(f"no area for {name}, a {cell['type']}")
+        directions = cell.get("port_directions", {})
+        missing = [pin for pin in cell["connections"] if pin not in directions]
+        if missing:
+            raise FlowError(f"{name} has pins of no direction: {', '.join(missing)}")
+        outputs = [bit for pin, bits in cell["connections"].items() if directions[pin] == "output" for bit in bits]
+        for bit in outputs:
+            driver[bit] = name
+        if any(pin in cell["connections"] for pin in SEQUENTIAL_PINS):
+            registers = {net for bit in outputs for net in names_of.get(bit, []) if net in owner}
+            found = {owner[net] for net in registers}
+            if len(found) != 1:
+                nets = sorted({net for bit in outputs for net in names_of.get(bit, [])})
+                raise FlowError(f"flop {name} ({', '.join(nets) or 'no name'}) is in {len(found)} parts, not one")
+            flops[name] = found.pop()
+            used |= registers
+
+    # SINKS
+    sinks = []
+    for name, part in flops.items():
+        cell = cells[name]
+        sinks.append((part, [bit for pin, bits in cell["connections"].items()
+                             if cell["port_directions"][pin] == "input" for bit in bits]))
+    for name, port in module.get("ports", {}).items():
+        if port["direction"] != "output":
+            continue
+        if name not in owner:
+            raise FlowError(f"output {name} is in no part")
+        sinks.append((owner[name], port["bits"]))
+        used.add(name)
+    stale = sorted(set(owner) - used)
+    if stale:
+        raise FlowError(f"no register or output named {', '.join(stale)}")
+
+    # LOGIC CONES
+    feeds = {}
+    for part, bits in sinks:
+        stack = list(bits)
+        while stack:
+            name = driver.get(stack.pop())
+            if name is None or name in flops or part in feeds.setdefault(name, set()):
+                continue
+            feeds[name].add(part)
+            cell = cells[name]
+            stack += [bit for pin, bits in cell["connections"].items()
+                      if cell["port_directions"][pin] == "input" for bit in bits]
+
+    totals = {part: 0.0 for part in parts}
+    totals[SHARED] = 0.0
+    for name, cell in cells.items():
+        if name in flops:
+            part = flops[name]
+        elif not feeds.get(name):
+            raise FlowError(f"{name} feeds no register or output")
+        else:
+            part = next(iter(feeds[name])) if len(feeds[name]) == 1 else SHARED
+        totals[part] += areas[cell["type"]]
+    return totals

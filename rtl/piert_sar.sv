@@ -94,7 +94,7 @@ module piert_sar (
 
   // GAIN CODE
   // The code is taken as tracking starts, so the bank selection is settled
-  // long before the sampling instant. Code 0 acts as 1, 31 units held.
+  // long before the sampling instant. Code 0 holds 31 units, as code 1 does.
   assign gain_held_units = (gain_held[4:0] == 5'd0) ? 5'd1 : gain_held[4:0];
   assign gain_up         = gain_held[5] ? gain_held[4:0] : 5'd0;
   assign gain_down       = gain_held[5] ? 5'd0 : 5'd0 - gain_held_units;

@@ -83,3 +83,62 @@ def test_cell_area_from_liberty():
         flow.cell_area(liberty, "sky130_fd_sc_hd__inv_1")
     with pytest.raises(flow.FlowError):
         flow.cell_area(liberty, "sky130_fd_sc_hd__nor2_1")
+
+
+# the case netlist: a NAND feeding both flops' cones and output y, a buffer
+# before the first flop and an inverter before the second
+PARTS = {"first": ("inner.first",), "second": ("inner.second", "y", "z")}
+
+
+def test_part_areas_known_answer():
+    areas = flow.part_areas(case("flow_parts.json"), "top", PARTS)
+    assert areas == {"first": pytest.approx(25.0), "second": pytest.approx(22.0), flow.SHARED: pytest.approx(3.0)}
+
+
+def test_part_areas_follow_the_registers_not_the_order():
+    swapped = {"second": ("inner.second", "y", "z"), "first": ("inner.first",)}
+    areas = flow.part_areas(case("flow_parts.json"), "top", swapped)
+    assert areas["first"] == pytest.approx(25.0)
+    assert areas["second"] == pytest.approx(22.0)
+
+
+def test_output_logic_goes_to_the_port_part():
+    parts = {"first": ("inner.first", "y"), "second": ("inner.second", "z")}
+    areas = flow.part_areas(case("flow_parts.json"), "top", parts)
+    assert areas == {"first": pytest.approx(28.0), "second": pytest.approx(22.0), flow.SHARED: pytest.approx(0.0)}
+
+
+@pytest.mark.parametrize("parts", [
+    {"second": ("inner.second", "y", "z")},                                         # a flop in no part
+    {"first": ("inner.first",), "second": ("inner.second", "y")},                   # an output in no part
+    {"first": ("inner.first", "inner.old"), "second": ("inner.second", "y", "z")},  # a stale name
+    {"first": ("inner.first", "y"), "second": ("inner.second", "y", "z")},          # a name in two parts
+])
+def test_part_table_that_does_not_fit_fails(parts):
+    with pytest.raises(flow.FlowError):
+        flow.part_areas(case("flow_parts.json"), "top", parts)
+
+
+def test_flop_named_in_two_parts_fails():
+    text = case("flow_parts.json").replace('"z": {"hide_name": 0, "bits": [6, "0"]}',
+                                           '"z": {"hide_name": 0, "bits": [6, "0"]}, "w": {"hide_name": 0, "bits": [6]}')
+    parts = {"first": ("inner.first", "w"), "second": ("inner.second", "y", "z")}
+    with pytest.raises(flow.FlowError):
+        flow.part_areas(text, "top", parts)
+
+
+@pytest.mark.parametrize("text", [
+    case("flow_parts.json")[:-40],
+    case("flow_parts.json").replace('"area": "5.0"', '"width": "5.0"'),
+    case("flow_parts.json").replace('"X": "output"', '"Z": "output"'),
+    case("flow_parts.json").replace('"connections": {"A": [5], "Y": [9]}', '"connections": {"A": [5], "Y": [10]}'),
+    "[]",
+])
+def test_bad_netlist_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.part_areas(text, "top", PARTS)
+
+
+def test_missing_top_fails():
+    with pytest.raises(flow.FlowError):
+        flow.part_areas(case("flow_parts.json"), "piert_logic", PARTS)
