@@ -21,14 +21,14 @@ SEQUENCER = {
     "sequencer": ("sar.running", "sar.cycle", "sar.sample", "sar.convert_to_h21", "sar.trim_held",
                   "sar.convert_from_h5", "sar.deciding", "sar.dac", "sar.data", "sar.done",
                   "sample", "convert", "dac", "cmp_clk", "tdrv", "data", "done"),
-    "gain code capture": ("sar.gain_held", "gain_up", "gain_down"),
+    "gain code latch and decode": ("sar.gain_held", "gain_up", "gain_down"),
 }
 SELFTEST = {
     "ramp control": ("selftest.ramp_start_last", "selftest.armed", "selftest.sample_last", "selftest.running",
                      "selftest.full", "selftest.test_done", "test_done"),
     "sample counter": ("selftest.index",),
     "first position": ("selftest.position_found", "selftest.first_position", "first_position"),
-    "last position": ("selftest.top_found", "selftest.last_position", "last_position"),
+    "last position capture": ("selftest.tracking", "selftest.last_position", "last_position"),
     "IFO detector": ("selftest.flag_ifo", "flag_ifo"),
     "transition detector": ("selftest.expected", "selftest.flag_transition", "flag_transition"),
     "INL detector": ("selftest.reference", "selftest.flag_inl", "flag_inl"),
@@ -108,17 +108,18 @@ def main():
     run([str(bench.ROOT / "flow" / "run.sh"), str(folder)], folder, "flow.log", FLOW_TIMEOUT)
     timing = read(folder / "timing.log")
     slack = flow.parse_slack(timing)
-    name, cell = flow.parse_clock_gate(timing)
+    gates = [flow.parse_clock_gate(timing, gate) for gate in flow.CLOCK_GATES]
     violations = flow.route_violations(read(folder / ROUTE_METRICS))
 
-    print(f"comparator clock gate: {name}, one {cell}")
+    for name, cell in gates:
+        print(f"clock gate: {name}, one {cell}")
     for check in flow.CHECKS:
         corners = ", ".join(f"{corner} {slack[(check, corner)]:.3f} ns" for corner in flow.CORNERS)
         print(f"{check} slack with the 5% derate: {corners}")
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {flow.worst(slack, 'setup'):.4f}")
     print(f"hold_slack_ns = {flow.worst(slack, 'hold'):.4f}")
-    print(f"gain_capture_nand2 = {parts['gain code capture']:.1f}")
+    print(f"last_position_nand2 = {parts['last position capture']:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Figures of the logic's OpenROAD flow: routing violations, slack at each corner, the clock gate and cell area."""
+"""Figures of the logic's OpenROAD flow: routing violations, slack at each corner, the clock gates and cell area."""
 
 import json
 import re
@@ -8,6 +8,8 @@ from piert.bench import BenchError
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 CLOCK_GATE_CELL = re.compile(r"sky130_fd_sc_hd__and2_\d+")
+# the comparator clock and the clock of the self-test's last_position
+CLOCK_GATES = ("sar.comparator_clock", "selftest.last_gate")
 
 # the detailed router's DRC count after its last pass, and nets that break the antenna rule
 ROUTE_METRICS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
@@ -56,8 +58,8 @@ def worst(slack, check):
     return min(slack[(check, corner)] for corner in CORNERS)
 
 
-def parse_clock_gate(text):
-    """The one cell of the comparator's clock gate, which must be an AND2."""
+def parse_clock_gate(text, gate):
+    """The one cell of the clock gate instance gate, which must be an AND2."""
     cells = []
     for line in text.splitlines():
         line = line.strip()
@@ -65,12 +67,13 @@ def parse_clock_gate(text):
             match = CLOCK_GATE.fullmatch(line)
             if not match:
                 raise FlowError(f"garbled clock gate line: {line!r}")
-            cells.append(match.groups())
+            if match.group(1).startswith(gate + "/"):
+                cells.append(match.groups())
     if len(cells) != 1:
-        raise FlowError(f"the comparator's clock gate is {len(cells)} cells, not one")
+        raise FlowError(f"the clock gate {gate} is {len(cells)} cells, not one")
     name, cell = cells[0]
     if not CLOCK_GATE_CELL.fullmatch(cell):
-        raise FlowError(f"the comparator's clock gate {name} is a {cell}, not an AND2")
+        raise FlowError(f"the clock gate {name} is a {cell}, not an AND2")
     return name, cell
 
 

@@ -1,4 +1,4 @@
-// Comparator clock gate of the PIERT logic, kept as one AND gate through synthesis.
+// Clock gate of the PIERT logic, kept as one AND gate through synthesis.
 
 (* keep_hierarchy *)
 module piert_clock_gate (

@@ -13,7 +13,7 @@ module piert_selftest (
     output logic       flag_inl,
     output logic       flag_dnl,
     output logic [5:0] first_position,
-    output logic [5:0] last_position,   // first sample of code 255
+    output logic [5:0] last_position,   // first sample of code 255, saturating at 63
     output logic       test_done
 );
 
@@ -56,6 +56,7 @@ module piert_selftest (
   logic        running;
   logic        full;
   logic [10:0] index;                 // sample of the ramp under test
+  logic [10:0] index_next;
 
   // DETECTORS
   logic [3:0]  reference;             // INL reference counter
@@ -64,10 +65,11 @@ module piert_selftest (
   logic        rising;                // its up/down flag
   logic        interval_open;         // a transition has been counted
   logic        position_found;
-  logic        top_found;
+  logic        tracking;              // falling edge, last_position follows index
+  logic        last_clock;
 
   logic ramp_rise, armed_now, sampled, start, take, last, transition, skip, first_code;
-  logic       nonzero, top_code, accepted, rising_next;
+  logic       nonzero, top_code, top_taken, accepted, rising_next;
   logic [1:0] updown_next;
 
   assign ramp_rise = ramp_start & ~ramp_start_last;
@@ -84,6 +86,7 @@ module piert_selftest (
   assign nonzero = data != 8'd0;
   assign top_code = data == 8'hff;
   assign first_code = index == 11'd0;
+  assign index_next = start ? 11'd0 : take ? index + 11'd1 : index;
 
   // TRANSITION DETECTOR
   // Against the last counted code, the two LSBs may stay, step back one code
@@ -128,12 +131,43 @@ module piert_selftest (
     end
   end
 
+  // SAMPLE COUNTER
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) index <= 11'd0;
+    else index <= index_next;
+  end
+
+  // CODE 255 POSITION
+  // last_position is clocked through a gate and loads the counter's next
+  // value while tracking, so it reads the counter from the start of a ramp.
+  // The gate is shut on the edge that takes the first code 255 and stays
+  // shut after it, or once the counter reaches 63. Every input of its enable
+  // (tracking, done, data) is a falling-edge flop, which keeps the enable
+  // still while clk is high.
+  assign top_taken = done & top_code;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) tracking <= 1'b0;
+    else if (start) tracking <= 1'b1;
+    else if (top_taken || last_position == POSITION_TOP) tracking <= 1'b0;
+  end
+
+  piert_clock_gate last_gate (
+      .clk,
+      .enable(tracking & ~top_taken),
+      .gated (last_clock)
+  );
+
+  always_ff @(posedge last_clock or negedge rst_n) begin
+    if (!rst_n) last_position <= 6'd0;
+    else last_position <= index_next[5:0];
+  end
+
   // SAMPLES
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       running         <= 1'b0;
       full            <= 1'b0;
-      index           <= 11'd0;
       test_done       <= 1'b0;
       reference       <= REFERENCE_PRESET;
       expected        <= EXPECTED_PRESET;
@@ -142,8 +176,6 @@ module piert_selftest (
       interval_open   <= 1'b0;
       position_found  <= 1'b0;
       first_position  <= 6'd0;
-      top_found       <= 1'b0;
-      last_position   <= 6'd0;
       flag_ifo        <= 1'b0;
       flag_transition <= 1'b0;
       flag_inl        <= 1'b0;
@@ -151,7 +183,6 @@ module piert_selftest (
     end else if (start) begin
       running         <= 1'b1;
       full            <= ramp_full;
-      index           <= 11'd0;
       test_done       <= 1'b0;
       reference       <= REFERENCE_PRESET;
       expected        <= EXPECTED_PRESET;
@@ -160,14 +191,11 @@ module piert_selftest (
       interval_open   <= 1'b0;
       position_found  <= 1'b0;
       first_position  <= 6'd0;
-      top_found       <= 1'b0;
-      last_position   <= 6'd0;
       flag_ifo        <= 1'b0;
       flag_transition <= 1'b0;
       flag_inl        <= 1'b0;
       flag_dnl        <= 1'b0;
     end else if (take) begin
-      index     <= index + 11'd1;
       reference <= reference + 4'd1;
 
       // IFO: first code, offset, final code
@@ -184,12 +212,6 @@ module piert_selftest (
       // only the full ramp's final code is judged
       if (last && full && !top_code) flag_ifo <= 1'b1;
       if (full && top_code && index < FULL_TOP_FIRST) flag_ifo <= 1'b1;
-
-      // CODE 255 POSITION
-      if (!top_found) begin
-        if (top_code) top_found <= 1'b1;
-        else if (last_position != POSITION_TOP) last_position <= last_position + 6'd1;
-      end
 
       // TRANSITION, INL, DNL
       if (skip) flag_transition <= 1'b1;

@@ -43,13 +43,25 @@ def test_empty_timing_report_fails():
 
 
 def test_clock_gate_is_one_and2():
-    assert flow.parse_clock_gate(case("flow_timing.log")) == ("sar.comparator_clock/_0_", "sky130_fd_sc_hd__and2_1")
+    text = case("flow_timing.log")
+    assert flow.parse_clock_gate(text, "sar.comparator_clock") == ("sar.comparator_clock/_0_", "sky130_fd_sc_hd__and2_1")
+    assert flow.parse_clock_gate(text, "selftest.last_gate") == ("selftest.last_gate/_0_", "sky130_fd_sc_hd__and2_1")
     with pytest.raises(flow.FlowError):
-        flow.parse_clock_gate(case("flow_timing_split_gate.log"))
+        flow.parse_clock_gate(case("flow_timing_split_gate.log"), "sar.comparator_clock")
     with pytest.raises(flow.FlowError):
-        flow.parse_clock_gate("clock_gate sar.comparator_clock/_0_ sky130_fd_sc_hd__or2_1\n")
+        flow.parse_clock_gate("clock_gate sar.comparator_clock/_0_ sky130_fd_sc_hd__or2_1\n", "sar.comparator_clock")
     with pytest.raises(flow.FlowError):
-        flow.parse_clock_gate(case("flow_timing.log").replace("clock_gate", "no_gate"))
+        flow.parse_clock_gate(text.replace("clock_gate", "no_gate"), "sar.comparator_clock")
+
+
+@pytest.mark.parametrize("gate", flow.CLOCK_GATES)
+def test_each_clock_gate_is_found_apart(gate):
+    lines = [line for line in case("flow_timing.log").splitlines() if not line.startswith(f"clock_gate {gate}/")]
+    with pytest.raises(flow.FlowError):
+        flow.parse_clock_gate("\n".join(lines), gate)
+    others = [other for other in flow.CLOCK_GATES if other != gate]
+    for other in others:
+        assert flow.parse_clock_gate("\n".join(lines), other)[0].startswith(other + "/")
 
 
 def test_route_violations_count_drc_and_antenna():
