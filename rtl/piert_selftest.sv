@@ -13,6 +13,7 @@ module piert_selftest (
     output logic       flag_inl,
     output logic       flag_dnl,
     output logic [5:0] first_position,
+    output logic [5:0] last_position,   // first sample of code 255, saturating at 63
     output logic       test_done
 );
 
@@ -21,7 +22,8 @@ module piert_selftest (
   // sample i sits at (i - 12) / 4 LSB and the ideal first transition (1 LSB)
   // at sample 16. The full ramp stops on the upper edge of the last
   // transition's window, so its final code reads 255 exactly when transition
-  // 255 lies below 255.5 LSB.
+  // 255 lies below 255.5 LSB. For the gain trim the tester starts the short
+  // ramp 254 LSB higher, which puts the ideal last transition on sample 16.
   localparam logic [10:0] SHORT_LAST = 11'd31;      // 4.75 LSB
   localparam logic [10:0] FULL_LAST = 11'd1034;     // 255.5 LSB
 
@@ -54,6 +56,7 @@ module piert_selftest (
   logic        running;
   logic        full;
   logic [10:0] index;                 // sample of the ramp under test
+  logic [10:0] index_next;
 
   // DETECTORS
   logic [3:0]  reference;             // INL reference counter
@@ -62,9 +65,11 @@ module piert_selftest (
   logic        rising;                // its up/down flag
   logic        interval_open;         // a transition has been counted
   logic        position_found;
+  logic        tracking;              // falling edge, last_position follows index
+  logic        last_clock;
 
   logic ramp_rise, armed_now, sampled, start, take, last, transition, skip, first_code;
-  logic       nonzero, accepted, rising_next;
+  logic       nonzero, top_code, top_taken, accepted, rising_next;
   logic [1:0] updown_next;
 
   assign ramp_rise = ramp_start & ~ramp_start_last;
@@ -79,7 +84,9 @@ module piert_selftest (
   assign take = running & done;
   assign last = index == (full ? FULL_LAST : SHORT_LAST);
   assign nonzero = data != 8'd0;
+  assign top_code = data == 8'hff;
   assign first_code = index == 11'd0;
+  assign index_next = start ? 11'd0 : take ? index + 11'd1 : index;
 
   // TRANSITION DETECTOR
   // Against the last counted code, the two LSBs may stay, step back one code
@@ -124,12 +131,43 @@ module piert_selftest (
     end
   end
 
+  // SAMPLE COUNTER
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) index <= 11'd0;
+    else index <= index_next;
+  end
+
+  // CODE 255 POSITION
+  // last_position is clocked through a gate and loads the counter's next
+  // value while tracking, so it reads the counter from the start of a ramp.
+  // The gate is shut on the edge that takes the first code 255 and stays
+  // shut after it, or once the counter reaches 63. Every input of its enable
+  // (tracking, done, data) is a falling-edge flop, which keeps the enable
+  // still while clk is high.
+  assign top_taken = done & top_code;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) tracking <= 1'b0;
+    else if (start) tracking <= 1'b1;
+    else if (top_taken || last_position == POSITION_TOP) tracking <= 1'b0;
+  end
+
+  piert_clock_gate last_gate (
+      .clk,
+      .enable(tracking & ~top_taken),
+      .gated (last_clock)
+  );
+
+  always_ff @(posedge last_clock or negedge rst_n) begin
+    if (!rst_n) last_position <= 6'd0;
+    else last_position <= index_next[5:0];
+  end
+
   // SAMPLES
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       running         <= 1'b0;
       full            <= 1'b0;
-      index           <= 11'd0;
       test_done       <= 1'b0;
       reference       <= REFERENCE_PRESET;
       expected        <= EXPECTED_PRESET;
@@ -145,7 +183,6 @@ module piert_selftest (
     end else if (start) begin
       running         <= 1'b1;
       full            <= ramp_full;
-      index           <= 11'd0;
       test_done       <= 1'b0;
       reference       <= REFERENCE_PRESET;
       expected        <= EXPECTED_PRESET;
@@ -159,7 +196,6 @@ module piert_selftest (
       flag_inl        <= 1'b0;
       flag_dnl        <= 1'b0;
     end else if (take) begin
-      index     <= index + 11'd1;
       reference <= reference + 4'd1;
 
       // IFO: first code, offset, final code
@@ -173,9 +209,9 @@ module piert_selftest (
           if (last) flag_ifo <= 1'b1;
         end
       end
-      // the short ramp ends at code 4, so only the full ramp's final code is checked
-      if (last && full && data != 8'hff) flag_ifo <= 1'b1;
-      if (full && data == 8'hff && index < FULL_TOP_FIRST) flag_ifo <= 1'b1;
+      // only the full ramp's final code is judged
+      if (last && full && !top_code) flag_ifo <= 1'b1;
+      if (full && top_code && index < FULL_TOP_FIRST) flag_ifo <= 1'b1;
 
       // TRANSITION, INL, DNL
       if (skip) flag_transition <= 1'b1;
