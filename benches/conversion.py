@@ -2,7 +2,7 @@
 
 import os
 
-from piert import bench, codes, logic, model, ngspice, power, search, trim as trim_bank
+from piert import bench, codes, gain_trim, logic, model, ngspice, power, search, trim as trim_bank
 from piert.waveform import WaveformError, crossings, read_table, value_at
 
 # rst_n starts high and falls before the release. Held low from 0, it gave Icarus no
@@ -14,6 +14,7 @@ RESET_RELEASE = 2.2e-6
 # clock edge puts two breakpoints a rounding error apart and stops the transient.
 INPUT_MOVE = 12.5 * bench.HALF_CYCLE
 SAVED = ["v(done)", "v(sample)", "v(vin_source)"] + [f"v(data{bit})" for bit in range(8)]
+TABLE = "conversion.txt"
 
 
 def test_level(code):
@@ -45,35 +46,41 @@ def trim_code(environ):
     return code
 
 
-def deck(env, logic_subcircuit, code=trim_bank.MID):
+def deck(env, logic_subcircuit, code=trim_bank.MID, gain_code=gain_trim.UNITY, vref=None, table=TABLE):
+    """The 8 levels at a trim code and a gain code, with VREF at the run's value unless given."""
     vdd = env.vdd
+    vref = env.vref if vref is None else vref
     first_edge = bench.EDGE + 3 * bench.CLOCK_PERIOD  # first rising edge after reset release
     stop = first_edge + len(codes.LEVEL_CODES) * bench.CONVERSION + bench.HALF_CYCLE
     vin, vtest = input_sources(first_edge)
     trim = [vdd if (code >> bit) & 1 else 0 for bit in range(trim_bank.BITS)]
+    gain = [vdd if (gain_code >> bit) & 1 else 0 for bit in range(gain_trim.BITS)]
     return "\n".join([
         "* PIERT conversion bench",
         bench.includes(env),
         logic_subcircuit,
         "",
         "* BENCH SOURCES",
-        bench.supplies(vdd, env.vref),
+        bench.supplies(vdd, vref),
         f"vclk clk 0 pulse(0 {vdd} {bench.EDGE} {bench.EDGE} {bench.EDGE} "
         f"{bench.HALF_CYCLE - bench.EDGE:.12g} {bench.CLOCK_PERIOD:.12g})",
         f"vrst rst_n 0 {bench.pwl([(0, vdd), (RESET_FALL, 0), (RESET_RELEASE, vdd)])}",
         "vtestsel test 0 0",
         *(f"vtrim{bit} trim{bit} 0 {level}" for bit, level in enumerate(trim)),
+        *(f"vgtrim{bit} gtrim{bit} 0 {level}" for bit, level in enumerate(gain)),
         f"vvin vin_source 0 {vin}",
         "rvin vin_source vin 1k",
         f"vvtest vtest_source 0 {vtest}",
         "rvtest vtest_source vtest 1k",
         "",
         "* CONVERTER",
-        "xlogic clk rst_n test trim0 trim1 trim2 trim3 trim4 cmp sample convert"
-        " dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 cmp_clk tdrv0 tdrv1 tdrv2 tdrv3 tdrv4"
+        "xlogic clk rst_n test trim0 trim1 trim2 trim3 trim4 gtrim0 gtrim1 gtrim2 gtrim3 gtrim4 gtrim5"
+        " cmp sample convert dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 cmp_clk tdrv0 tdrv1 tdrv2 tdrv3 tdrv4"
+        " up0 up1 up2 up3 up4 down0 down1 down2 down3 down4"
         " data0 data1 data2 data3 data4 data5 data6 data7 done vdda 0 piert_logic",
         "xadc vin vtest test sample convert dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7"
-        " cmp_clk tdrv0 tdrv1 tdrv2 tdrv3 tdrv4 cmp vcm vref vdda 0 piert_analog",
+        " cmp_clk tdrv0 tdrv1 tdrv2 tdrv3 tdrv4 up0 up1 up2 up3 up4 down0 down1 down2 down3 down4"
+        " cmp vcm vref vdda 0 piert_analog",
         "",
         # KLU reads the same codes as the default solver for nine tenths of the time
         ".options klu",
@@ -85,14 +92,14 @@ def deck(env, logic_subcircuit, code=trim_bank.MID):
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata conversion.txt {' '.join(SAVED + list(bench.SUPPLY_COLUMNS))}",
+        f"wrdata {table} {' '.join(SAVED + list(bench.SUPPLY_COLUMNS))}",
         ".endc",
         ".end",
         "",
     ])
 
 
-def evaluate(table, env):
+def evaluate(table, env, vref=None):
     time = table["time"]
     samples = crossings(time, table["v(sample)"], env.vdd / 2, "fall")
     starts = crossings(time, table["v(sample)"], env.vdd / 2, "rise")
@@ -110,12 +117,22 @@ def evaluate(table, env):
             raise WaveformError(f"sample {index} took {held:.6f} V, not level {code}")
 
     measured = codes.read_codes(table, env.vdd)[:count]
-    supplies = dict(zip(bench.SUPPLY_COLUMNS, (env.vdd, env.vref, bench.VCM)))
+    supplies = dict(zip(bench.SUPPLY_COLUMNS, (env.vdd, env.vref if vref is None else vref, bench.VCM)))
     whole = [start for start in starts if start > samples[0]]
     if len(whole) < 2:
         raise WaveformError("fewer than two whole conversions for the power window")
     watts = power.analog_power(table, supplies, whole[0], whole[-1])
     return measured, watts, len(whole) - 1
+
+
+def run(env, code=trim_bank.MID, gain_code=gain_trim.UNITY, vref=None, name="conversion", subcircuit=None):
+    """The 8 levels converted on transistors: codes, analog power in W and the conversions it spans.
+    Another gain code or VREF takes a name of its own, so its deck and table stand beside these."""
+    subcircuit = logic.build(env.folder) if subcircuit is None else subcircuit
+    table_name = f"{name}.txt"
+    ngspice.run(env.folder, name, deck(env, subcircuit, code, gain_code, vref, table_name))
+    table = read_table(env.folder / table_name, SAVED + list(bench.SUPPLY_COLUMNS))
+    return evaluate(table, env, vref)
 
 
 def model_codes(env, code):
@@ -148,10 +165,7 @@ def main():
     code = trim_code(os.environ)
     if code != trim_bank.MID:
         print(f"trim code {code}, not mid-code: a one-off run, not a sign-off figure")
-    subcircuit = logic.build(env.folder)
-    ngspice.run(env.folder, "conversion", deck(env, subcircuit, code))
-    table = read_table(env.folder / "conversion.txt", SAVED + list(bench.SUPPLY_COLUMNS))
-    measured, watts, conversions = evaluate(table, env)
+    measured, watts, conversions = run(env, code)
 
     for level, got in zip(codes.LEVEL_CODES, measured):
         print(f"level {level}.5 LSB ({codes.level_volts(level) * 1e3:.2f} mV): code {got}, error {got - level:+d}")

@@ -16,6 +16,9 @@ PIERT sampling settling from a 1 kohm source
 * the operating point with no read before it, where the comparator's tail,
 * which floats during reset, sits 0.27 V lower than after a read, and at ss
 * it reads 0.017 LSB away from the later reference at the same level.
+*
+* The schedule runs twice, at gain codes 63 and 1, which put the gain trim's
+* whole top-plate bank and its whole held-plate bank on vs while tracking.
 
 .include circuit/piert_cdac.spice
 .include circuit/piert_analog.spice
@@ -51,7 +54,25 @@ vt4 t4 0 {vdd}
 * the logic's input gate on the comparator output
 ccmp cmp 0 2f
 
-xdut vin vtest test sample convert 0 0 0 0 0 0 0 d7 cmp_clk 0 0 0 0 t4 cmp vcm vref vdda 0 piert_analog
+* GAIN CODE
+* The gain trim's group selections as the logic decodes gcode: 33 to 63 select
+* gcode - 32 units on the top plate, 31 to 1 select 32 - gcode on the held plate.
+.param gcode = 32
+.param gain_upper = {max(gcode - 32, 0)}
+.param gain_lower = {min(max(32 - gcode, 0), 31)}
+vup0 up0 0 {vdd * (floor(gain_upper / 1) - 2 * floor(gain_upper / 2))}
+vup1 up1 0 {vdd * (floor(gain_upper / 2) - 2 * floor(gain_upper / 4))}
+vup2 up2 0 {vdd * (floor(gain_upper / 4) - 2 * floor(gain_upper / 8))}
+vup3 up3 0 {vdd * (floor(gain_upper / 8) - 2 * floor(gain_upper / 16))}
+vup4 up4 0 {vdd * (floor(gain_upper / 16) - 2 * floor(gain_upper / 32))}
+vdown0 down0 0 {vdd * (floor(gain_lower / 1) - 2 * floor(gain_lower / 2))}
+vdown1 down1 0 {vdd * (floor(gain_lower / 2) - 2 * floor(gain_lower / 4))}
+vdown2 down2 0 {vdd * (floor(gain_lower / 4) - 2 * floor(gain_lower / 8))}
+vdown3 down3 0 {vdd * (floor(gain_lower / 8) - 2 * floor(gain_lower / 16))}
+vdown4 down4 0 {vdd * (floor(gain_lower / 16) - 2 * floor(gain_lower / 32))}
+
+xdut vin vtest test sample convert 0 0 0 0 0 0 0 d7 cmp_clk 0 0 0 0 t4
++ up0 up1 up2 up3 up4 down0 down1 down2 down3 down4 cmp vcm vref vdda 0 piert_analog
 
 * At the default reltol of 1e-3 the integration error across the sampling
 * edges moves the held charge by up to 0.05 LSB at ff, differently for every
@@ -61,10 +82,15 @@ xdut vin vtest test sample convert 0 0 0 0 0 0 0 d7 cmp_clk 0 0 0 0 t4 cmp vcm v
 .save v(vin_source) v(sample) v(convert) v(xdut.top)
 
 .control
-tran 5n 66.667u
 set wr_singlescale
 set wr_vecnames
-wrdata settling.txt v(vin_source) v(sample) v(convert) v(xdut.top)
+foreach code 63 1
+  alterparam gcode = $code
+  reset
+  tran 5n 66.667u
+  wrdata settling_code{$code}.txt v(vin_source) v(sample) v(convert) v(xdut.top)
+  destroy
+end
 .endc
 
 .end

@@ -8,6 +8,8 @@ PIERT top-plate droop while converting
 * running all eight decisions and kicking both plates as in a conversion. The
 * input is sampled, convert rises with dac = 10000000 at h5 and holds to h22,
 * and piert.droop reads the drift over that window, referred to the input.
+* The run is made at gain codes 1, 32 and 63, where the gain trim's groups sit
+* on vss through their pull-downs while their vs switches stand off the input.
 
 .include circuit/piert_cdac.spice
 .include circuit/piert_analog.spice
@@ -54,22 +56,45 @@ vtest test 0 0
 vt4 t4 0 {vdd}
 ccmp cmp 0 2f
 
-xdut vin vtest test sample convert 0 0 0 0 0 0 0 d7 cmp_clk 0 0 0 0 t4 cmp vcm vref vdda 0 piert_analog
+* GAIN CODE
+* The gain trim's group selections as the logic decodes gcode: 33 to 63 select
+* gcode - 32 units on the top plate, 31 to 1 select 32 - gcode on the held plate.
+.param gcode = 32
+.param gain_upper = {max(gcode - 32, 0)}
+.param gain_lower = {min(max(32 - gcode, 0), 31)}
+vup0 up0 0 {vdd * (floor(gain_upper / 1) - 2 * floor(gain_upper / 2))}
+vup1 up1 0 {vdd * (floor(gain_upper / 2) - 2 * floor(gain_upper / 4))}
+vup2 up2 0 {vdd * (floor(gain_upper / 4) - 2 * floor(gain_upper / 8))}
+vup3 up3 0 {vdd * (floor(gain_upper / 8) - 2 * floor(gain_upper / 16))}
+vup4 up4 0 {vdd * (floor(gain_upper / 16) - 2 * floor(gain_upper / 32))}
+vdown0 down0 0 {vdd * (floor(gain_lower / 1) - 2 * floor(gain_lower / 2))}
+vdown1 down1 0 {vdd * (floor(gain_lower / 2) - 2 * floor(gain_lower / 4))}
+vdown2 down2 0 {vdd * (floor(gain_lower / 4) - 2 * floor(gain_lower / 8))}
+vdown3 down3 0 {vdd * (floor(gain_lower / 8) - 2 * floor(gain_lower / 16))}
+vdown4 down4 0 {vdd * (floor(gain_lower / 16) - 2 * floor(gain_lower / 32))}
+
+xdut vin vtest test sample convert 0 0 0 0 0 0 0 d7 cmp_clk 0 0 0 0 t4
++ up0 up1 up2 up3 up4 down0 down1 down2 down3 down4 cmp vcm vref vdda 0 piert_analog
 
 .option reltol=1e-4
 .save v(vin_source) v(sample) v(convert) v(xdut.top) v(xdut.ref)
 
 .control
-tran 5n 19.5833u
-* Between convert rising (h29) and the first decision (h30) of the full-scale
-* conversion, the bit lines fall before the MSB rises and the top plate dips
-* for a few ns.
-meas tran top_dip min v(xdut.top) from=12.0833u to=12.5u > /dev/null
-let top_dip_mv = top_dip*1e3
-print top_dip_mv
 set wr_singlescale
 set wr_vecnames
-wrdata top_junction.txt v(vin_source) v(sample) v(convert) v(xdut.top) v(xdut.ref)
+foreach code 1 32 63
+  alterparam gcode = $code
+  reset
+  tran 5n 19.5833u
+  * Between convert rising (h29) and the first decision (h30) of the full-scale
+  * conversion, the bit lines fall before the MSB rises and the top plate dips
+  * for a few ns.
+  meas tran top_dip min v(xdut.top) from=12.0833u to=12.5u > /dev/null
+  let top_dip_code{$code}_mv = top_dip*1e3
+  print top_dip_code{$code}_mv
+  wrdata top_junction_code{$code}.txt v(vin_source) v(sample) v(convert) v(xdut.top) v(xdut.ref)
+  destroy
+end
 .endc
 
 .end

@@ -20,7 +20,8 @@ EDGE = 1e-9
 SUPPLY_COLUMNS = ("i(vvdda)", "i(vvref)", "i(vvcm)")
 
 # piert_analog's logic inputs, each on a source of its own where no logic runs
-ANALOG_INPUTS = ("sample", "convert", *(f"d{bit}" for bit in range(8)), "cmp_clk", *(f"t{bit}" for bit in range(5)))
+ANALOG_INPUTS = ("sample", "convert", *(f"d{bit}" for bit in range(8)), "cmp_clk", *(f"t{bit}" for bit in range(5)),
+                 *(f"up{bit}" for bit in range(5)), *(f"down{bit}" for bit in range(5)))
 
 
 class BenchError(RuntimeError):
@@ -106,8 +107,8 @@ def analog_at_mid(vref):
         "rvtest vtest_source vtest 1k",
         "ccmpload cmp 0 2f",
         "",
-        "xadc vin vtest test sample convert d0 d1 d2 d3 d4 d5 d6 d7"
-        " cmp_clk t0 t1 t2 t3 t4 cmp vcm vref vdda 0 piert_analog",
+        "xadc vin vtest test sample convert d0 d1 d2 d3 d4 d5 d6 d7 cmp_clk t0 t1 t2 t3 t4"
+        " up0 up1 up2 up3 up4 down0 down1 down2 down3 down4 cmp vcm vref vdda 0 piert_analog",
     ]
 
 

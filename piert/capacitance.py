@@ -7,9 +7,15 @@ from piert.model import BITS, LINES, DacWeights
 from piert.waveform import read_table
 
 FAR_PLATES = tuple(f"far{bit}" for bit in range(trim.BITS))
-COLUMNS = ("c_top", *(f"c_{line}" for line in LINES), *(f"c_{plate}" for plate in FAR_PLATES))
+GAIN_GROUPS = 5
+UPPER = tuple(f"upper{group}" for group in range(GAIN_GROUPS))
+LOWER = tuple(f"lower{group}" for group in range(GAIN_GROUPS))
+COLUMNS = ("c_top", *(f"c_{line}" for line in LINES), *(f"c_{plate}" for plate in FAR_PLATES),
+           *(f"c_{node}" for node in UPPER + LOWER), "c_held")
 TABLE = "capacitance.txt"
-FREQUENCY = 1e6
+# The held plate's bit lines reach AC ground through the driver copies' channels, a few kohm,
+# which at 1 MHz read ref's load 0.5% low.
+FREQUENCY = 1e5
 
 
 class CapacitanceError(ValueError):
@@ -22,6 +28,9 @@ class Capacitances:
     dummy: float  # F, bd to the top plate
     bank: list  # F, each trim bank bit's far plates to the top plate, bit 0 first
     top: float  # F, the top plate's whole load
+    gain_up: list  # F, each top-plate gain group's bottom node to the top plate, group 0 first
+    gain_down: list  # F, each held-plate gain group's bottom node to ref, group 0 first
+    held: float  # F, ref's whole load
 
     @property
     def array(self):
@@ -32,9 +41,10 @@ class Capacitances:
 # DECK
 # The run's own piert_analog is loaded whole, exactly as the transients load it, because the
 # kit draws each device's mismatch as the netlist is expanded, in order. Sources named by
-# the plates' hierarchical nodes hold every bit line and far plate at AC ground while the
-# top plate carries 1 V, so each source's current is that plate's capacitance to the top
-# plate alone.
+# the plates' hierarchical nodes hold every bit line, far plate and gain group at AC ground.
+# The top plate carries 1 V and ref 1 V at 90 degrees, so in one run the imaginary part of a
+# source's current is its node's capacitance to the top plate and the real part its
+# capacitance to ref. A conductance shows in the other part, so neither reading takes it in.
 
 def logic_levels(vdd):
     """Sampling off, drivers off and the comparator in reset; every bank input high, so the
@@ -49,9 +59,14 @@ def deck(env, point=None):
     temp, vdd = (env.temp, env.vdd) if point is None else point
     plates = [f"vc_{line} xadc.{line} 0 0" for line in LINES]
     plates += [f"vc_{plate} xadc.xcomparator.{plate} 0 0" for plate in FAR_PLATES]
-    names = ("top", *LINES, *FAR_PLATES)
-    # the top plate's source delivers the current that every other source takes in
-    reads = [f"let {name} = {'-' if name == 'top' else ''}imag(i(vc_{name})) / omega" for name in names]
+    plates += [f"vc_{node} xadc.xgain.{node} 0 0" for node in UPPER + LOWER]
+    names = ("top", *LINES, *FAR_PLATES, *UPPER, *LOWER, "held")
+    # The driven plates' sources deliver the current that the others take in. A current
+    # drawn from ref's 90 degree drive is j times one drawn from the top plate's.
+    reads = [f"let top = -imag(i(vc_top)) / omega"]
+    reads += [f"let {name} = imag(i(vc_{name})) / omega" for name in (*LINES, *FAR_PLATES, *UPPER)]
+    reads += [f"let {name} = -real(i(vc_{name})) / omega" for name in LOWER]
+    reads += ["let held = real(i(vc_ref)) / omega"]
     # real copies in a plot of their own, since wrdata writes an AC vector as two columns
     copies = [f"let c_{name} = real(ac1.{name})" for name in names]
     return "\n".join([
@@ -65,6 +80,7 @@ def deck(env, point=None):
         "",
         "* PLATES",
         f"vc_top xadc.top 0 dc {bench.VCM:g} ac 1",
+        f"vc_ref xadc.ref 0 dc {bench.VCM:g} ac 1 90",
         *plates,
         "",
         ".control",
@@ -98,9 +114,12 @@ def read(path):
         if not values[column[2:]] > 0:
             raise CapacitanceError(f"{path}: {column[2:]} has {values[column[2:]]:.4g} F to the top plate")
     found = Capacitances([values[f"b{bit}"] for bit in range(BITS)], values["bd"],
-                         [values[plate] for plate in FAR_PLATES], values["top"])
-    if found.top <= found.array + sum(found.bank):
+                         [values[plate] for plate in FAR_PLATES], values["top"],
+                         [values[node] for node in UPPER], [values[node] for node in LOWER], values["held"])
+    if found.top <= found.array + sum(found.bank) + sum(found.gain_up):
         raise CapacitanceError(f"{path}: the top plate's load {found.top:.4g} F is not above the sum of its plates")
+    if found.held <= sum(found.gain_down):
+        raise CapacitanceError(f"{path}: ref's load {found.held:.4g} F is not above the sum of its gain groups")
     return found
 
 
@@ -128,11 +147,26 @@ def bank_from(capacitances, vref):
     return [-vref * value / capacitances.array * 1e3 for value in capacitances.bank]
 
 
+def gain_from(capacitances):
+    """Relative gain change of each gain group, group 0 first, as (up, down). A top-plate group
+    samples the input beside the array and raises the gain by its share of the array. A held
+    group moves ref by the input times its share of ref's load, which the comparator sees
+    against the top plate's swing, so it lowers the gain by its share of the array scaled by
+    the top plate's load over ref's."""
+    array = capacitances.array
+    up = [value / array for value in capacitances.gain_up]
+    down = [-value / array * capacitances.top / capacitances.held for value in capacitances.gain_down]
+    return up, down
+
+
 def describe(capacitances):
     return [
         "capacitance to the top plate: " + ", ".join(f"b{bit} {value * 1e15:.3f}" for bit, value in enumerate(capacitances.bits))
         + f", bd {capacitances.dummy * 1e15:.3f} fF",
         "trim bank to the top plate: " + ", ".join(f"{value * 1e15:.3f}" for value in capacitances.bank)
         + f" fF; the top plate's whole load {capacitances.top * 1e15:.2f} fF",
+        "gain groups to the top plate: " + ", ".join(f"{value * 1e15:.3f}" for value in capacitances.gain_up)
+        + " fF; to ref: " + ", ".join(f"{value * 1e15:.3f}" for value in capacitances.gain_down)
+        + f" fF; ref's whole load {capacitances.held * 1e15:.2f} fF",
     ]
 

@@ -10,6 +10,11 @@ SETTLE = 400e-9
 READ_BEFORE_END = 10e-9
 
 COLUMNS = ("time", "v(vin_source)", "v(sample)", "v(convert)", "v(xdut.top)", "v(xdut.ref)")
+GAIN_CODES = (1, 32, 63)
+
+
+def table_name(code):
+    return f"top_junction_code{code}.txt"
 
 
 def droops(table):
@@ -63,11 +68,16 @@ def worst(values):
 
 
 def main():
-    table = read_table(bench.run_folder() / "top_junction.txt", COLUMNS)
-    values = droops(table)
-    for index, value in enumerate(values):
-        print(f"window {index}: {value:+.5f} LSB")
-    print(f"droop_lsb = {worst(values):.5f}")
+    folder = bench.run_folder()
+    worst_of_code = {}
+    for code in GAIN_CODES:
+        values = droops(read_table(folder / table_name(code), COLUMNS))
+        for index, value in enumerate(values):
+            print(f"gain code {code}, window {index}: {value:+.5f} LSB")
+        worst_of_code[code] = worst(values)
+    code = max(worst_of_code, key=worst_of_code.get)
+    print(f"worst at gain code {code}")
+    print(f"droop_lsb = {worst_of_code[code]:.5f}")
 
 
 if __name__ == "__main__":

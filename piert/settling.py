@@ -15,6 +15,12 @@ LEVEL_TOLERANCE = 1e-3           # V, on the ideal source ahead of the 1 kohm
 EDGE = 2e-9
 
 COLUMNS = ("time", "v(vin_source)", "v(sample)", "v(convert)", "v(xdut.top)")
+# gain codes run by the bench, the whole top-plate bank and then the whole held-plate bank on vs
+GAIN_CODES = (63, 1)
+
+
+def table_name(code):
+    return f"settling_code{code}.txt"
 
 
 class SettlingError(ValueError):
@@ -144,15 +150,20 @@ def trial_settling(events, gain):
 
 
 def main(folder=None):
-    folder = folder or bench.run_folder()
-    table = read_table(pathlib.Path(folder) / "settling.txt", required=COLUMNS)
-    events = read_events(table)
-    errors, gain = step_errors(events)
-    print(f"top-plate gain {gain:.4f} V/V")
-    print(f"first trial, worst distance from final after one half cycle: {trial_settling(events, gain):.4f} LSB")
-    for before, level, error in errors:
-        print(f"step from {before:.2f} V to {level:.2f} V: {error:+.4f} LSB")
-    print(f"error_lsb = {worst(errors):.4f}")
+    folder = pathlib.Path(folder or bench.run_folder())
+    worst_of_code = {}
+    for code in GAIN_CODES:
+        events = read_events(read_table(folder / table_name(code), required=COLUMNS))
+        errors, gain = step_errors(events)
+        print(f"gain code {code}: top-plate gain {gain:.4f} V/V")
+        print(f"gain code {code}: first trial, worst distance from final after one half cycle:"
+              f" {trial_settling(events, gain):.4f} LSB")
+        for before, level, error in errors:
+            print(f"gain code {code}: step from {before:.2f} V to {level:.2f} V: {error:+.4f} LSB")
+        worst_of_code[code] = worst(errors)
+    code = max(worst_of_code, key=worst_of_code.get)
+    print(f"worst at gain code {code}")
+    print(f"error_lsb = {worst_of_code[code]:.4f}")
 
 
 if __name__ == "__main__":

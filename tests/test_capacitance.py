@@ -13,6 +13,7 @@ VREF = 1.2
 LSB = VREF / 256
 UNIT = 36e-15
 BANK_UNIT = 7.8e-15
+GAIN_UNIT = 7.8e-15
 
 
 class Run:
@@ -36,7 +37,7 @@ def test_weights_of_a_heavy_msb():
     assert dac.weights[7] / LSB == pytest.approx(128.1 * 256 / 256.1)
     assert dac.weights[0] / LSB == pytest.approx(256 / 256.1)
     assert dac.attenuation == pytest.approx(256.1 * UNIT / found.top)
-    assert dac.attenuation == pytest.approx(0.9311, abs=1e-4)
+    assert dac.attenuation == pytest.approx(0.9090, abs=1e-4)
     assert dac.steps[7] / LSB == pytest.approx(128.1 * UNIT / found.top * 256)
 
 
@@ -48,10 +49,24 @@ def test_bank_weights_are_negative_and_binary():
     assert weights == pytest.approx([weights[0] * 2**bit for bit in range(5)])
 
 
+def test_gain_groups_raise_and_lower_by_their_share():
+    found = capacitance.read(CASES / "capacitance_msb_heavy.txt")
+    assert found.held == pytest.approx(found.top - 150e-15)
+    up, down = capacitance.gain_from(found)
+    share = GAIN_UNIT / (256.1 * UNIT)
+    assert up == pytest.approx([share * 2**group for group in range(5)])
+    assert up[0] == pytest.approx(8.460e-4, abs=1e-7)
+    # ref's load is 1.5% under the top plate's, which scales each held group up
+    assert down == pytest.approx([-share * 2**group * found.top / found.held for group in range(5)])
+    assert down[0] == pytest.approx(-8.588e-4, abs=1e-7)
+
+
 # INPUTS THAT MUST FAIL
 
 @pytest.mark.parametrize("case, error", [
     ("capacitance_missing_column.txt", WaveformError),
+    ("capacitance_missing_gain_column.txt", WaveformError),
+    ("capacitance_gain_negative.txt", capacitance.CapacitanceError),
     ("capacitance_garbled.txt", WaveformError),
     ("capacitance_negative.txt", capacitance.CapacitanceError),
     ("capacitance_zero.txt", capacitance.CapacitanceError),
@@ -71,6 +86,15 @@ def test_top_load_below_its_plates_fails(tmp_path):
         capacitance.read(tmp_path / "table.txt")
 
 
+def test_held_load_below_its_groups_fails(tmp_path):
+    lines = (CASES / "capacitance_msb_heavy.txt").read_text().splitlines()
+    fields = lines[2].split()
+    fields[-1] = "2.0e-13"
+    (tmp_path / "table.txt").write_text("\n".join(lines[:2] + [" ".join(fields)]) + "\n")
+    with pytest.raises(capacitance.CapacitanceError, match="ref"):
+        capacitance.read(tmp_path / "table.txt")
+
+
 def test_two_rows_fail(tmp_path):
     lines = (CASES / "capacitance_msb_heavy.txt").read_text().splitlines()
     (tmp_path / "table.txt").write_text("\n".join(lines + [lines[2]]) + "\n")
@@ -86,7 +110,9 @@ def test_deck_loads_the_converter_as_the_transients_do(tmp_path):
     instance = [line for line in model.weights_deck(run).splitlines() if line.startswith("xadc ")]
     assert len(instance) == 1 and instance[0] in text.splitlines()
     assert "vc_top xadc.top 0 dc 0.9 ac 1" in text
+    assert "vc_ref xadc.ref 0 dc 0.9 ac 1 90" in text
     assert "vc_b7 xadc.b7 0 0" in text and "vc_far4 xadc.xcomparator.far4 0 0" in text
+    assert "vc_upper4 xadc.xgain.upper4 0 0" in text and "vc_lower0 xadc.xgain.lower0 0 0" in text
     assert "option temp=27" in text
 
 
@@ -112,7 +138,7 @@ HEADER = """* tt, mismatch off
     "continuous/models_diodes.spice", "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
     "corners/tt.spice", "corners/tt/specialized_cells.spice", "rescap/res_typical__cap_typical.spice",
     "rescap/res_typical__cap_typical__lin.spice")) + ".temp 27\n.param vdd=1.8\n.param vref=1.2\n"
-CELLS = ("piert_amux", "piert_sampler", "piert_cdac_array", "piert_cdac_driver", "piert_comparator")
+CELLS = ("piert_amux", "piert_sampler", "piert_cdac_array", "piert_cdac_driver", "piert_comparator", "piert_gain_trim")
 
 
 def test_schematic_at_tt_reads_binary_weights(tmp_path):
@@ -123,18 +149,31 @@ def test_schematic_at_tt_reads_binary_weights(tmp_path):
     run = Run(tmp_path)
     found = capacitance.measure(run)
 
-    # 4 x 4 um schematic units at tt, about 34.4 fF each, and 2 x 2 um bank units of 9.245 fF
+    # 4 x 4 um schematic units at tt, about 34.4 fF each, 2 x 2 um bank units of 9.245 fF and
+    # vpp gain units of 7.81 fF
+    # ref's 90 degree drive reaches every driven bit line through vref's 100 ohm and the
+    # drivers' junctions, which reads each about 1e-6 of a unit low at 100 kHz
     units = [value * 1e15 for value in found.bits]
     assert units[0] == pytest.approx(34.4, rel=0.02)
-    assert units == pytest.approx([units[0] * 2**bit for bit in range(8)], rel=1e-9)
-    assert found.dummy * 1e15 == pytest.approx(units[0], rel=1e-9)
+    assert units == pytest.approx([units[0] * 2**bit for bit in range(8)], rel=1e-5)
+    assert found.dummy * 1e15 == pytest.approx(units[0], rel=1e-5)
     assert [value * 1e15 for value in found.bank] == pytest.approx([9.245 * 2**bit for bit in range(5)], rel=1e-3)
 
     dac = capacitance.dac_from(found, VREF)
-    assert [weight / LSB for weight in dac.weights] == pytest.approx([2**bit for bit in range(8)], rel=1e-9)
+    assert [weight / LSB for weight in dac.weights] == pytest.approx([2**bit for bit in range(8)], rel=1e-5)
     assert 0.9 < dac.attenuation < 0.99
     assert dac.attenuation == pytest.approx(found.array / found.top, rel=1e-12)
     bank = capacitance.bank_from(found, VREF)
     assert bank[0] == pytest.approx(-VREF * 9.245 / (256 * units[0]) * 1e3, rel=1e-3)
     assert bank[0] == pytest.approx(-1.258, abs=0.02)
     assert re.search(r"^vc_far0 ", (tmp_path / "capacitance.sp").read_text(), re.M)
+
+    # both plates carry the same load, and each group reads on its own plate alone
+    assert [value * 1e15 for value in found.gain_up] == pytest.approx([7.81 * 2**group for group in range(5)], rel=1e-3)
+    assert [value * 1e15 for value in found.gain_down] == pytest.approx([7.81 * 2**group for group in range(5)], rel=1e-3)
+    assert found.held == pytest.approx(found.top, rel=1e-3)
+    up, down = capacitance.gain_from(found)
+    assert sum(up) == pytest.approx(31 * 7.81 / (256 * units[0]), rel=1e-3)
+    assert sum(down) == pytest.approx(-sum(up), rel=2e-3)
+    # one unit moves the 255th code by 0.226 LSB
+    assert 255 * up[0] == pytest.approx(0.226, abs=0.002)

@@ -53,3 +53,30 @@ def test_reset_falls_after_the_start_and_releases_later(tmp_path):
     env = SimpleNamespace(vdd=1.8, vref=1.2, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice")
     line = next(line for line in conversion.deck(env, "").splitlines() if line.startswith("vrst "))
     assert line == "vrst rst_n 0 pwl(0 1.8 2e-08 1.8 2.1e-08 0 2.2e-06 0 2.201e-06 1.8)"
+
+
+def test_gain_code_reaches_the_logic_lsb_first(tmp_path):
+    env = SimpleNamespace(vdd=1.8, vref=1.2, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice")
+    for code, bits in ((32, "000001"), (47, "111101"), (1, "100000")):
+        lines = conversion.deck(env, "", gain_code=code).splitlines()
+        levels = {line.split()[0]: float(line.split()[-1]) for line in lines if line.startswith("vgtrim")}
+        assert levels == {f"vgtrim{bit}": 1.8 * int(level) for bit, level in enumerate(bits)}
+
+
+def test_reference_and_table_of_another_run(tmp_path):
+    env = SimpleNamespace(vdd=1.8, vref=1.2, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice")
+    lines = conversion.deck(env, "", vref=1.218, table="high.txt").splitlines()
+    assert "vvref vref_source 0 1.218" in lines
+    assert any(line.startswith("wrdata high.txt ") for line in lines)
+    assert "vvref vref_source 0 1.2" in conversion.deck(env, "").splitlines()
+
+
+def test_logic_and_analog_share_the_gain_groups(tmp_path):
+    env = SimpleNamespace(vdd=1.8, vref=1.2, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice")
+    lines = conversion.deck(env, "").splitlines()
+    logic = next(line for line in lines if line.startswith("xlogic ")).split()
+    analog = next(line for line in lines if line.startswith("xadc ")).split()
+    groups = [f"up{bit}" for bit in range(5)] + [f"down{bit}" for bit in range(5)]
+    assert logic[logic.index("tdrv4") + 1:logic.index("tdrv4") + 11] == groups
+    assert analog[analog.index("tdrv4") + 1:analog.index("tdrv4") + 11] == groups
+    assert logic[logic.index("trim4") + 1:logic.index("trim4") + 7] == [f"gtrim{bit}" for bit in range(6)]

@@ -82,3 +82,32 @@ def test_input_at_trial_level_fails():
 def test_no_values_fail():
     with pytest.raises(WaveformError):
         droop.worst([])
+
+
+# THE BENCH'S THREE GAIN CODES
+
+def write(path, columns):
+    names = list(columns)
+    rows = zip(*(columns[name] for name in names))
+    path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in rows))
+
+
+def run_main(tmp_path, monkeypatch, drifts):
+    """main on one table a gain code, each with its own drift at 0 V and none at 1.2 V."""
+    for code, drift in drifts.items():
+        write(tmp_path / droop.table_name(code), table([0.0, 1.2], [drift, 0.0]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    droop.main()
+
+
+@pytest.mark.parametrize("drifts, code", [({1: -0.4, 32: 0.1, 63: 0.2}, 1), ({1: 0.1, 32: 0.2, 63: -0.4}, 63)])
+def test_main_prints_the_worst_gain_code(tmp_path, monkeypatch, capsys, drifts, code):
+    run_main(tmp_path, monkeypatch, drifts)
+    lines = capsys.readouterr().out.strip().splitlines()
+    assert lines[-2] == f"worst at gain code {code}"
+    assert float(lines[-1].split("=")[1]) == pytest.approx(0.4 * FRACTION, rel=0.02)
+
+
+def test_main_fails_without_a_gain_code(tmp_path, monkeypatch):
+    with pytest.raises(WaveformError):
+        run_main(tmp_path, monkeypatch, {1: 0.1, 63: 0.2})

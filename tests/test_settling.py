@@ -22,9 +22,11 @@ def errors_of(name):
     return settling.step_errors(settling.read_events(read_table(CASES / name)))
 
 
-def run_script(tmp_path, case):
-    if case is not None:
-        shutil.copy(CASES / case, tmp_path / "settling.txt")
+def run_script(tmp_path, case, other="settling_worst_mild.txt"):
+    """The script on case at gain code 63 and other at gain code 1; None leaves a table out."""
+    for code, name in zip(settling.GAIN_CODES, (case, other)):
+        if name is not None:
+            shutil.copy(CASES / name, tmp_path / settling.table_name(code))
     environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "PYTHONPATH": str(ROOT)}
     return subprocess.run([sys.executable, "-m", "piert.settling"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
@@ -75,10 +77,20 @@ def test_worst_takes_magnitude_in_either_order():
     assert settling.worst([(0, 0.9, -0.1), (1.2, 0.9, 0.3)]) == pytest.approx(0.3)
 
 
-def test_script_prints_the_figure(tmp_path):
-    done = run_script(tmp_path, "settling_worst_early.txt")
+@pytest.mark.parametrize("code63, code1, worst_code", [("settling_worst_early.txt", "settling_worst_mild.txt", 63),
+                                                       ("settling_worst_mild.txt", "settling_worst_early.txt", 1)])
+def test_script_prints_the_worst_of_both_gain_codes(tmp_path, code63, code1, worst_code):
+    done = run_script(tmp_path, code63, code1)
     assert done.returncode == 0, done.stderr
-    assert done.stdout.strip().splitlines()[-1] == "error_lsb = 0.2000"
+    lines = done.stdout.strip().splitlines()
+    assert lines[-1] == "error_lsb = 0.2000"
+    assert lines[-2] == f"worst at gain code {worst_code}"
+    assert "gain code 1: step from 0.90 V to 1.20 V: " + ("+0.1200 LSB" if worst_code == 63 else "+0.0700 LSB") in lines
+
+
+def test_mild_case_reads_its_own_worst():
+    errors, _ = errors_of("settling_worst_mild.txt")
+    assert settling.worst(errors) == pytest.approx(0.12, abs=1e-4)
 
 
 # INPUTS THAT MUST FAIL
@@ -116,6 +128,12 @@ def test_no_events_fails():
 @pytest.mark.parametrize("case", [None, "settling_garbled.txt", "settling_missing_step.txt"])
 def test_script_fails_without_a_good_table(tmp_path, case):
     done = run_script(tmp_path, case)
+    assert done.returncode != 0
+    assert "error_lsb" not in done.stdout
+
+
+def test_script_fails_without_the_second_gain_code(tmp_path):
+    done = run_script(tmp_path, "settling_worst_early.txt", None)
     assert done.returncode != 0
     assert "error_lsb" not in done.stdout
 

@@ -61,6 +61,9 @@ def cases():
         # worst +0.2 LSB on 0 -> 0.9, ahead of a -0.1 on 1.2 -> 0.9
         "settling_worst_early.txt": text(table(sequence({(0, 0.9): 0.2, (1.2, 0.9): -0.1, (0, 1.2): 0.03,
                                                          (1.2, 0): -0.05, (0.9, 1.2): 0.07, (0.9, 0): 0.01}))),
+        # worst +0.12 LSB on 0.9 -> 1.2
+        "settling_worst_mild.txt": text(table(sequence({(0, 0.9): 0.05, (1.2, 0.9): -0.1, (0, 1.2): 0.03,
+                                                        (1.2, 0): -0.05, (0.9, 1.2): 0.12, (0.9, 0): 0.01}))),
         # the last step, 0.9 -> 0, is left out
         "settling_missing_step.txt": text(table(sequence({(0, 0.9): 0.1})[:-1])),
         # the input steps 9 half cycles (3.75 us) before the sample
