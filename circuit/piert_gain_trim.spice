@@ -6,7 +6,7 @@
 * inverter of each group. They must never open before the top switch and its
 * copy on ref, or the charge held on both plates would follow the input
 * (sample_lead bench).
-* minimum inverter, about 1 fF on the logic's sample output
+* minimum inverter, about 2 fF on the logic's sample output
 xs1n sample_n sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * twice the NMOS width for equal edges
 xs1p sample_n sample vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -26,7 +26,7 @@ xs4n late late_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.24
 xs4p late late_n vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * CONVERT BUFFER
-* minimum inverter, about 1 fF on the logic's convert output
+* minimum inverter, about 2 fF on the logic's convert output
 xc1n convert_n convert vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * twice the NMOS width for equal edges
 xc1p convert_n convert vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -62,8 +62,8 @@ xupper0_gc upper_ground0 convert_n upper_ground_stack0 vss sky130_fd_pr__nfet_01
 * series pair, minimum
 xupper0_gd upper_ground_stack0 u0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * LVT minimum, the bottom switches' smallest pair: 66 kohm at ss, -40 C, 1.62 V
-* near 0.83 V, where both devices are weakest, and 11 ns against group 4's
-* 170 fF at cap high, inside the 22 ns of any array bit
+* near 0.83 V, where both devices are weakest, and 12 ns against group 4's
+* 185 fF with its parasitics at cap high, inside the 22 ns of any array bit
 xupper0_sn vs upper_gate_n0 upper0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * LVT PMOS at its 0.35 um minimum length, n-well at vdda
 xupper0_sp vs upper_gate_p0 upper0 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -238,8 +238,8 @@ xlower0_gc lower_ground0 convert_n lower_ground_stack0 vss sky130_fd_pr__nfet_01
 * series pair, minimum
 xlower0_gd lower_ground_stack0 d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * LVT minimum, the bottom switches' smallest pair: 66 kohm at ss, -40 C, 1.62 V
-* near 0.83 V, where both devices are weakest, and 11 ns against group 4's
-* 170 fF at cap high, inside the 22 ns of any array bit
+* near 0.83 V, where both devices are weakest, and 12 ns against group 4's
+* 185 fF with its parasitics at cap high, inside the 22 ns of any array bit
 xlower0_sn vs lower_gate_n0 lower0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * LVT PMOS at its 0.35 um minimum length, n-well at vdda
 xlower0_sp vs lower_gate_p0 lower0 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
