@@ -7,10 +7,8 @@ PIERT sample clock order, top switches against bottom switches
 * ground for both NMOS) to the first bottom gate leaving 2% of its rail
 * (late_p falling for the NMOS, late_n rising for the PMOS). The input sits at
 * 0.9 V, where both devices of every bottom switch are weakest at ss.
-*
-* The gain trim's vs switches count as bottom switches. Every group of both
-* banks is selected here, which no gain code does, so that each group's gates
-* move at the edge; they are the same circuit whichever groups a code selects.
+* The gain trim's sampling switch counts as a bottom switch. It moves at every
+* gain code, so the groups stay unselected (code 32).
 
 .include circuit/piert_cdac.spice
 .include circuit/piert_analog.spice
@@ -37,18 +35,13 @@ vd7 d7 0 0
 vtest test 0 0
 vclk cmp_clk 0 0
 vt4 t4 0 {vdd}
-vselect select 0 {vdd}
 ccmp cmp 0 2f
 
 xdut vin vtest test sample convert 0 0 0 0 0 0 0 d7 cmp_clk 0 0 0 0 t4
-+ select select select select select select select select select select cmp vcm vref vdda 0 piert_analog
++ 0 0 0 0 0 0 0 0 0 0 cmp vcm vref vdda 0 piert_analog
 
 .save v(vdda) v(xdut.xsampler.early_n) v(xdut.xsampler.early_p) v(xdut.xsampler.late_p) v(xdut.xsampler.late_n)
-+ v(xdut.xgain.upper_gate_p0) v(xdut.xgain.upper_gate_p1) v(xdut.xgain.upper_gate_p2) v(xdut.xgain.upper_gate_p3)
-+ v(xdut.xgain.upper_gate_p4) v(xdut.xgain.lower_gate_p0) v(xdut.xgain.lower_gate_p1) v(xdut.xgain.lower_gate_p2)
-+ v(xdut.xgain.lower_gate_p3) v(xdut.xgain.lower_gate_p4) v(xdut.xgain.upper_gate_n0) v(xdut.xgain.upper_gate_n1)
-+ v(xdut.xgain.upper_gate_n2) v(xdut.xgain.upper_gate_n3) v(xdut.xgain.upper_gate_n4) v(xdut.xgain.lower_gate_n0)
-+ v(xdut.xgain.lower_gate_n1) v(xdut.xgain.lower_gate_n2) v(xdut.xgain.lower_gate_n3) v(xdut.xgain.lower_gate_n4)
++ v(xdut.xgain.late_p) v(xdut.xgain.late_n)
 
 .control
 tran 5p 40n
@@ -63,19 +56,11 @@ if bottom_pmos_opens < bottom_nmos_opens
   let bottom_opens = bottom_pmos_opens
 end
 let sampler_opens = bottom_opens
-* gain trim groups: the PMOS gate rises, the NMOS gate falls
-let gain_opens = 1
-foreach bank upper lower
-  foreach group 0 1 2 3 4
-    meas tran gain_pmos_opens when v(xdut.xgain.{$bank}_gate_p{$group})=low rise=1 > /dev/null
-    meas tran gain_nmos_opens when v(xdut.xgain.{$bank}_gate_n{$group})=high fall=1 > /dev/null
-    if gain_pmos_opens < gain_opens
-      let gain_opens = gain_pmos_opens
-    end
-    if gain_nmos_opens < gain_opens
-      let gain_opens = gain_nmos_opens
-    end
-  end
+meas tran gain_nmos_opens when v(xdut.xgain.late_p)=high fall=1 > /dev/null
+meas tran gain_pmos_opens when v(xdut.xgain.late_n)=low rise=1 > /dev/null
+let gain_opens = gain_nmos_opens
+if gain_pmos_opens < gain_nmos_opens
+  let gain_opens = gain_pmos_opens
 end
 if gain_opens < bottom_opens
   let bottom_opens = gain_opens

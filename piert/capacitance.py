@@ -63,7 +63,7 @@ def deck(env, point=None):
     names = ("top", *LINES, *FAR_PLATES, *UPPER, *LOWER, "held")
     # The driven plates' sources deliver the current that the others take in. A current
     # drawn from ref's 90 degree drive is j times one drawn from the top plate's.
-    reads = [f"let top = -imag(i(vc_top)) / omega"]
+    reads = ["let top = -imag(i(vc_top)) / omega"]
     reads += [f"let {name} = imag(i(vc_{name})) / omega" for name in (*LINES, *FAR_PLATES, *UPPER)]
     reads += [f"let {name} = -real(i(vc_{name})) / omega" for name in LOWER]
     reads += ["let held = real(i(vc_ref)) / omega"]
@@ -112,7 +112,7 @@ def read(path):
             raise CapacitanceError(f"{path}: {len(table[column])} rows, expected one")
         values[column[2:]] = float(table[column][0])
         if not values[column[2:]] > 0:
-            raise CapacitanceError(f"{path}: {column[2:]} has {values[column[2:]]:.4g} F to the top plate")
+            raise CapacitanceError(f"{path}: {column[2:]} reads {values[column[2:]]:.4g} F")
     found = Capacitances([values[f"b{bit}"] for bit in range(BITS)], values["bd"],
                          [values[plate] for plate in FAR_PLATES], values["top"],
                          [values[node] for node in UPPER], [values[node] for node in LOWER], values["held"])
@@ -148,11 +148,9 @@ def bank_from(capacitances, vref):
 
 
 def gain_from(capacitances):
-    """Relative gain change of each gain group, group 0 first, as (up, down). A top-plate group
-    samples the input beside the array and raises the gain by its share of the array. A held
-    group moves ref by the input times its share of ref's load, which the comparator sees
-    against the top plate's swing, so it lowers the gain by its share of the array scaled by
-    the top plate's load over ref's."""
+    """Each gain group's relative change of the gain, group 0 first, as (up, down). A held group
+    moves ref by the input times its share of ref's load, against the top plate's move by the
+    input times the array's share of its own, hence the ratio of the two loads."""
     array = capacitances.array
     up = [value / array for value in capacitances.gain_up]
     down = [-value / array * capacitances.top / capacitances.held for value in capacitances.gain_down]
