@@ -9,7 +9,7 @@ PIERT top-plate droop while converting
 * input is sampled, convert rises with dac = 10000000 at h5 and holds to h22,
 * and piert.droop reads the drift over that window, referred to the input.
 * The run is made at gain codes 1, 32 and 63, where the gain trim's groups sit
-* on vss through their pull-downs while their vs switches stand off the input.
+* on vss through their pull-downs while the sampling switch stands off the input.
 
 .include circuit/piert_cdac.spice
 .include circuit/piert_analog.spice
