@@ -7,6 +7,8 @@ PIERT sample clock order, top switches against bottom switches
 * ground for both NMOS) to the first bottom gate leaving 2% of its rail
 * (late_p falling for the NMOS, late_n rising for the PMOS). The input sits at
 * 0.9 V, where both devices of every bottom switch are weakest at ss.
+* The gain trim's sampling switch counts as a bottom switch. It moves at every
+* gain code, so the groups stay unselected (code 32).
 
 .include circuit/piert_cdac.spice
 .include circuit/piert_analog.spice
@@ -35,9 +37,11 @@ vclk cmp_clk 0 0
 vt4 t4 0 {vdd}
 ccmp cmp 0 2f
 
-xdut vin vtest test sample convert 0 0 0 0 0 0 0 d7 cmp_clk 0 0 0 0 t4 cmp vcm vref vdda 0 piert_analog
+xdut vin vtest test sample convert 0 0 0 0 0 0 0 d7 cmp_clk 0 0 0 0 t4
++ 0 0 0 0 0 0 0 0 0 0 cmp vcm vref vdda 0 piert_analog
 
 .save v(vdda) v(xdut.xsampler.early_n) v(xdut.xsampler.early_p) v(xdut.xsampler.late_p) v(xdut.xsampler.late_n)
++ v(xdut.xgain.late_p) v(xdut.xgain.late_n)
 
 .control
 tran 5p 40n
@@ -51,10 +55,22 @@ let bottom_opens = bottom_nmos_opens
 if bottom_pmos_opens < bottom_nmos_opens
   let bottom_opens = bottom_pmos_opens
 end
+let sampler_opens = bottom_opens
+meas tran gain_nmos_opens when v(xdut.xgain.late_p)=high fall=1 > /dev/null
+meas tran gain_pmos_opens when v(xdut.xgain.late_n)=low rise=1 > /dev/null
+let gain_opens = gain_nmos_opens
+if gain_pmos_opens < gain_nmos_opens
+  let gain_opens = gain_pmos_opens
+end
+if gain_opens < bottom_opens
+  let bottom_opens = gain_opens
+end
 let lead_pmos_ns = (bottom_opens - top_pmos_open)*1e9
 let lead_nmos_ns = (bottom_opens - top_nmos_open)*1e9
+let gain_after_sampler_ns = (gain_opens - sampler_opens)*1e9
 print lead_pmos_ns
 print lead_nmos_ns
+print gain_after_sampler_ns
 .endc
 
 .end
