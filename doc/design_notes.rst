@@ -197,7 +197,8 @@ Top switch leakage at fast, hot and low supply
    The top plate dips to -57.1 mV at ss, -40 C for a few ns when a full-scale
    input starts converting, because the bit lines fall before the MSB rises.
    With the new switch it dips to -55.4 mV (top_dip_mv of the top_junction
-   bench at ss_n40C_1v62, input 1.2 V), so the switch does not change it. No
+   bench at ss_n40C_1v62, input 1.2 V, now printed for each gain code as
+   top_dip_code32_mv), so the switch does not change it. No
    row reads it, since the droop is read from the first decision.
 
 Sample clock order with the long top switch
@@ -305,6 +306,42 @@ Crossing bridges too close
    fF and xp and xn 0.058 fF apart (comparator_trip bench). What is left comes
    from the ABBA drops, which cannot be mirror images of each other, and from
    the crossing, which is point-symmetric.
+
+Gain trim
+---------
+
+Gain unit
+   The plan gave the gain banks the offset bank's unit. Once the offset bank
+   moved to 2 x 2 um MIM units (9.25 fF), that unit would step about 0.105%
+   of the array, 0.27 LSB at code 255, over the 0.25 LSB that gain_step
+   allows, and 2 x 2 um is the kit's smallest MIM. The gain banks use the
+   4.4 x 4.6 um vpp (7.8 fF), which the gain bench reads at 0.194 to 0.233
+   LSB a step and 2.34 to 2.75% of range each way. When the leaf is drawn,
+   its vpp units meet the flattened extraction that lost the offset bank's
+   (Comparator layout, above).
+
+Gain switches opening early
+   A 2 um long stage, copied from the sampler's chain, opened the gain
+   groups' sampling switch 0.17 ns before the sampler's bottom switches at
+   ff, cutting the sampling lead from 0.61 to 0.45 ns, and a 3 um stage
+   opened it 0.56 ns early at ss. A 5 um stage puts it 0.29 to 0.64 ns after
+   the bottom switches at ss, tt, ff and the two supply crossings
+   (sample_lead bench).
+
+Leaf too slow to simulate
+   The first leaf gated each group with its own NAND and inverters, 142
+   devices, and the conversion bench at tt took 228 s of CPU against 132 s
+   without it. One shared late sampling switch, and for each group a select
+   switch, two pull-downs and an inverter, bring it to 77 devices and 195 s.
+
+Held plate's load read low
+   At 1 MHz the capacitance run read ref's load 0.5% low (9341 against 9389
+   fF), because the held plate's bit lines reach AC ground only through the
+   driver copies' channels. The run is at 100 kHz, with ref driven 90 degrees
+   from top, so one AC run separates each node's capacitance to top from its
+   capacitance to ref. The driven bit lines then read about 1e-6 of a unit
+   low through vref's source resistance, and the schematic test holds the
+   binary weights to 1e-5 in place of 1e-9.
 
 Benches
 -------
@@ -489,7 +526,24 @@ Wide cosimulation output
    d_cosim with Icarus hung when the logic's output vector was wider than 32
    bits (32 ran, 33 hung). The wrapper for ngspice keeps the sequencer's 25
    outputs, and the self-test's outputs stay inside the logic in the
-   transistor benches, where the self-test is idle.
+   transistor benches, where the self-test is idle. The gain groups' 10
+   outputs go on a second vector of their own.
+
+Last position counter over its budget
+   The self-test's last-transition position was first a second saturating
+   counter of its own, 78.7 NAND2 equivalents against the 60 allowed for its
+   capture. It is now a register that loads the sample counter's next value
+   through a second clock gate, shut on the edge that takes the first code
+   255 or once it reaches 63: 55.0 NAND2 equivalents (flow bench). A plain
+   load enable with a found flag took 69.0, and loading the counter's
+   present value (52.7) left the position one clock late on a short ramp.
+
+Second clock gate in the timing script
+   With the position's clock gate the flow bench failed with no setup path
+   at the slow corner, because OpenSTA put the second gate's checks in a path
+   group of their own and the timing script expected one path for each
+   check. The script takes the worst slack over every group, and the bench
+   checks that each gate is a single AND2.
 
 Ramp runner never reset
    The first ramp runner released reset before the first clock edge, so the

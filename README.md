@@ -5,9 +5,10 @@ microcontroller. It samples 0 to 1.2 V single-ended on the bottom plates of a
 binary array of 256 MIM units, against a 1.2 V reference from outside, with a
 1.2 MHz clock and 12 cycles a conversion (1 LSB = 4.69 mV). Supply is 1.62 to
 1.98 V and temperature -40 to 85 C. The comparator is a StrongARM latch whose
-offset is trimmed in the charge domain: a 5-bit bank of kit capacitors on the
+offset is trimmed in the charge domain: a 5-bit bank of MIM units on the
 array's top plate, driven from VREF, shifts the sampled charge by whole trim
-steps. Production sets the trim code, and screens the part, with a ramp-driven
+steps. A 6-bit gain trim sets the full scale against the outside reference.
+Production sets both trim codes, and screens the part, with a ramp-driven
 static self-test built into the macro.
 
 The circuit is hand-written SPICE on the kit's devices, one block a file in
@@ -23,11 +24,23 @@ d_cosim with Icarus in the benches.
                             [copy TG to vcm]--+  +--[piert_cdac_driver]        +--[trim bank, 5 bit, VREF]
                             sample            |      VREF/GND, split gates
                                               +--[held plate: second piert_cdac_array,   ref --> inn
-                                                  bit lines on driver copies, trim load copy]
+                                              |   bit lines on driver copies, trim load copy]
+                                              +--[piert_gain_trim: 31 x vpp on top, 31 x vpp on ref,
+                                                  groups on vs while tracking, vss otherwise]
                                                                                cmp_clk, tdrv[4:0] --> cmp
- piert_logic (SAR sequencer, self-test) <------------------------------------------------------------------+
-   --> sample, convert, dac[7:0], cmp_clk, tdrv[4:0], data[7:0], done, flags, first_position, test_done
+ piert_logic (SAR sequencer, gain code latch, self-test) <-------------------------------------------------+
+   --> sample, convert, dac[7:0], cmp_clk, tdrv[4:0], gain_up[4:0], gain_down[4:0],
+       data[7:0], done, flags, first_position, last_position, test_done
 ```
+
+The gain trim sets the full scale against a reference that is off by up to
+1.5%. The leaf holds two binary banks of 31 vpp units (7.8 fF), one on the
+top plate and one on the held plate, so both plates carry the same load at
+every code. A group selected on the top plate samples vs with the array and
+sits on vss while converting, which raises the gain by its share of the
+array; the same group on the held plate lowers it. Unselected groups sit on
+vss, and no bank node floats. gtrim = 32 is unity, each code is about 0.2
+LSB at code 255, and the range is more than 2.3% each way.
 
 The comparator's inn sits on a held plate that is sampled on vcm by a copy of
 the top switch and floats while converting, so the kick of each comparator
@@ -40,7 +53,7 @@ are simulated from the same extraction.
 Two cells are drawn in Magic from the kit's devices, each by a Tcl script in
 `layout/` (`make layout`), and every bench of the converter simulates both
 from their extraction with capacitance only. The other blocks (mux, sampler,
-DAC drivers) are still schematics with estimated wire loads.
+DAC drivers, gain trim) are still schematics with estimated wire loads.
 
 | Cell | Area | Drawing |
 |---|---|---|
@@ -68,26 +81,31 @@ start at -3 LSB, so the ideal first transition (1 LSB) falls on sample 16.
 | clk, rst_n | in | 1.2 MHz clock, asynchronous reset (low) |
 | test | in | 1 selects vtest at the mux |
 | trim[4:0] | in | trim code, 16 is no correction; a higher code lowers the trip point |
+| gtrim[5:0] | in | gain trim code, 32 is unity, a higher code raises the gain, 0 acts as 1; latched as tracking starts |
 | cmp | in | 1 keeps the trial bit |
 | ramp_start | in | a rise starts a ramp at the next sampling instant |
 | ramp_full | in | 1 full ramp (1035 samples, to 255.5 LSB), 0 short ramp (32 samples, to 4.75 LSB) |
 | sample, convert, dac[7:0], cmp_clk, tdrv[4:0] | out | to the analog blocks |
+| gain_up[4:0], gain_down[4:0] | out | gain groups selected on the top plate and on the held plate, to the analog blocks |
 | data[7:0], done | out | result and its strobe |
 | flag_ifo | out | 1 when the first code is not 0, the first non-zero code is outside samples 15 to 18, or the final code is not 255 or shows before 254.75 LSB |
 | flag_transition | out | 1 when the two LSBs jump two codes ahead (a missing code) |
 | flag_inl | out | 1 when a transition falls outside half an LSB of its ideal level (a 4-bit reference counter) |
 | flag_dnl | out | 1 when two transitions are not 3, 4 or 5 samples apart (a 2-bit up/down counter) |
 | first_position[5:0] | out | sample of the first non-zero code, saturating at 63 |
+| last_position[5:0] | out | sample of the first code 255, from the same sample counter, saturating at 63 |
 | test_done | out | the ramp's last sample was taken |
 
 The offset and INL windows are exact for noise-free transitions. The DNL
 window is exact on the sampled interval only: codes within 0.25 LSB of ideal
 always pass and codes 0.5 LSB or more off always fail, while between them the
 ramp's phase decides (doc/design_review.rst, case 33). Synthesised by Yosys to
-sky130_fd_sc_hd, the self-test takes 452 NAND2 equivalents and the whole
-logic 800, against the 162 gates that the reference paper counts for its
-8-bit case; the 11-bit sample counter and the 6-bit position counter make
-most of the difference (`signoff sim signoff/piert.toml flow`).
+sky130_fd_sc_hd, the self-test takes 521 NAND2 equivalents and the whole
+logic 944, against the 162 gates that the reference paper counts for its
+8-bit case; the 11-bit sample counter and the two 6-bit position registers
+make most of the difference. The last position's capture takes 55 of them
+and the gain code's latch and decode 86 (`signoff sim signoff/piert.toml
+flow`, which prints the size part by part).
 
 Production trims each part once at 27 C and 1.8 V (`trim/`). For each trim
 bit from the MSB down it runs 8 short ramps with starts staggered by eighths
