@@ -60,6 +60,8 @@ module tb_sar;
       .dac,
       .cmp_clk,
       .tdrv,
+      .gain_up,
+      .gain_down,
       .cmp(model_cmp)
   );
 

@@ -1,7 +1,23 @@
 """Trim bank weights, mid-code offset and its drift, the model's parameters at the trim point, and the production trim on the model."""
 
 from piert import bench, capacitance, model, ngspice, search, trim
-from trim import production
+from trim import offsets, production
+
+# after piert, which holds OpenBLAS to one thread
+import numpy as np  # noqa: E402
+
+REFERENCE_ERROR = 0.015  # either way, drawn uniformly for each seeded instance
+
+
+def reference_error(seed):
+    """The external reference's error of a seeded instance; the nominal instance has none."""
+    if not seed:
+        return 0.0
+    try:
+        number = int(seed)
+    except ValueError:
+        raise bench.BenchError(f"SIGNOFF_SEED is not a whole number: {seed!r}") from None
+    return float(np.random.default_rng(number).uniform(-REFERENCE_ERROR, REFERENCE_ERROR))
 
 
 def main():
@@ -23,13 +39,16 @@ def main():
     drifts = [trips[f"drift{index}"] for index in range(len(search.DRIFT_POINTS))]
     print(f"offset searches: {search.point_count(log)} transients, {bench.cpu_seconds():.1f} s of CPU")
 
-    # BANK AND DAC WEIGHTS
-    # Both are capacitor ratios, read from the instance's own netlist at the trim point.
+    # BANK, DAC AND GAIN WEIGHTS
+    # All are capacitor ratios, read from the instance's own netlist at the trim point.
     weights_cpu = bench.cpu_seconds()
     found = capacitance.measure(env, trim.TRIM_POINT)
     weights = capacitance.bank_from(found, env.vref)
     dac = capacitance.dac_from(found, env.vref)
+    gain = capacitance.gain_from(found)
     print("\n".join(capacitance.describe(found)))
+    print("gain groups: up " + ", ".join(f"{value * 100:.4f}" for value in gain[0])
+          + " %, down " + ", ".join(f"{value * 100:.4f}" for value in gain[1]) + " %")
     print(f"capacitances: {bench.cpu_seconds() - weights_cpu:.1f} s of CPU")
 
     print("bank weights at 27 C, 1.8 V: " + ", ".join(f"{weight:.4f}" for weight in weights) + " mV")
@@ -41,11 +60,15 @@ def main():
     print(f"offset_drift_mv = {trim.drift(offset, drifts):.4f}")
 
     # MODEL PARAMETERS AT THE TRIM POINT
+    # The reference error stays out of the ramp's volts, which the tester sets against its own standard.
     searches_cpu = bench.cpu_seconds()
     noise = model.comparator_noise(env, trim.TRIM_POINT)
     values = model.offset_parameters(env.vref, dac.weights[-1], search.offset_points(),
                                      [trips[name] for name in search.OFFSET_SEARCHES], weights)
-    parameters = model.write_parameters(env.folder / "model.params", model.parameters(env, dac, values, noise, trim.TRIM_POINT))
+    error = reference_error(env.seed)
+    print(f"reference error: {error * 100:+.4f} %")
+    parameters = model.write_parameters(env.folder / "model.params", model.parameters(
+        env, dac, values, noise, trim.TRIM_POINT, gain=gain, vref_error=error))
     print(f"model parameters at {trim.TRIM_POINT[0]:g} C, {trim.TRIM_POINT[1]:g} V written to model.params,"
           f" noise block run {bench.cpu_seconds() - searches_cpu:.1f} s of CPU")
 
@@ -55,10 +78,14 @@ def main():
     point = trim.TRIM_POINT if one_off is None else (one_off, trim.TRIM_POINT[1])
     trimmed = production.trim_part(env.folder / "production", parameters, point)
     print("\n".join(trimmed.lines()))
-    if one_off is None:
-        print("\n".join(production.offset_lines(env.folder / "offsets", parameters, trimmed.code)))
-    print("\n".join(trimmed.figures()))
     print(f"production trim on the model: {bench.cpu_seconds() - production_cpu:.1f} s of CPU")
+    if one_off is None:
+        rows_cpu = bench.cpu_seconds()
+        transitions = offsets.Transitions(env.folder / "transitions")
+        print("\n".join(production.offset_lines(None, parameters, trimmed.code, trimmed.gain_code, transitions)))
+        print("\n".join(production.full_scale_lines(None, parameters, trimmed.code, trimmed.gain_code, transitions)))
+        print(f"offset and full scale over the box: {bench.cpu_seconds() - rows_cpu:.1f} s of CPU")
+    print("\n".join(trimmed.figures()))
     print(f"cpu_s = {bench.cpu_seconds():.1f}")
 
 

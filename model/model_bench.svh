@@ -33,11 +33,18 @@
     sampled++;
   end
 
-  // TRIM CODE AND MODEL
+  // TRIM CODES AND MODEL
   task automatic read_trim(input string bench, output int code);
     if (!$value$plusargs("trim=%d", code)) $fatal(1, "%s: no +trim=CODE", bench);
     if (code < 0 || code > 31) $fatal(1, "%s: trim code %0d outside 0 to 31", bench, code);
     trim = 5'(code);
+  endtask
+
+  // the gain code is optional and stays at unity without +gain=CODE
+  task automatic read_gain(input string bench, output int code);
+    if (!$value$plusargs("gain=%d", code)) code = 32;
+    if (code < 0 || code > 63) $fatal(1, "%s: gain code %0d outside 0 to 63", bench, code);
+    gtrim = 6'(code);
   endtask
 
   // The model reads its parameter file at time 0, so its noise is known from 1 ns on.

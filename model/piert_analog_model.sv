@@ -10,22 +10,28 @@ module piert_analog_model (
     input  logic [7:0] dac,
     input  logic       cmp_clk,
     input  logic [4:0] tdrv,
+    input  logic [4:0] gain_up,
+    input  logic [4:0] gain_down,
     output logic       cmp
 );
 
   localparam logic [4:0] TRIM_MID = 5'b10000;
   localparam real RESOLVE = 20.0;        // ns from cmp_clk rising to cmp, the ss figure rounded up
-  localparam int NAMES = 28;
+  localparam int NAMES = 40;
 
   // PARAMETERS
   // Read once from the file named by +model=PATH. Every name must be given.
-  real vref;                             // V
+  real vref;                             // V, the bench's nominal reference
   real weight [8];                       // V, VREF x C(bit) / C(array), bd included in C(array)
   real attenuation;                      // C(array) / C(top plate), input to top plate
   real offset_point [3];                 // V, input-referred trip less the MSB weight, trim at mid-code
   real offset_temp [3];                  // C
   real offset_vdd [3];                   // V
   real trim_weight [5];                  // V, input-referred trip shift of each bank bit from mid-code
+  real up_weight [5];                    // relative gain of each top-plate group when selected
+  real down_weight [5];                  // the same of each held-plate group, negative
+  real vref_error;                       // relative, the reference's own error against the bench's volts
+  real bow;                              // V, second-order error of the sampled input at mid-scale
   real noise_rms;                        // V at the comparator input, from .noise
   real temp;                             // C, operating point of this run
   real vdd;                              // V
@@ -36,6 +42,14 @@ module piert_analog_model (
   real offset;                           // at (temp, vdd), trim at mid-code
 
   // Unrolled sums: loops in automatic functions cost Icarus most of a fine ramp's run time.
+  function automatic real gain_shift(logic [4:0] up, logic [4:0] down);
+    gain_shift = (up[0] ? up_weight[0] : 0.0) + (up[1] ? up_weight[1] : 0.0) + (up[2] ? up_weight[2] : 0.0)
+               + (up[3] ? up_weight[3] : 0.0) + (up[4] ? up_weight[4] : 0.0)
+               + (down[0] ? down_weight[0] : 0.0) + (down[1] ? down_weight[1] : 0.0)
+               + (down[2] ? down_weight[2] : 0.0) + (down[3] ? down_weight[3] : 0.0)
+               + (down[4] ? down_weight[4] : 0.0);
+  endfunction
+
   function automatic real trim_shift(logic [4:0] code);
     trim_shift = (real'(code[0]) - real'(TRIM_MID[0])) * trim_weight[0]
                + (real'(code[1]) - real'(TRIM_MID[1])) * trim_weight[1]
@@ -81,10 +95,14 @@ module piert_analog_model (
       11, 14, 17: name_of = $sformatf("offset%0d_temp", (index - 10) / 3);
       12, 15, 18: name_of = $sformatf("offset%0d_vdd", (index - 10) / 3);
       19, 20, 21, 22, 23: name_of = $sformatf("trim_w%0d", index - 19);
-      24: name_of = "noise_rms";
-      25: name_of = "temp";
-      26: name_of = "vdd";
-      27: name_of = "seed";
+      24, 25, 26, 27, 28: name_of = $sformatf("gain_up%0d", index - 24);
+      29, 30, 31, 32, 33: name_of = $sformatf("gain_down%0d", index - 29);
+      34: name_of = "vref_error";
+      35: name_of = "bow";
+      36: name_of = "noise_rms";
+      37: name_of = "temp";
+      38: name_of = "vdd";
+      39: name_of = "seed";
       default: name_of = "";
     endcase
   endfunction
@@ -104,10 +122,14 @@ module piert_analog_model (
       17: offset_temp[2] = value;
       18: offset_vdd[2] = value;
       19, 20, 21, 22, 23: trim_weight[index - 19] = value;
-      24: noise_rms = value;
-      25: temp = value;
-      26: vdd = value;
-      27: seed = int'(value);
+      24, 25, 26, 27, 28: up_weight[index - 24] = value;
+      29, 30, 31, 32, 33: down_weight[index - 29] = value;
+      34: vref_error = value;
+      35: bow = value;
+      36: noise_rms = value;
+      37: temp = value;
+      38: vdd = value;
+      39: seed = int'(value);
     endcase
   endtask
 
@@ -136,6 +158,10 @@ module piert_analog_model (
       if (!given[index]) $fatal(1, "model: %s missing from %s", name_of(index), path);
     if (!(attenuation > 0.0 && attenuation <= 1.0)) $fatal(1, "model: attenuation %g is not a capacitor ratio", attenuation);
     if (noise_rms < 0.0) $fatal(1, "model: negative noise");
+    for (int group = 0; group < 5; group++)
+      if (up_weight[group] < 0.0 || down_weight[group] > 0.0)
+        $fatal(1, "model: gain group %0d has the wrong sign, up %g, down %g", group, up_weight[group], down_weight[group]);
+    if (!(vref_error > -0.1 && vref_error < 0.1)) $fatal(1, "model: reference error %g is not a small fraction", vref_error);
   endtask
 
   initial begin
@@ -148,15 +174,31 @@ module piert_analog_model (
 
   // SAMPLING
   // The top plate opens on the falling edge of sample and holds the mux's input.
-  always @(negedge sample) held = test ? vtest : vin;
+  // A selected top-plate group samples it beside the array and a held-plate
+  // group opposite, so the held input scales by one plus their weights. The
+  // bow has its ends at 0 V and at the bench's VREF.
+  always @(negedge sample) begin
+    real level, share;
+    // Icarus 13 reads $isunknown of a concatenation as 1, so each vector is tested alone.
+    if ($isunknown(gain_up) || $isunknown(gain_down))
+      $fatal(1, "model: gain selection %b %b unknown at the sampling instant", gain_up, gain_down);
+    for (int group = 0; group < 5; group++)
+      if ((gain_up[group] && up_weight[group] == 0.0) || (gain_down[group] && down_weight[group] == 0.0))
+        $fatal(1, "model: gain group %0d selected with no weight", group);
+    level = test ? vtest : vin;
+    share = level / vref;
+    held = (level + 4.0 * bow * share * (1.0 - share)) * (1.0 + gain_shift(gain_up, gain_down));
+  end
 
   // DECISION
   // The top plate sits at VCM + (VDAC - vin) x attenuation, and the comparator
-  // keeps the bit (cmp = 1) when it is below the held plate.
+  // keeps the bit (cmp = 1) when it is below the held plate. The DAC and the
+  // trim bank both swing the true reference.
   always @(posedge cmp_clk) begin
-    real residue, comparator_in;
-    residue = attenuation * (trial(dac) - held);
-    comparator_in = residue + attenuation * (offset + trim_shift(tdrv)) + noise_rms * normal_draw();
+    real residue, comparator_in, scale;
+    scale = 1.0 + vref_error;
+    residue = attenuation * (scale * trial(dac) - held);
+    comparator_in = residue + attenuation * (offset + scale * trim_shift(tdrv)) + noise_rms * normal_draw();
     #(RESOLVE) cmp = comparator_in < 0.0;
   end
 

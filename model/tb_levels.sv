@@ -49,16 +49,17 @@ module tb_levels;
 
   initial begin
     string path;
-    int trim_code;
+    int trim_code, gain_code;
 
     if (!$value$plusargs("levels=%s", path)) $fatal(1, "tb_levels: no +levels=PATH");
     read_trim("tb_levels", trim_code);
+    read_gain("tb_levels", gain_code);
     read_levels(path);
     vin = levels[0];
 
     #(4 * HALF) rst_n = 1'b1;
     wait (converted == count);
-    $display("tb_levels summary: levels %0d trim %0d", count, trim_code);
+    $display("tb_levels summary: levels %0d trim %0d gain %0d", count, trim_code, gain_code);
     $finish;
   end
 

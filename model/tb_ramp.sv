@@ -5,7 +5,6 @@ module tb_ramp;
 
   localparam real HALF = 1.0e3 / 2.4;    // ns, half a cycle of 1.2 MHz
   localparam real SETTLE = 1.0;          // ns after the sampling instant before vtest moves
-  localparam real START_LSB = -3.0;      // both ramps, as in rtl/piert_selftest.sv
   localparam int SHORT_SAMPLES = 32;
   localparam int FULL_SAMPLES = 1035;
   localparam int STEPS_PER_LSB = 4;
@@ -39,6 +38,8 @@ module tb_ramp;
       .dac,
       .cmp_clk,
       .tdrv,
+      .gain_up,
+      .gain_down,
       .cmp
   );
 
@@ -47,33 +48,42 @@ module tb_ramp;
   int completions = 0;
   always @(posedge test_done) completions++;
 
-  function automatic real level(int index, real stagger);
-    return (START_LSB + (index + stagger) / STEPS_PER_LSB) * analog.vref / 256.0;
+  // The ramp's volts follow the bench's nominal VREF, not the model's own reference.
+  function automatic real level(int index, real start, real stagger);
+    return (start + (index + stagger) / STEPS_PER_LSB) * analog.vref / 256.0;
   endfunction
 
   // PLAN
+  // A line holds the trim code, the ramp kind, the stagger, the gain code and
+  // the ramp's start in LSB.
   int    plan_codes[$];
   bit    plan_full[$];
   real   plan_staggers[$];
+  int    plan_gains[$];
+  real   plan_starts[$];
 
   task automatic read_plan(string path);
-    int file, count, code;
+    int file, count, code, gain;
     string line, kind, extra;
-    real stagger;
+    real stagger, start;
 
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "tb_ramp: cannot open plan %s", path);
     while ($fgets(line, file) > 0) begin
       kind = "";
       extra = "";
-      count = $sscanf(line, "%d %s %f %s", code, kind, stagger, extra);
-      if (count != 3) $fatal(1, "tb_ramp: garbled plan line: %s", line);
+      count = $sscanf(line, "%d %s %f %d %f %s", code, kind, stagger, gain, start, extra);
+      if (count != 5) $fatal(1, "tb_ramp: garbled plan line: %s", line);
       if (code < 0 || code > 31) $fatal(1, "tb_ramp: trim code %0d outside 0 to 31", code);
       if (kind != "short" && kind != "full") $fatal(1, "tb_ramp: ramp kind %s is neither short nor full", kind);
       if (!(stagger >= 0.0 && stagger < 1.0)) $fatal(1, "tb_ramp: stagger %g outside 0 to 1", stagger);
+      if (gain < 0 || gain > 63) $fatal(1, "tb_ramp: gain code %0d outside 0 to 63", gain);
+      if (!(start >= -16.0 && start <= 256.0)) $fatal(1, "tb_ramp: start %g LSB outside -16 to 256", start);
       plan_codes.push_back(code);
       plan_full.push_back(kind == "full");
       plan_staggers.push_back(stagger);
+      plan_gains.push_back(gain);
+      plan_starts.push_back(start);
     end
     $fclose(file);
     if (plan_codes.size() == 0) $fatal(1, "tb_ramp: plan %s holds no ramp", path);
@@ -82,6 +92,8 @@ module tb_ramp;
   // RAMPS
   // vtest takes the first level while the conversion before is tracking and
   // ramp_start rises with it, so the first counted conversion samples level 0.
+  // The logic takes the gain code as tracking starts, so it is set before
+  // that conversion's tracking.
   task automatic run_ramp(int index);
     int samples, finished, edges;
     string kind;
@@ -89,16 +101,17 @@ module tb_ramp;
     samples = plan_full[index] ? FULL_SAMPLES : SHORT_SAMPLES;
     kind = plan_full[index] ? "full" : "short";
     finished = completions;
+    gtrim = 6'(plan_gains[index]);
     @(posedge sample);
     #(SETTLE);
     trim = 5'(plan_codes[index]);
     ramp_full = plan_full[index];
-    vtest = level(0, plan_staggers[index]);
+    vtest = level(0, plan_starts[index], plan_staggers[index]);
     ramp_start = 1'b1;
 
     for (int step = 1; step < samples; step++) begin
       @(negedge sample);
-      #(SETTLE) vtest = level(step, plan_staggers[index]);
+      #(SETTLE) vtest = level(step, plan_starts[index], plan_staggers[index]);
     end
 
     edges = 0;
@@ -108,9 +121,9 @@ module tb_ramp;
       edges++;
     end
     #(SETTLE);
-    $display("ramp %0d trim %0d kind %s stagger %g position %0d ifo %0d transition %0d inl %0d dnl %0d",
-             index, plan_codes[index], kind, plan_staggers[index],
-             first_position, flag_ifo, flag_transition, flag_inl, flag_dnl);
+    $display("ramp %0d trim %0d gain %0d kind %s stagger %g start %g position %0d last %0d ifo %0d transition %0d inl %0d dnl %0d",
+             index, plan_codes[index], plan_gains[index], kind, plan_staggers[index], plan_starts[index],
+             first_position, last_position, flag_ifo, flag_transition, flag_inl, flag_dnl);
     ramp_start = 1'b0;
   endtask
 

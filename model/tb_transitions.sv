@@ -52,9 +52,10 @@ module tb_transitions;
   int  backward = 0;
 
   initial begin
-    int trim_code, index, code, last_code, low, high, middle, found;
+    int trim_code, gain_code, index, code, last_code, low, high, middle, found;
 
     read_trim("tb_transitions", trim_code);
+    read_gain("tb_transitions", gain_code);
     wait_noise_free("tb_transitions", "the search");
     lsb = analog.vref / real'(CODES);
     #(4 * HALF) rst_n = 1'b1;
@@ -88,8 +89,8 @@ module tb_transitions;
 
     for (int code = 1; code < CODES; code++)
       $display("transition %0d %.9f", code, transition[code]);
-    $display("tb_transitions summary: transitions %0d trim %0d step_lsb %.6f conversions %0d backward %0d",
-             reached, trim_code, 1.0 / real'(STEPS_PER_LSB), conversions, backward);
+    $display("tb_transitions summary: transitions %0d trim %0d gain %0d step_lsb %.6f conversions %0d backward %0d",
+             reached, trim_code, gain_code, 1.0 / real'(STEPS_PER_LSB), conversions, backward);
     $finish;
   end
 

@@ -10,6 +10,8 @@ from piert import bench, ngspice, search, trim
 from piert.waveform import WaveformError, read_table, value_at
 
 BITS = 8
+GAIN_GROUPS = 5
+GAIN_UNITY = 32
 
 NAMES = (
     "vref",
@@ -17,6 +19,10 @@ NAMES = (
     "attenuation",
     *(f"offset{point}{suffix}" for point in range(3) for suffix in ("", "_temp", "_vdd")),
     *(f"trim_w{bit}" for bit in range(trim.BITS)),
+    *(f"gain_up{group}" for group in range(GAIN_GROUPS)),
+    *(f"gain_down{group}" for group in range(GAIN_GROUPS)),
+    "vref_error",
+    "bow",
     "noise_rms",
     "temp",
     "vdd",
@@ -39,7 +45,7 @@ class ModelError(bench.BenchError):
 # PARAMETER FILE
 
 def check_parameters(values):
-    """The 28 names, each once, finite, and the seed a whole number; returns them in file order."""
+    """The 40 names, each once, finite, and the seed a whole number; returns them in file order."""
     names = list(values)
     unknown = [name for name in names if name not in NAMES]
     if unknown:
@@ -61,6 +67,12 @@ def check_parameters(values):
         raise ModelError(f"attenuation {checked['attenuation']:g} is not a capacitor ratio")
     if checked["noise_rms"] < 0:
         raise ModelError(f"negative noise {checked['noise_rms']:g} V")
+    for group in range(GAIN_GROUPS):
+        if checked[f"gain_up{group}"] < 0 or checked[f"gain_down{group}"] > 0:
+            raise ModelError(f"gain group {group} has the wrong sign: up {checked[f'gain_up{group}']:g}, "
+                             f"down {checked[f'gain_down{group}']:g}")
+    if not -0.1 < checked["vref_error"] < 0.1:
+        raise ModelError(f"reference error {checked['vref_error']:g} is not a small fraction")
     return checked
 
 
@@ -153,24 +165,26 @@ def transitions_from(log):
     return [found[code] for code in range(1, 2**BITS)]
 
 
-def static_transitions(folder, parameters, trim_code):
+def static_transitions(folder, parameters, trim_code, gain_code=GAIN_UNITY):
     path = folder / "transitions.params"
     checked = write_parameters(path, parameters)
     if checked["noise_rms"] != 0:
         raise ModelError("static transitions need a noise-free model")
-    log = run_testbench(folder, "tb_transitions", [f"+model={path.name}", f"+trim={trim_code}"])
+    log = run_testbench(folder, "tb_transitions", [f"+model={path.name}", f"+trim={trim_code}", f"+gain={gain_code}"])
     return transitions_from(log)
 
 
 LEVEL = re.compile(r"^level (\S+) (\S+) code (\S+)$", re.M)
-LEVELS_SUMMARY = re.compile(r"tb_levels summary: levels (\d+) trim (\d+)")
+LEVELS_SUMMARY = re.compile(r"tb_levels summary: levels (\d+) trim (\d+) gain (\d+)")
 
 
-def codes_from(log, count):
+def codes_from(log, count, gain_code=GAIN_UNITY):
     """The model's code at each bench level from tb_levels, in order."""
     match = LEVELS_SUMMARY.fullmatch(summary(log, "tb_levels"))
     if not match or int(match.group(1)) != count:
         raise ModelError(f"tb_levels summary does not count {count} levels")
+    if int(match.group(3)) != gain_code:
+        raise ModelError(f"tb_levels ran at gain code {match.group(3)}, not {gain_code}")
     rows = LEVEL.findall(log)
     if len(rows) != count:
         raise ModelError(f"{len(rows)} level lines for {count} levels")
@@ -188,13 +202,14 @@ def codes_from(log, count):
     return codes
 
 
-def level_codes(folder, parameters, levels, trim_code):
+def level_codes(folder, parameters, levels, trim_code, gain_code=GAIN_UNITY):
     """The model's codes at the given input levels (V), one conversion each."""
     path = folder / "levels.params"
     write_parameters(path, parameters)
     (folder / "levels.txt").write_text("".join(f"{level!r}\n" for level in levels))
-    log = run_testbench(folder, "tb_levels", [f"+model={path.name}", "+levels=levels.txt", f"+trim={trim_code}"])
-    return codes_from(log, len(levels))
+    log = run_testbench(folder, "tb_levels", [f"+model={path.name}", "+levels=levels.txt", f"+trim={trim_code}",
+                                              f"+gain={gain_code}"])
+    return codes_from(log, len(levels), gain_code)
 
 
 # DAC WEIGHTS AND ATTENUATION
@@ -430,14 +445,33 @@ def offsets(env, weight_msb, in_situ=False):
     return values, trips, search.point_count(log)
 
 
-def parameters(env, dac, offset_values, noise_rms, point=None):
-    """A complete parameter set at the run's temperature and supply, or at point."""
+def gain_parameters(up, down):
+    """The gain groups' relative weights in the model's terms, group 0 first: up positive, down negative.
+
+    Without them (None) every weight is 0, which serves only at unity gain: the model
+    stops on a group selected with no weight."""
+    if up is None and down is None:
+        up, down = [0.0] * GAIN_GROUPS, [0.0] * GAIN_GROUPS
+    if up is None or down is None or len(up) != GAIN_GROUPS or len(down) != GAIN_GROUPS:
+        raise ModelError(f"gain weights need {GAIN_GROUPS} groups on each plate")
+    if any(value < 0 for value in up) or any(value > 0 for value in down):
+        raise ModelError("gain weights have the wrong sign: the top-plate groups raise the gain, the held ones lower it")
+    return {**{f"gain_up{group}": float(value) for group, value in enumerate(up)},
+            **{f"gain_down{group}": float(value) for group, value in enumerate(down)}}
+
+
+def parameters(env, dac, offset_values, noise_rms, point=None, gain=(None, None), vref_error=0.0):
+    """A complete parameter set at the run's temperature and supply, or at point. gain holds the
+    (up, down) weights of piert.capacitance.gain_from; vref_error is the reference's own error."""
     temp, vdd = (env.temp, env.vdd) if point is None else point
     return {
         "vref": env.vref,
         **{f"weight_b{bit}": weight for bit, weight in enumerate(dac.weights)},
         "attenuation": dac.attenuation,
         **offset_values,
+        **gain_parameters(*gain),
+        "vref_error": vref_error,
+        "bow": 0.0,
         "noise_rms": noise_rms,
         "temp": temp,
         "vdd": vdd,

@@ -20,17 +20,35 @@ NOMINAL = {
     "offset1": 2.5e-3, "offset1_temp": -40.0, "offset1_vdd": 1.62,
     "offset2": 1.5e-3, "offset2_temp": 85.0, "offset2_vdd": 1.8,
     **{f"trim_w{bit}": -1e-3 * 2**bit for bit in range(5)},
+    **{f"gain_up{group}": 0.0009 * 2**group for group in range(5)},
+    **{f"gain_down{group}": -0.00088 * 2**group for group in range(5)},
+    "vref_error": 0.0, "bow": 0.0,
     "noise_rms": 3e-4, "temp": 27.0, "vdd": 1.8, "seed": 1,
 }
 SEEDS = range(1, 401)
+TOP_GAIN = 31 * 0.0009
+BOTTOM_GAIN = -31 * 0.00088
 
 
-def transitions(values, code):
-    """Noise-free transition levels of a monotonic model, T(k) = trial(k) + offset + trim shift."""
+def gain_of(values, code):
+    side, units = ("up", code - 32) if code >= 32 else ("down", 32 - max(code, 1))
+    return sum(values[f"gain_{side}{group}"] for group in range(5) if (units >> group) & 1)
+
+
+def transitions(values, code, gain_code=32):
+    """Noise-free transition levels of a monotonic model: the input at which the held level,
+    bowed and scaled by the gain code, meets the trial and the offset, the trial and the trim
+    shift on the true reference. The bow is taken to first order."""
     shift = sum((((code >> bit) & 1) - ((16 >> bit) & 1)) * values[f"trim_w{bit}"] for bit in range(5))
     weights = [values[f"weight_b{bit}"] for bit in range(8)]
-    return [sum(weight for bit, weight in enumerate(weights) if (k >> bit) & 1) + values["offset0"] + shift
-            for k in range(1, 256)]
+    scale = 1 + values["vref_error"]
+    levels = []
+    for k in range(1, 256):
+        held = (scale * (sum(weight for bit, weight in enumerate(weights) if (k >> bit) & 1) + shift)
+                + values["offset0"]) / (1 + gain_of(values, gain_code))
+        share = held / VREF
+        levels.append(held - 4 * values["bow"] * share * (1 - share))
+    return levels
 
 
 def test_nominal_instance_is_the_block_runs_own():
@@ -54,6 +72,15 @@ def test_about_half_carry_an_error_of_every_kind_on_both_sides():
         assert any(size < 0.5 for size in sizes) and any(size > 0.5 for size in sizes)
         signed = [instance.size for instance in carrying if instance.kind == kind]
         assert min(signed) < 0 < max(signed)
+    # gain errors at both ends of the range, inside it and beyond it
+    gains = [(instance.end, instance.size > 0) for instance in carrying if instance.kind == "gain"]
+    assert set(gains) == {(1, True), (1, False), (-1, True), (-1, False)}
+
+
+def test_every_instance_sees_a_reference_error_within_the_range():
+    errors = [bist.draw(seed).reference_error for seed in SEEDS]
+    assert max(errors) > 0.012 and min(errors) < -0.012
+    assert all(abs(error) <= bist.REFERENCE_ERROR for error in errors)
 
 
 def test_dnl_sizes_keep_clear_of_the_ambiguous_band():
@@ -83,17 +110,54 @@ def test_drawn_dnl_instance_gives_its_step():
     assert value == pytest.approx(instance.size, abs=0.1)
 
 
-def test_drawn_gain_instance_gives_its_inl_at_the_top():
-    instance = next(bist.draw(seed) for seed in SEEDS if bist.draw(seed).kind == "inl")
-    values = bist.instance_parameters(instance, NOMINAL, 1)
+@pytest.mark.parametrize("size", [0.85, -0.85, 0.15])
+def test_bow_instance_known_answer(size):
+    instance = bist.Instance(4, "inl", size, 0, [0.0] * 8, 0.0, 0.01)
+    values = bist.instance_parameters(instance, {**NOMINAL, "offset0": 0.0}, 4)
+    assert values["bow"] == pytest.approx(-size * LSB)
     result = verdict.direct(transitions(values, 16), VREF)
-    assert result.inl[-1] - result.inl[0] == pytest.approx(instance.size, abs=0.1)
+    # the reference error tilts the line by 1% and the bow lifts its middle
+    tilt = [0.01 * code for code in range(1, 256)]
+    bowed = [value - slope for value, slope in zip(result.inl, tilt)]
+    assert bowed[127] == pytest.approx(size, abs=0.02)
+    # the ends lie one LSB in from 0 and from VREF, where the bow is 4 / 256 of its middle
+    assert abs(bowed[0]) < 0.03 and abs(bowed[-1]) < 0.03
+    assert max(abs(value) for value in result.dnl) < 0.05
+
+
+def test_drawn_bow_instance_gives_its_inl_in_the_middle():
+    instance = next(bist.draw(seed) for seed in SEEDS if bist.draw(seed).kind == "inl")
+    values = bist.instance_parameters(instance, {**NOMINAL, "offset0": 0.0}, 1)
+    result = verdict.direct(transitions(values, 16, 32), VREF)
+    middle = result.inl[127] - (result.inl[0] + result.inl[-1]) / 2
+    assert middle == pytest.approx(instance.size, abs=0.1)
     assert max(abs(value) for value in result.dnl) < 0.15
 
 
-@pytest.mark.parametrize("size, end", [(0.8, 31), (-0.8, 0), (0.2, 31), (-0.2, 0)])
-def test_offset_instance_lands_beyond_the_trim_range(size, end):
-    instance = bist.Instance(5, "offset", size)
+@pytest.mark.parametrize("size, end, code", [(0.85, 1, 63), (-0.3, 1, 63), (0.85, -1, 1), (-0.3, -1, 1), (0.8, -1, 0)])
+def test_gain_instance_leaves_its_size_at_the_end_code(size, end, code):
+    instance = bist.Instance(6, "gain", size, 0, [0.0] * 8, 0.0, 0.0, end)
+    values = bist.instance_parameters(instance, {**NOMINAL, "offset0": 0.0}, 6)
+    # The size is taken with the offset trimmed at unity gain, which here leaves the first
+    # transition a few hundredths of an LSB off, and the end code scales that too.
+    last = transitions(values, 16, code)[-1] / LSB - 255
+    first = transitions(values, 16, 32)[0] / LSB - 1
+    end_gain = TOP_GAIN if end > 0 else BOTTOM_GAIN
+    assert last == pytest.approx(end * size + first / (1 + end_gain), abs=1e-6)
+    assert values["vref_error"] == pytest.approx(((255 + end * size) * (1 + end_gain) - 1) / 254 - 1, abs=1e-9)
+
+
+def test_gain_instance_inside_the_range_has_a_nearer_code():
+    instance = bist.Instance(6, "gain", -0.45, 0, [0.0] * 8, 0.0, 0.0, 1)
+    values = bist.instance_parameters(instance, {**NOMINAL, "offset0": 0.0}, 6)
+    errors = {code: transitions(values, 16, code)[-1] / LSB - 255 for code in range(33, 64)}
+    best = min(errors, key=lambda code: abs(errors[code]))
+    assert best in (61, 62) and abs(errors[best]) < 0.15
+
+
+@pytest.mark.parametrize("size, end, reference", [(0.8, 31, 0.0), (-0.8, 0, 0.0), (0.2, 31, 0.014), (-0.2, 0, -0.014)])
+def test_offset_instance_lands_beyond_the_trim_range(size, end, reference):
+    instance = bist.Instance(5, "offset", size, reference_error=reference)
     values = bist.instance_parameters(instance, NOMINAL, 5)
     assert verdict.direct(transitions(values, end), VREF).inl[0] == pytest.approx(size)
     # one code further in, the offset is a whole trim step nearer the other side

@@ -1,3 +1,5 @@
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -16,6 +18,10 @@ def ideal_parameters(**changes):
         "offset1": 0.0, "offset1_temp": -40.0, "offset1_vdd": 1.62,
         "offset2": 0.0, "offset2_temp": 85.0, "offset2_vdd": 1.8,
         **{f"trim_w{bit}": -1e-3 * 2**bit for bit in range(5)},
+        **{f"gain_up{group}": 0.0009 * 2**group for group in range(5)},
+        **{f"gain_down{group}": -0.0009 * 2**group for group in range(5)},
+        "vref_error": 0.0,
+        "bow": 0.0,
         "noise_rms": 0.0,
         "temp": 27.0,
         "vdd": 1.8,
@@ -27,11 +33,22 @@ def ideal_parameters(**changes):
 
 # PARAMETER FILE
 
-def test_names_are_the_models_28_in_its_order():
-    assert len(model.NAMES) == 28
+def test_names_are_the_models_40_in_its_order():
+    assert len(model.NAMES) == 40
     assert model.NAMES[:2] == ("vref", "weight_b0")
     assert model.NAMES[9:13] == ("attenuation", "offset0", "offset0_temp", "offset0_vdd")
-    assert model.NAMES[-5:] == ("trim_w4", "noise_rms", "temp", "vdd", "seed")
+    assert model.NAMES[23:25] == ("trim_w4", "gain_up0")
+    assert model.NAMES[29:34] == tuple(f"gain_down{group}" for group in range(5))
+    assert model.NAMES[-6:] == ("vref_error", "bow", "noise_rms", "temp", "vdd", "seed")
+
+
+def test_names_agree_with_the_model_source():
+    text = (pathlib.Path(__file__).parent.parent / "model" / "piert_analog_model.sv").read_text()
+    assert f"localparam int NAMES = {len(model.NAMES)};" in text
+    for index, name in ((24, "gain_up"), (29, "gain_down")):
+        assert f'name_of = $sformatf("{name}%0d", index - {index});' in text
+    for index, name in enumerate(model.NAMES[34:], start=34):
+        assert f'{index}: name_of = "{name}";' in text
 
 
 def test_parameters_round_trip_exactly(tmp_path):
@@ -50,6 +67,9 @@ def test_parameters_round_trip_exactly(tmp_path):
     {"seed": 1.5},
     {"attenuation": 1.2},
     {"noise_rms": -1e-4},
+    {"gain_up2": -1e-3},
+    {"gain_down0": 1e-3},
+    {"vref_error": 0.2},
 ])
 def test_bad_parameters_fail_on_writing(tmp_path, change):
     with pytest.raises(model.ModelError):
@@ -93,7 +113,7 @@ def test_missing_file_fails(tmp_path):
 
 def transitions_log(levels):
     lines = [f"transition {code} {level:.9f}" for code, level in enumerate(levels, start=1)]
-    return "\n".join(lines + ["tb_transitions summary: transitions 255 trim 16 step_lsb 0.015625 conversions 17346 backward 0", ""])
+    return "\n".join(lines + ["tb_transitions summary: transitions 255 trim 16 gain 32 step_lsb 0.015625 conversions 17346 backward 0", ""])
 
 
 def test_transitions_read_in_order():
@@ -116,13 +136,14 @@ def test_bad_transitions_fail(edit):
         model.transitions_from(edit(log))
 
 
-def levels_log(found, count=None):
+def levels_log(found, count=None, gain=32):
     lines = [f"level {index} {codes.level_volts(code):.9f} code {code}" for index, code in enumerate(found)]
-    return "\n".join(lines + [f"tb_levels summary: levels {len(found) if count is None else count} trim 16", ""])
+    return "\n".join(lines + [f"tb_levels summary: levels {len(found) if count is None else count} trim 16 gain {gain}", ""])
 
 
 def test_level_codes_read_in_order():
     assert model.codes_from(levels_log([2, 37, 64]), 3) == [2, 37, 64]
+    assert model.codes_from(levels_log([2, 37, 64], gain=41), 3, 41) == [2, 37, 64]
 
 
 @pytest.mark.parametrize("log", [
@@ -131,7 +152,9 @@ def test_level_codes_read_in_order():
     levels_log([2, 37, 64]).replace("code 64", "code 256"),
     levels_log([2, 37, 64]).replace("code 64", "code x"),
     levels_log([2, 37, 64]).replace("level 1 ", "level 2 "),
-    levels_log([2, 37, 64]).replace("tb_levels summary: levels 3 trim 16\n", ""),
+    levels_log([2, 37, 64]).replace("tb_levels summary: levels 3 trim 16 gain 32\n", ""),
+    levels_log([2, 37, 64], gain=33),
+    levels_log([2, 37, 64]).replace(" gain 32", ""),
 ])
 def test_bad_level_codes_fail(log):
     with pytest.raises(model.ModelError):
@@ -289,6 +312,29 @@ def test_offset_and_trim_move_every_transition(tmp_path):
     assert np.all((shift > -2e-3 - 1e-9) & (shift < -2e-3 + LSB / 64 + 1e-9))
 
 
+def test_bow_keeps_its_ends_and_lifts_mid_scale(tmp_path):
+    # an input read 0.6 LSB high at mid-scale reaches each transition 0.6 LSB x 4 x (1 - x) x early
+    levels = np.array(model.static_transitions(tmp_path, ideal_parameters(bow=0.6 * LSB), 16))
+    inl = levels / LSB - np.arange(1, 256)
+    assert inl[127] == pytest.approx(-0.6, abs=1 / 64)
+    assert inl[63] == pytest.approx(-0.45, abs=1 / 64)
+    assert abs(inl[0]) < 1 / 32 and abs(inl[-1]) < 1 / 32
+    assert np.max(np.abs(np.diff(inl))) < 0.05
+
+
+def test_gain_code_scales_every_transition(tmp_path):
+    # code 36 selects group 2 on the top plate, 0.36% more gain
+    levels = np.array(model.static_transitions(tmp_path, ideal_parameters(), 16, 36))
+    expected = np.arange(1, 256) * LSB / 1.0036
+    assert np.all((levels > expected - 1e-9) & (levels < expected + LSB / 64 + 1e-9))
+
+
+def test_group_selected_without_a_weight_stops_the_model(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.static_transitions(tmp_path, ideal_parameters(gain_down3=0.0), 16, 24)
+    assert len(model.static_transitions(tmp_path, ideal_parameters(gain_down3=0.0), 16, 40)) == 255
+
+
 def test_noisy_model_is_refused_for_transitions(tmp_path):
     with pytest.raises(model.ModelError):
         model.static_transitions(tmp_path, ideal_parameters(noise_rms=1e-4), 16)
@@ -328,3 +374,17 @@ def test_parameters_at_a_point(tmp_path):
     assert (at_corner["temp"], at_corner["vdd"], at_corner["seed"]) == (-40.0, 1.62, 7)
     assert (at_point["temp"], at_point["vdd"]) == (27.0, 1.8)
     assert model.write_parameters(tmp_path / "model.params", at_point)["weight_b7"] == pytest.approx(0.6)
+    # without gain weights every group weighs nothing, which serves only at unity
+    assert at_point["gain_up4"] == 0.0 and at_point["vref_error"] == 0.0 and at_point["bow"] == 0.0
+    up, down = [0.001, 0.002, 0.004, 0.008, 0.016], [-0.0011, -0.0021, -0.0041, -0.0081, -0.0161]
+    gained = model.parameters(Run, dac, offsets, 2e-4, gain=(up, down), vref_error=0.012)
+    assert (gained["gain_up1"], gained["gain_down4"], gained["vref_error"]) == (0.002, -0.0161, 0.012)
+
+
+@pytest.mark.parametrize("up, down", [
+    ([0.001] * 4, [-0.001] * 5), ([0.001] * 5, [-0.001] * 6), ([-0.001] * 5, [-0.001] * 5), ([0.001] * 5, [0.001] * 5),
+    ([0.001] * 5, None),
+])
+def test_gain_weights_need_five_groups_of_the_right_sign(up, down):
+    with pytest.raises(model.ModelError):
+        model.gain_parameters(up, down)

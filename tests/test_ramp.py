@@ -14,9 +14,10 @@ def case(name):
 
 def test_ramps_read():
     first, second = ramp.parse_ramps(case("ramp_pass.log"))
-    assert (first.index, first.trim, first.kind, first.stagger, first.position) == (0, 16, "short", 0.0, 17)
+    assert (first.index, first.trim, first.gain, first.kind, first.stagger, first.start) == (0, 16, 32, "short", 0.0, -3.0)
+    assert (first.position, first.last) == (17, 32)
     assert first.flags() == {"ifo": 0, "transition": 0, "inl": 0, "dnl": 0}
-    assert (second.trim, second.kind, second.stagger, second.position) == (0, "full", 0.5, 30)
+    assert (second.trim, second.gain, second.kind, second.stagger, second.position, second.last) == (0, 40, "full", 0.5, 30, 63)
     assert second.flags() == {"ifo": 1, "transition": 0, "inl": 1, "dnl": 0}
 
 
@@ -46,6 +47,8 @@ def test_misses_name_each_wrong_figure():
     found = ramp.parse_ramps(case("ramp_pass.log"))[1]
     assert ramp.misses(found, {"ifo": 1, "inl": 1, "position": 30}) == []
     assert ramp.misses(found, {"ifo": 0, "dnl": 0, "position": 29}) == ["ifo 1, expected 0", "position 30, expected 29"]
+    assert ramp.misses(found, {"last": 63}) == []
+    assert ramp.misses(found, {"last": 16}) == ["last 63, expected 16"]
 
 
 def test_misses_refuse_an_unknown_figure():
@@ -59,7 +62,7 @@ def test_model_file_known_answer(tmp_path):
     model.write_parameters(path, ramp.model_parameters(offset=-0.002, errors={7: 0.5, 0: -0.25}))
     values = dict(line.split() for line in path.read_text().splitlines())
     assert list(values) == list(model.NAMES)
-    assert len(values) == 28
+    assert len(values) == 40
     assert float(values["weight_b7"]) == pytest.approx(128.5 * 1.2 / 256)
     assert float(values["weight_b0"]) == pytest.approx(0.75 * 1.2 / 256)
     assert float(values["weight_b3"]) == pytest.approx(8 * 1.2 / 256)
@@ -67,6 +70,9 @@ def test_model_file_known_answer(tmp_path):
     assert (values["offset0_temp"], values["offset0_vdd"]) == ("27.0", "1.8")
     assert float(values["trim_w4"]) == pytest.approx(-0.016)
     assert values["seed"] == "1"
+    assert float(values["gain_up3"]) == pytest.approx(8 * ramp.GAIN_UNIT)
+    assert float(values["gain_down0"]) == pytest.approx(-ramp.GAIN_UNIT)
+    assert float(values["vref_error"]) == 0.0
 
 
 def test_model_file_needs_every_name(tmp_path):
@@ -81,8 +87,10 @@ def test_model_file_needs_every_name(tmp_path):
 
 
 def test_plan_known_answer_and_bad_ramps():
-    assert ramp.plan_text([(16, "short", 0.0), (31, "full", 0.25)]) == "16 short 0\n31 full 0.25\n"
-    for bad in [(32, "short", 0.0), (16, "long", 0.0), (16, "short", 1.0), (-1, "full", 0.0)]:
+    assert ramp.plan_text([(16, "short", 0.0), (31, "full", 0.25)]) == "16 short 0 32 -3\n31 full 0.25 32 -3\n"
+    assert ramp.plan_text([(16, "short", 0.5, 45, 251.0)]) == "16 short 0.5 45 251\n"
+    for bad in [(32, "short", 0.0), (16, "long", 0.0), (16, "short", 1.0), (-1, "full", 0.0), (16, "short", 0.0, 64, -3.0),
+                (16, "short", 0.0, 32, 300.0), (16, "short", 0.0, 32)]:
         with pytest.raises(ramp.RampError):
             ramp.plan_text([bad])
 

@@ -12,7 +12,8 @@ LIMITS = ROOT / "signoff" / "piert.limits.toml"
 TEMP_RANGE = (-40.0, 85.0)  # C, the specification's die temperatures
 # the trim bench reads this and becomes a one-off production trim at that temperature
 VARIABLE = "PIERT_TRIM_TEMP"
-SHOWN = ("one-off", "trial code", "search ended", "full self-test", "trim_code = ", "flag_")
+SHOWN = ("one-off", "offset trial code", "offset search ended", "gain trial code", "gain search ended", "full self-test",
+         "trim_code = ", "gain_code = ", "flag_")
 
 
 class OneOffError(ValueError):
@@ -75,7 +76,8 @@ def main(argv=None):
                        stderr=subprocess.STDOUT)
     logs = command_logs(out)
     lines = [line for path in logs for line in path.read_text().splitlines() if line.startswith(SHOWN)]
-    if len(logs) != 1 or not any(line.startswith("trim_code = ") for line in lines):
+    codes = all(any(line.startswith(figure) for line in lines) for figure in ("trim_code = ", "gain_code = "))
+    if len(logs) != 1 or not codes:
         print(log_path.read_text(), file=sys.stderr)
         print(f"make trim: the trim bench did not run the production trim; see {log_path}", file=sys.stderr)
         return 1

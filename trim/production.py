@@ -4,6 +4,7 @@ from piert.bench import BenchError
 from piert.trim import MID, TRIM_POINT
 from trim import offsets
 from trim.oneoff import TEMP_RANGE, VARIABLE
+from trim.ramps import GAIN_UNITY
 from trim.runner import RampRunner
 from trim.search import production_trim
 
@@ -27,13 +28,26 @@ def trim_part(folder, values, point=TRIM_POINT):
     return production_trim(RampRunner(folder, {**values, "temp": point[0], "vdd": point[1]}))
 
 
-def offset_lines(folder, values, code):
-    """Noise-free offset over the supply and temperature box at mid-code and at the trimmed code."""
-    bench = offsets.FirstTransition(folder)
-    untrimmed, trimmed = bench.over_box(values, MID), bench.over_box(values, code)
-    lines = [f"offset at {temp:g} C, {vdd:g} V: untrimmed {untrimmed[temp, vdd]:+.4f} LSB, "
-             f"trimmed at code {code} {trimmed[temp, vdd]:+.4f} LSB" for temp, vdd in offsets.BOX]
+def box_lines(name, untrimmed, trimmed, codes):
+    """Each point of the box before and after trim, where each is worst, and the two figures."""
+    lines = [f"{name} at {temp:g} C, {vdd:g} V: untrimmed {untrimmed[temp, vdd]:+.4f} LSB, "
+             f"trimmed at {codes} {trimmed[temp, vdd]:+.4f} LSB" for temp, vdd in offsets.BOX]
     worst = {"untrimmed": offsets.worst(untrimmed), "trimmed": offsets.worst(trimmed)}
-    for name, ((temp, vdd), value) in worst.items():
-        lines.append(f"{name} offset worst at {temp:g} C, {vdd:g} V: {value:+.4f} LSB")
-    return lines + [f"offset_{name}_lsb = {abs(value):.4f}" for name, (_, value) in worst.items()]
+    for state, ((temp, vdd), value) in worst.items():
+        lines.append(f"{state} {name} worst at {temp:g} C, {vdd:g} V: {value:+.4f} LSB")
+    figure = name.split()[0].replace("-", "_")
+    return lines + [f"{figure}_{state}_lsb = {abs(value):.4f}" for state, (_, value) in worst.items()]
+
+
+def offset_lines(folder, values, code, gain=GAIN_UNITY, bench=None):
+    """Noise-free offset over the supply and temperature box at mid-code and unity, and at the trimmed codes."""
+    bench = bench or offsets.Transitions(folder)
+    untrimmed, trimmed = bench.over_box(values, MID), bench.over_box(values, code, gain)
+    return box_lines("offset", untrimmed, trimmed, f"code {code}")
+
+
+def full_scale_lines(folder, values, code, gain, bench=None):
+    """Noise-free full-scale error over the box at mid-code and unity, and at the trimmed codes."""
+    bench = bench or offsets.Transitions(folder)
+    untrimmed, trimmed = bench.full_scale_over_box(values, MID), bench.full_scale_over_box(values, code, gain)
+    return box_lines("full-scale error", untrimmed, trimmed, f"codes {code} and {gain}")
