@@ -29,7 +29,8 @@ class Search:
         bits = len(self.trials)
         for bit, trial in zip(range(bits - 1, -1, -1), self.trials):
             verdict = "kept" if trial.kept else "cleared"
-            text.append(f"{self.name} trial code {trial.code:2d}: mean position {float(trial.mean):.3f}, bit {bit} {verdict}")
+            text.append(f"{self.name} trial code {trial.code:2d}: mean position {float(trial.mean):.3f}, "
+                        f"bit {bit} {verdict}")
         text.append(f"{self.name} search ended at code {self.searched}; neighbours "
                     + ", ".join(f"code {code} at {float(mean):.3f}" for code, mean in sorted(self.neighbours.items())))
         return text
