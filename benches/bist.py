@@ -115,7 +115,7 @@ def instance_parameters(instance, nominal, noise_seed):
     scale = 1 + instance.reference_error
     if instance.kind == "gain":
         # The last transition lands size LSB late at the top gain code, or early at the bottom.
-        # With the first transition trimmed to 1 LSB it sits at (scale x (W - w0) + 1 LSB) / (1 + G).
+        # With the first transition trimmed to 1 LSB at unity it sits at (scale x (W - w0) + 1 LSB) / (1 + G).
         above_first = sum(values[f"weight_b{bit}"] for bit in range(1, BITS))
         target = (CODES - 1 + instance.end * instance.size) * lsb
         scale = (target * (1 + end_gain(values, instance.end)) - lsb) / above_first
