@@ -571,6 +571,25 @@ Clock gate renamed in synthesis
 Model
 -----
 
+Unknown test of a concatenation
+   Icarus 13 reads $isunknown of a concatenation as 1, so the model's check
+   on the gain selection stopped every run, even with the selection known.
+   The model tests each vector on its own.
+
+Bow from bit weights
+   The bist bench's INL failures were first to be drawn as bit-weight errors
+   with the end points fixed. With 8 binary bits INL(255) is INL(127) plus
+   INL(128), so fixed end points force INL(127) = -INL(128), which is a DNL
+   of twice the bow at the mid carry (1.5 to 1.9 LSB for a failing bow): the
+   instances would have been DNL failures. The model takes a second-order
+   error of the sampled input, zero at 0 V and at VREF, and the bist bench
+   draws its INL instances on it.
+
+Trim line read by the datasheet
+   Adding the gain code to the trim runs' offset lines broke the datasheet's
+   reader of those lines. The offset lines keep their format, and the gain
+   code goes on the full-scale lines.
+
 Model run time in Icarus
    Loops inside automatic functions of the model cost Icarus about 29 us a
    decision, so one fine ramp of the dnl bench took 5.5 s. The bit and trim

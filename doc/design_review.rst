@@ -598,3 +598,70 @@ Covered by column come from the comparator configuration's sign-off run.
      - comparator_trip_nominal in signoff/comparator.toml: +0.017, +0.017
        and +0.014 mV at tt, ss and ff, with op and on 0.047 fF and xp and xn
        0.058 fF apart
+
+Review of the gain trim
+-----------------------
+
+A reviewer who had not worked on the circuit read the specification, the
+plan's gain trim outline and the circuit, logic, production trim and bist
+bench as built, by hand, with one operating point on the kit's models. The
+plan carries each fix. The figures in the Covered by column come from the
+benches named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - The step and range targets contradict each other with four magnitude
+       bits: 15 steps of at most 0.098% (0.25 LSB at code 255) reach 1.47%,
+       under the 1.5% range. A 2 x 2 um MIM unit steps 0.106 to 0.111% (0.27
+       to 0.28 LSB), and a 4.4 x 4.6 um vpp reaches only 1.14 to 1.39% in 15
+       units.
+     - serious
+     - A 6-bit offset-binary code, 32 at unity, with 31 vpp units (7.8 fF)
+       on each plate. The plan named the offset bank's unit, which is now
+       the 2 x 2 um MIM and would miss the step, so the gain banks keep the
+       vpp.
+     - gain_step and gain_range at every corner (gain bench, 20 seeded
+       samples): 0.194 to 0.233 LSB and 2.34 to 2.75% each way
+   * - 42
+     - A sign-plus-magnitude code breaks the production search, which sets
+       bits from the MSB down and checks neighbours in code order. A part
+       0.5% high clears the sign bit, keeps every magnitude bit, and the
+       neighbour check picks code 16, 1.3 LSB early, so the final-code check
+       rejects a good part.
+     - serious
+     - An offset-binary code that rises with the gain, decoded by the logic
+       into the two banks' groups and latched as tracking starts.
+     - search tests on the model with parts 0.5%, 1.4% and 2.6% off either
+       way (tests/test_trim_program.py); logic bench over all 64 codes;
+       bist instances across the range
+   * - 43
+     - Unselected bank units left floating while converting. At vin = 0 in
+       the first trial each floating group sits about 0.57 V from vs, and
+       its minimum LVT switch leaks about 40 pA at ff, 85 C. At unity all
+       units float, about 0.6 nA on the top plate against the 0.3 nA that
+       the 0.05 LSB droop row allows.
+     - serious
+     - No bank node floats while converting. A selected group is on vs while
+       tracking and on vss while converting, and an unselected group is on
+       vss in both phases through its own NMOS.
+     - top_plate_droop and top_plate_droop_low_supply at gain codes 1, 32
+       and 63 (top_junction bench)
+   * - 44
+     - The bist bench's INL failures are pure gain errors of 0.29 to 0.37%,
+       inside the trim range, so production trims them to pass and the
+       final-code check and the INL detector's fail side go unexercised. A
+       reference error drawn through the model's vref moves the ramp with it
+       and shows no gain error.
+     - moderate
+     - INL failures drawn as a bow of the sampled input with fixed end
+       points, gain errors just inside the range's ends and 0.75 to 0.95 LSB
+       beyond them, and a reference error apart from the ramp's volts.
+     - bist_agreement (bist bench, 50 instances); gain_trimmed (trim bench)

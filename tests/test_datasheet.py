@@ -308,3 +308,39 @@ def test_flow_configuration_without_both_liberty_files_fails(tmp_path, text):
 
 def test_project_flow_configuration_is_read():
     assert datasheet.liberty_corners() == "sky130_fd_sc_hd ss_n40C_1v60 and ff_n40C_1v95 Liberty"
+
+
+# GAIN TRIALS
+
+GAIN_LOG = """gain trial code 32: mean position 16.125, bit 5 kept
+gain trial code 48: mean position 1.500, bit 4 cleared
+gain trial code 40: mean position 8.875, bit 3 cleared
+gain search ended at code 32; neighbours code 31 at 17.125, code 32 at 16.125, code 33 at 15.125
+"""
+
+
+def test_gain_positions_read_trials_and_neighbours():
+    assert datasheet.gain_positions(GAIN_LOG) == [(31, 17.125), (32, 16.125), (33, 15.125), (40, 8.875), (48, 1.5)]
+
+
+def test_gain_positions_fall_with_code():
+    found = dict(datasheet.gain_positions(GAIN_LOG))
+    assert found[31] > found[32] > found[33] > found[40] > found[48]
+
+
+def test_garbled_gain_neighbour_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.gain_positions("gain search ended at code 32; neighbours code 31 at 1x7.1, code 32 at 16.1\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.gain_positions("gain search ended at code 32; neighbours code 31 17.1\n")
+
+
+def test_gain_plot_needs_seeded_runs(tmp_path):
+    run = tmp_path / "run"
+    (run / "spec" / "trim" / "tt_27C_1v80").mkdir(parents=True)
+    (run / "spec" / "trim" / "tt_27C_1v80" / "command.log").write_text(GAIN_LOG)
+    assert datasheet.plot_gain(run, tmp_path / "gain.png") is None
+    (run / "spec" / "trim" / "tt_27C_1v80_sample_1").mkdir(parents=True)
+    (run / "spec" / "trim" / "tt_27C_1v80_sample_1" / "command.log").write_text(GAIN_LOG)
+    assert datasheet.plot_gain(run, tmp_path / "gain.png")
+    assert (tmp_path / "gain.png").stat().st_size > 1000

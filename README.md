@@ -111,10 +111,17 @@ Production trims each part once at 27 C and 1.8 V (`trim/`). For each trim
 bit from the MSB down it runs 8 short ramps with starts staggered by eighths
 of a step, compares the mean first-transition position with that of an
 offset-free part, keeps the code whose mean lies nearest among the chosen
-code and its two neighbours, and then runs one full self-test.
+code and its two neighbours, and then sets the gain code the same way on the
+mean last-transition position of 8 short ramps started at 251 LSB, whose
+ideal 254 to 255 transition falls on sample 16. One full self-test at both
+codes follows. The gain ramps reach about 1.213 V on vtest, which the mux
+and switches pass.
 
 The real-number model (`model/piert_analog_model.sv`) stands in for the
-analog macro at the logic's ports. Every bench that uses it takes its
+analog macro at the logic's ports. It carries each gain group's weight from
+the capacitance run and a reference error apart from the ramp's volts, since
+a ramp scaled by the model's own reference would follow it and show no gain
+error. Every bench that uses it takes its
 parameters from its own block runs at its corner and sample. The trim and
 bist benches read the bit weights, the top plate's attenuation and the trim
 bank's weights from the netlist's capacitances in one AC run
@@ -206,18 +213,18 @@ code found for the nominal instance in doc/levels.rst.
 make typical    # converts the 8 bench levels on transistors at typical and prints the codes
 make drift      # offset drift sweep, outside CI; writes doc/drift.rst
 make crossings  # each block's shortest bench at the crossings, outside CI; writes doc/crossings.rst
-make trim CORNER=ss TEMP=-40   # production trim on the model at that process and temperature; trim code and verdicts
+make trim CORNER=ss TEMP=-40   # production trim on the model at that process and temperature; offset and gain codes and each detector's flag
 make bist       # the self-test bench around the model, nominal instance at tt; each detector's flag
 make datasheet  # doc/datasheet.md from the last sign-off run, each figure with its source
 make test       # the test command: build, unit tests, signoff run on each configuration, datasheet into build/
 ```
 
 `make typical` runs the whole conversion bench at tt, which also makes the
-model's block runs and the in-situ trip searches, so it takes about two and a
-half minutes of one core. `make trim` takes CORNER as tt, ss or ff (the process and passives of that
+model's block runs and the in-situ trip searches, so it takes about three
+minutes of one core. `make trim` takes CORNER as tt, ss or ff (the process and passives of that
 sign-off corner) and TEMP from -40 to 85 C; it refuses anything else before
 simulating. It makes the trim bench's block runs on the nominal instance at
-that corner, about 15 s of CPU, and then trims the model.
+that corner, about 20 s of CPU, and then trims the model.
 `make datasheet` runs the sign-off first when build/ holds none, which takes
 about ten minutes on eight cores.
 
