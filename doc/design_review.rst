@@ -570,7 +570,8 @@ Before the comparator was drawn, a reviewer who had not worked on the circuit
 read the plan's step for its layout against the circuit and the kit's
 matching models, by hand. The same reviewer changed the row after reading the
 gain trim's plan, so the row below stands as changed. The figures in the
-Covered by column come from the comparator configuration's sign-off run.
+Covered by column come from the comparator configuration's sign-off run in
+the clean-clone CI run of 2406a74.
 
 .. list-table::
    :header-rows: 1
@@ -606,7 +607,7 @@ A reviewer who had not worked on the circuit read the specification, the
 plan's gain trim outline and the circuit, logic, production trim and bist
 bench as built, by hand, with one operating point on the kit's models. The
 plan carries each fix. The figures in the Covered by column come from the
-benches named there.
+benches named there, in the clean-clone CI run of 2406a74.
 
 .. list-table::
    :header-rows: 1

@@ -344,3 +344,8 @@ def test_gain_plot_needs_seeded_runs(tmp_path):
     (run / "spec" / "trim" / "tt_27C_1v80_sample_1" / "command.log").write_text(GAIN_LOG)
     assert datasheet.plot_gain(run, tmp_path / "gain.png")
     assert (tmp_path / "gain.png").stat().st_size > 1000
+
+
+def test_trimmed_full_scale_is_marked_model():
+    row = {"name": "gain_trimmed", "figure": "trim.full_scale_trimmed_lsb"}
+    assert datasheet.source_of("piert", row, None) == "model"

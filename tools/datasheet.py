@@ -27,6 +27,7 @@ MODEL_FIGURES = {
     "conversion.model_code_diff_max": "model beside transistors",
     "trim.offset_trimmed_lsb": "model",
     "trim.offset_untrimmed_lsb": "model",
+    "trim.full_scale_trimmed_lsb": "model",
     "dnl.dnl_max_lsb": "model",
     "bist.verdict_match": "model",
 }

@@ -64,7 +64,8 @@ In the comparator every core device is turned by 90 degrees, so its mirror
 partner keeps the same source and drain order. The input pair is a
 common-centroid quad with a dummy at each end, and the pairs op and on, xp and
 xn, inp and inn cross the axis with each net half on met3 and half on met4.
-The extracted cell alone trips within 0.02 mV of zero at every corner.
+The extracted cell alone trips at +0.017 mV at worst over the three corners
+(comparator_trip bench in the clean-clone sign-off run of 2406a74).
 
 ## Logic and self-test
 
@@ -147,64 +148,76 @@ path's budget.
 ## Results
 
 Every figure below comes from the sign-off run that `make test` made in a
-clean clone of 74ee3f5 (`HOME=$(mktemp -d) CI=true bash .ci/run`, 8 cores),
-whose verdict was SIGNOFF PASS for both configurations. `make test` took 518
-s of wall time and 41.9 CPU minutes (user plus system), and the whole of
-`.ci/run` 522 s. doc/datasheet.md lists the same run row by row, with the
-least and greatest value of each. Transistor figures are from the schematic
-blocks with both arrays simulated from the array's extracted layout
-(capacitance only); signoff labels them "met on the schematic" because four
-of the five blocks are schematics. Model figures come from the real-number
-model, whose parameters each bench measures in its own block runs on those
-same netlists at its corner and sample.
+clean clone of 2406a74 (`HOME=$(mktemp -d) CI=true bash .ci/run`, 8 cores),
+whose verdict was SIGNOFF PASS for all three configurations. `make test` took
+993 s of wall time and 75.3 CPU minutes (user plus system). doc/datasheet.md
+lists the same run row by row, with the least and greatest value of each.
+Transistor figures are from the schematic blocks with the array (both plates)
+and the comparator simulated from their extracted layouts (capacitance only),
+so they are marked "extracted layout of both drawn cells" below; signoff
+labels them "met on the schematic" because the mux, sampler, drivers and gain
+trim are still schematics. Model figures come from the real-number model,
+whose parameters each bench measures in its own block runs on those same
+netlists at its corner and sample.
 
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
-| levels_typical, largest code error of 8 levels at code centres, trim at mid-code | 1 code | 0 | tt_27C_1v80 | conversion | transistors |
-| levels_corners, the same at every corner | 1 code | 0, 0, 0 | tt, ss, ff | conversion | transistors |
-| levels_exact (own row) | 0 codes | 0, 0, 0 | tt, ss, ff | conversion | transistors |
-| analog_power, VDDA, VREF and VCM | 5 uW (stretch 3) | 1.93 uW | tt_27C_1v80 | conversion | transistors |
-| sampling_settling, worst of six steps after 1.67 us | 0.25 LSB | 0.0004 LSB | ss_n40C_1v62 | settling | transistors |
-| comparator_resolve, 1.2 mV either sign | 200 ns | 33.2 ns | ss_n40C_1v62 | comparator | schematic |
-| comparator_noise, estimate from .noise | 1.4 mV rms | 0.159 mV | ss_n40C_1v62 | comparator_noise | schematic |
-| trim_step, largest of 20 seeded samples | 2 mV | 1.11 mV | worst of tt, ss, ff | trim | transistors |
-| trim_range, ideal code mean and 3 sigma of 20 samples | 0 to 31 | 4.65 to 25.29 | worst of tt, ss, ff | trim | transistors |
-| trim_centre (own row), the same | 4 to 27 | 4.65 to 25.29 | worst of tt, ss, ff | trim | transistors |
-| offset_drift (own row), worst of 20 samples | 0.8 mV | 0.51 mV | ff_85C_1v98 | trim | transistors |
-| offset_trimmed, worst over 1.62 to 1.98 V and -40 to 85 C, 20 samples | 0.5 LSB | 0.19 LSB | tt_27C_1v80 | trim | model |
-| offset_untrimmed (stretch, printed) | none | up to 1.71 LSB | worst of tt, ss, ff | trim | model |
+| levels_typical, largest code error of 8 levels at code centres, trim at mid-code | 1 code | 0 | tt_27C_1v80 | conversion | transistors, extracted layout of both drawn cells |
+| levels_corners, the same at every corner | 1 code | 0, 0, 0 | tt, ss, ff | conversion | transistors, extracted layout of both drawn cells |
+| levels_exact (own row) | 0 codes | 0, 0, 0 | tt, ss, ff | conversion | transistors, extracted layout of both drawn cells |
+| analog_power, VDDA, VREF and VCM | 5 uW (stretch 3) | 2.03 uW | tt_27C_1v80 | conversion | transistors, extracted layout of both drawn cells |
+| sampling_settling, worst of six steps after 1.67 us, gain codes 63 and 1 | 0.25 LSB | 0.0006 LSB | ss_n40C_1v62 | settling | transistors, extracted layout of both drawn cells |
+| comparator_resolve, 1.2 mV either sign | 200 ns | 41.0 ns | ss_n40C_1v62 | comparator | extracted layout of the comparator, loaded by the extracted array |
+| comparator_noise, estimate from .noise | 1.4 mV rms | 0.150 mV | ss_n40C_1v62 | comparator_noise | schematic devices with the comparator's extracted capacitance |
+| comparator_trip_nominal (own row, comparator.toml), the cell alone, mismatch off | 0.1 mV | 0.017, 0.017, 0.014 mV | tt, ss, ff | comparator_trip | extracted layout of the comparator |
+| trim_step, largest of 20 seeded samples | 2 mV | 1.39 mV | worst of tt, ss, ff | trim | transistors, extracted layout of both drawn cells |
+| trim_range, ideal code mean and 3 sigma of 20 samples | 0 to 31 | 8.49 to 23.57 | worst of tt, ss, ff | trim | transistors, extracted layout of both drawn cells |
+| trim_centre (own row), the same | 4 to 27 | 8.49 to 23.57 | worst of tt, ss, ff | trim | transistors, extracted layout of both drawn cells |
+| offset_drift (own row), worst of 20 samples | 0.8 mV | 0.61 mV | ss_n40C_1v62 | trim | transistors, extracted layout of both drawn cells |
+| offset_trimmed, worst over 1.62 to 1.98 V and -40 to 85 C, 20 samples | 0.5 LSB | 0.22 LSB | tt_27C_1v80 | trim | model |
+| offset_untrimmed (stretch, printed) | none | up to 1.94 LSB | worst of tt, ss, ff | trim | model |
+| gain_step (own row), 20 seeded samples | 0.25 LSB at code 255 | 0.233 LSB | ss_n40C_1v62 | gain | transistors (capacitance run), extracted layout of both drawn cells |
+| gain_range (own row), the lesser way, 20 samples | at least 1.5% | 2.34% | ff_85C_1v98 | gain | transistors (capacitance run), extracted layout of both drawn cells |
+| gain_trimmed (own row), reference within 1.5% either way, worst over supply and temperature, 20 samples | 0.5 LSB | 0.25 LSB | ss_n40C_1v62 | trim | model |
+| levels_vref (own row), VREF 1.5% high and low at the codes the production trim finds | 1 code | 0 | tt_27C_1v80 | levels_vref | transistors, extracted layout of both drawn cells |
 | dnl, worst of 20 samples | 0.5 LSB (stretch 0.3) | 0.047 LSB | worst of tt, ss, ff | dnl | model, extracted capacitances |
 | model_agreement, model against transistors on the 8 levels | 1 code | 0, 0, 0 | tt, ss, ff | conversion | model and transistors |
 | bist_agreement, verdicts matching a direct INL and DNL computation | 48 of 50 | 50 of 50 | tt_27C_1v80 | bist | model |
-| logic_bench, failed checks of the SAR and the self-test around the model | 0 | 0 | no corner | logic | RTL |
+| logic_bench, failed checks of the SAR, the gain code and the self-test around the model | 0 | 0 | no corner | logic | RTL |
 | logic_reset, unknown outputs after reset | 0 | 0 | no corner | reset | RTL |
+| last_position_capture (own row), the self-test's last-position capture | 60 NAND2 | 55 | typical Liberty | flow | logic synthesis |
 | flow_violations, after the stock OpenROAD flow | 0 | 0 | no corner | flow | logic layout |
-| flow_setup_slack, 5% derate | 0 ns | 215.7 ns | slow and fast Liberty | flow | logic layout |
-| flow_hold_slack, 5% derate | 0 ns | 0.256 ns | slow and fast Liberty | flow | logic layout |
-| trip_mid (own row), 127 to 128 at code 16, nominal | 0.5 mV | -0.060, -0.002, -0.223 mV | tt, ss, ff | conversion | transistors |
-| trip_quarter (own row), 63 to 64 at code 16, nominal | 0.5 mV | 0.017, 0.041, -0.188 mV | tt, ss, ff | conversion | transistors |
-| trip_spread (own row), two trials and DAC patterns 255 and 127 | 0.5 mV | 0.254, 0.267, 0.223 mV | tt, ss, ff | conversion | transistors |
-| top_plate_droop (own row), top minus ref over a conversion | 0.05 LSB | 0.0005 LSB | worst of tt, ss, ff | top_junction | transistors |
-| top_plate_droop_low_supply (own row), the same at ff, 85 C, 1.62 V | 0.05 LSB | 0.022 LSB | ff_85C_1v98 at 1.62 V | top_junction | transistors |
-| sample_lead_pmos and sample_lead_nmos (own rows), top gates off before a bottom gate opens | 0.3 ns | 0.61 ns | ff_85C_1v98 | sample_lead | transistors |
+| flow_setup_slack, 5% derate | 0 ns | 215.4 ns | slow and fast Liberty | flow | logic layout |
+| flow_hold_slack, 5% derate | 0 ns | 0.263 ns | slow and fast Liberty | flow | logic layout |
+| trip_mid (own row), 127 to 128 at code 16, nominal | 0.5 mV | -0.057, -0.021, -0.179 mV | tt, ss, ff | conversion | transistors, extracted layout of both drawn cells |
+| trip_quarter (own row), 63 to 64 at code 16, nominal | 0.5 mV | 0.025, 0.030, -0.139 mV | tt, ss, ff | conversion | transistors, extracted layout of both drawn cells |
+| trip_spread (own row), two trials and DAC patterns 255 and 127 | 0.5 mV | 0.266, 0.285, 0.227 mV | tt, ss, ff | conversion | transistors, extracted layout of both drawn cells |
+| top_plate_droop (own row), top minus ref over a conversion, gain codes 1, 32, 63 | 0.05 LSB | 0.0002 LSB | worst of tt, ss, ff | top_junction | transistors, extracted layout of both drawn cells |
+| top_plate_droop_low_supply (own row), the same at ff, 85 C, 1.62 V | 0.05 LSB | 0.013 LSB | ff_85C_1v98 at 1.62 V | top_junction | transistors, extracted layout of both drawn cells |
+| sample_lead_pmos and sample_lead_nmos (own rows), top gates off before a bottom gate or gain switch opens | 0.3 ns | 0.61 ns | ff_85C_1v98 | sample_lead | transistors, extracted layout of both drawn cells |
 | array_dnl, worst of 20 samples | 0.5 LSB | 0.030 LSB | worst of tt, ss, ff | array (cdac_array.toml) | extracted layout |
 | unit_sigma (own row), mean over 20 samples | 0.05 to 0.2% | 0.10% | tt, ss, ff | array (cdac_array.toml) | extracted layout |
 
-The four planted faults are caught: the comparator's missing reset device
-fails comparator_resolve (417 ns), the MSB driver's pull-up on VDDA fails dnl
-(45 to 83 LSB), a unit moved in the array's layout fails LVS, and a moved DNL
-counter preset fails logic_bench (6 checks). The held plate and the top plate
-each add about 21 uV of kT/C noise at 85 C, which is not in the
-comparator_noise figure. At ff the analog power is 3.82 uW, where no row
-applies. In the same run a seeded trim run took 10.8 to 20.8 s of CPU and a
-bist run 4.9 to 7.0 s.
+The six planted faults are caught: the comparator's reset device left
+unjoined to op in its drawing fails comparator_resolve (417 ns), the MSB
+driver's pull-up on VDDA fails dnl (45 to 83 LSB), a unit moved in the
+array's layout fails LVS, an input device's gate joined across the crossing
+in the comparator's drawing fails LVS, a seventeenth unit in the gain trim's
+top group 4 fails gain_step (0.38 to 0.46 LSB), and a moved DNL counter
+preset fails logic_bench (6 checks). The held plate and the top plate each
+add about 21 uV of kT/C noise at 85 C, which is not in the comparator_noise
+figure. At ff the analog power is 4.18 uW, where no row applies. In the same
+run a seeded trim run took 16.2 to 29.1 s of CPU and a bist run 7.3 to 12.2
+s.
 
 The DNL detector's window, which m = 2 cannot make exact, is the one item on
 signoff/pending. Every crossing of process, supply, temperature and passives
-beyond the sign-off corners passes (doc/crossings.rst, `make crossings` on
-1ce4e30, whose circuit and benches of those rows are those of 74ee3f5). The
-drift of the offset over supply and temperature is in doc/drift.rst (`make
-drift`, which names the two points that bound it) and the levels at the trim
+beyond the sign-off corners passes with the comparator drawn
+(doc/crossings.rst, `make crossings` on 712bb68, before the gain trim was
+added; the gain trim's own settling, droop and lead rows were run at the
+three corners and at the low-supply crossing only). The drift of the offset
+over supply and temperature is in doc/drift.rst (`make drift` on the same
+commit, which names the two points that bound it) and the levels at the trim
 code found for the nominal instance in doc/levels.rst.
 
 ## Use

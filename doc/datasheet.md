@@ -8,8 +8,10 @@ MIM units of 4 x 4 um, drawn common-centroid, against a 1.2 V reference, with a
 1.2 MHz clock and 12 cycles a conversion (1 LSB = 4.6875 mV). The comparator is
 a StrongARM latch whose inn sits on a held plate, a second instance of the
 array, and its offset is trimmed in the charge domain by a 5-bit capacitor bank
-on the top plate. Production sets the trim code at 27 C and 1.8 V and screens
-the part with a ramp-driven static self-test built into the logic.
+on the top plate. A 6-bit gain trim, two binary banks of 31 vpp units on the
+top and the held plate, sets the full scale against the outside reference.
+Production sets both trim codes at 27 C and 1.8 V and screens the part with a
+ramp-driven static self-test built into the logic.
 
 The design has no feedback amplifier and no self-biased block, so no stability
 or start-up row applies.
@@ -28,7 +30,7 @@ or start-up row applies.
 
 ## Figures
 
-Every figure below comes from the sign-off run of 2026-12-24 18:25 UTC on commit 74ee3f5. Source says what made it: the schematic (blocks simulated from their SPICE netlists, with the blocks named as extracted taken from the layout with capacitance only), the extracted layout, the real-number model (its parameters taken from block runs of the same bench at the same corner and sample), or the logic. Where gives the corner and sample of the figure, and for the logic's rows the Liberty corners that the flow timed, or no corner. Runs names the row's bench with its corners and seeded samples, and Spread gives the least and greatest value that they printed. Status is the row's verdict, and a row marked pending is on signoff/pending with its reason.
+Every figure below comes from the sign-off run of 2026-12-25 01:55 UTC on commit 2406a74 with uncommitted changes. Source says what made it: the schematic (blocks simulated from their SPICE netlists, with the blocks named as extracted taken from the layout with capacitance only), the extracted layout, the real-number model (its parameters taken from block runs of the same bench at the same corner and sample), or the logic. Where gives the corner and sample of the figure, and for the logic's rows the Liberty corners that the flow timed, or no corner. Runs names the row's bench with its corners and seeded samples, and Spread gives the least and greatest value that they printed. Status is the row's verdict, and a row marked pending is on signoff/pending with its reason.
 
 ### Converter
 
@@ -36,17 +38,17 @@ Verdict of `signoff run signoff/piert.toml`: PASS.
 
 | Row | What | Limit | Figure | Unit | Where | Spread | Source | Runs | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| levels_typical | 8 bench levels, trim at mid-code, largest code error (transistors, typical) | at most 1 | 0 | codes | tt_27C_1v80 |  | schematic, piert_cdac_array extracted | conversion bench, tt_27C_1v80 | pass |
-| levels_corners | 8 bench levels, trim at mid-code, largest code error (transistors, every corner) | at most 1 | 0 | codes | tt_27C_1v80 | 0 to 0 | schematic, piert_cdac_array extracted | conversion bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
-| analog_power | VDDA, VREF and VCM power at 100 kS/s, reference current included (transistors, typical) | at most 5 | 1.926 | uW | tt_27C_1v80 |  | schematic, piert_cdac_array extracted | conversion bench, tt_27C_1v80 | pass |
-| analog_power_stretch (stretch) | stretch: analog power at typical (transistors) | at most 3 | 1.926 | uW | tt_27C_1v80 |  | schematic, piert_cdac_array extracted | conversion bench, tt_27C_1v80 | stretch, met |
-| sampling_settling | sampled error after 1.67 us from a 1 kohm source, worst of steps ending at 0 V, mid-range and 1.2 V (transistors) | at most 0.25 | 0.0004 | LSB | ss_n40C_1v62 |  | schematic, piert_cdac_array extracted | settling bench, ss_n40C_1v62 | pass |
-| comparator_resolve | time to resolve a 1.2 mV input, either sign (schematic) | at most 200 | 33.21 | ns | ss_n40C_1v62 |  | schematic, piert_cdac_array extracted | comparator bench, ss_n40C_1v62 | pass |
-| comparator_noise | input-referred rms noise, an estimate from .noise (schematic) | at most 1.4 | 0.1586 | mV | ss_n40C_1v62 |  | schematic | comparator_noise bench, ss_n40C_1v62 | pass |
-| trim_step | largest step between adjacent trim codes, input-referred (transistors) | at most 2 | 1.111 | mV | ss_n40C_1v62 sample 17 | 0.9103 to 1.111 | schematic, piert_cdac_array extracted | trim bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
-| trim_range | trim code that cancels the untrimmed offset, mean and 3 sigma within the 5-bit range (transistors) | at least 0, at most 31 | 4.646 | code | ff_85C_1v98, 3sigma of 20 samples | 4.646 to 25.29 | schematic, piert_cdac_array extracted | trim bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
-| offset_trimmed | offset after the production trim at 27 C and 1.8 V, worst over 1.62 to 1.98 V and -40 to 85 C (model) | at most 0.5 | 0.191 | LSB | tt_27C_1v80 sample 7 | 0.025 to 0.191 | model | trim bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
-| offset_untrimmed (stretch) | offset before trim, printed (model) | printed | 0.3084 | LSB | tt_27C_1v80 sample 1 | 0.027 to 1.709 | model | trim bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | stretch, measured |
+| levels_typical | 8 bench levels, trim at mid-code, largest code error (transistors, typical) | at most 1 | 0 | codes | tt_27C_1v80 |  | extracted layout of piert_cdac_array, piert_comparator, schematic of the rest | conversion bench, tt_27C_1v80 | pass |
+| levels_corners | 8 bench levels, trim at mid-code, largest code error (transistors, every corner) | at most 1 | 0 | codes | tt_27C_1v80 | 0 to 0 | extracted layout of piert_cdac_array, piert_comparator, schematic of the rest | conversion bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| analog_power | VDDA, VREF and VCM power at 100 kS/s, reference current included (transistors, typical) | at most 5 | 2.026 | uW | tt_27C_1v80 |  | extracted layout of piert_cdac_array, piert_comparator, schematic of the rest | conversion bench, tt_27C_1v80 | pass |
+| analog_power_stretch (stretch) | stretch: analog power at typical (transistors) | at most 3 | 2.026 | uW | tt_27C_1v80 |  | extracted layout of piert_cdac_array, piert_comparator, schematic of the rest | conversion bench, tt_27C_1v80 | stretch, met |
+| sampling_settling | sampled error after 1.67 us from a 1 kohm source, worst of steps ending at 0 V, mid-range and 1.2 V (transistors) | at most 0.25 | 0.0006 | LSB | ss_n40C_1v62 |  | extracted layout of piert_comparator, piert_cdac_array, schematic of the rest | settling bench, ss_n40C_1v62 | pass |
+| comparator_resolve | time to resolve a 1.2 mV input, either sign (the schematic devices, with the drawn cell's extracted capacitance once the comparator is drawn) | at most 200 | 41 | ns | ss_n40C_1v62 |  | extracted layout of piert_cdac_array, piert_comparator, schematic of the rest | comparator bench, ss_n40C_1v62 | pass |
+| comparator_noise | input-referred rms noise, an estimate from .noise (the schematic devices, with the drawn cell's extracted capacitance once the comparator is drawn) | at most 1.4 | 0.1498 | mV | ss_n40C_1v62 |  | schematic, piert_comparator extracted | comparator_noise bench, ss_n40C_1v62 | pass |
+| trim_step | largest step between adjacent trim codes, input-referred (transistors) | at most 2 | 1.387 | mV | ss_n40C_1v62 sample 11 | 1.258 to 1.387 | extracted layout of piert_cdac_array, piert_comparator, schematic of the rest | trim bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| trim_range | trim code that cancels the untrimmed offset, mean and 3 sigma within the 5-bit range (transistors) | at least 0, at most 31 | 23.57 | code | ff_85C_1v98, 3sigma of 20 samples | 8.492 to 23.57 | extracted layout of piert_cdac_array, piert_comparator, schematic of the rest | trim bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| offset_trimmed | offset after the production trim at 27 C and 1.8 V, worst over 1.62 to 1.98 V and -40 to 85 C (model) | at most 0.5 | 0.2241 | LSB | tt_27C_1v80 sample 10 | 0.0046 to 0.2241 | model | trim bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| offset_untrimmed (stretch) | offset before trim, printed (model) | printed | 0.2249 | LSB | tt_27C_1v80 sample 1 | 0.0193 to 1.935 | model | trim bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | stretch, measured |
 | dnl | largest DNL over every code (model with extracted DAC capacitances) | at most 0.5 | 0.0469 | LSB | tt_27C_1v80 sample 12 | 0.0156 to 0.0469 | model | dnl bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
 | dnl_stretch (stretch) | stretch: largest DNL (model with extracted DAC capacitances) | at most 0.3 | 0.0469 | LSB | tt_27C_1v80 sample 12 | 0.0156 to 0.0469 | model | dnl bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | stretch, met |
 | model_agreement | model against transistors on the 8 bench levels, largest code difference | at most 1 | 0 | codes | tt_27C_1v80 | 0 to 0 | model beside transistors | conversion bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
@@ -54,18 +56,23 @@ Verdict of `signoff run signoff/piert.toml`: PASS.
 | logic_bench | self-checking bench of the SAR and self-test RTL around the model | at most 0 | 0 | checks | no corner |  | RTL in Icarus, around the model | logic bench, once | pass |
 | logic_reset | outputs still unknown after reset, in Icarus | at most 0 | 0 | outputs | no corner |  | RTL in Icarus | reset bench, once | pass |
 | flow_violations | routing violations of the logic after the kit's stock OpenROAD flow | at most 0 | 0 | violations | no corner |  | logic placed and routed by OpenROAD | flow bench, once | pass |
-| flow_setup_slack | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 215.7 | ns | sky130_fd_sc_hd ss_n40C_1v60 and ff_n40C_1v95 Liberty |  | logic placed and routed by OpenROAD | flow bench, once | pass |
-| flow_hold_slack | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.256 | ns | sky130_fd_sc_hd ss_n40C_1v60 and ff_n40C_1v95 Liberty |  | logic placed and routed by OpenROAD | flow bench, once | pass |
-| top_plate_droop | drift of top minus the held plate from the first decision to the last, at the first trial with the comparator clocked, input 0 V and 1.2 V (extracted array); a junction on either plate that forward-biases drains it | at most 0.05 | 0.00045 | LSB | tt_27C_1v80 | 0.00018 to 0.00045 | schematic, piert_cdac_array extracted | top_junction bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
-| top_plate_droop_low_supply | the same droop at ff and 85 C on the lowest supply, where the top switch's PMOS gate is only 0.15 V above the top plate in the first trial (extracted array) | at most 0.05 | 0.02221 | LSB | ff_85C_1v98 vdd=1.62 |  | schematic, piert_cdac_array extracted | top_junction bench, ff_85C_1v98 | pass |
-| sample_lead_pmos | time from both top PMOS gates reaching 98% of vdda to the first bottom gate leaving its rail at the falling sample edge, input 0.9 V (extracted array); half the least lead of the sized chain, 0.61 ns at ff | at least 0.3 | 0.6254 | ns | ff_85C_1v98 | 0.6254 to 1.765 | schematic, piert_cdac_array extracted | sample_lead bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
-| sample_lead_nmos | the same lead from both top NMOS gates reaching 2% of vdda (extracted array) | at least 0.3 | 0.6138 | ns | ff_85C_1v98 | 0.6138 to 1.751 | schematic, piert_cdac_array extracted | sample_lead bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
-| levels_exact | 8 bench levels at code centres, trim at mid-code, read exactly at every corner (transistors, extracted array) | at most 0 | 0 | codes | tt_27C_1v80 | 0 to 0 | schematic, piert_cdac_array extracted | conversion bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
-| trip_mid | in-situ trip point of the 127 to 128 transition at trim code 16, through the real sequence, nominal instance (transistors, extracted array) | at least -0.5, at most 0.5 | -0.223 | mV | ff_85C_1v98 | -0.223 to -0.0018 | schematic, piert_cdac_array extracted | conversion bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
-| trip_quarter | in-situ trip point of the 63 to 64 transition at trim code 16, nominal instance (transistors, extracted array) | at least -0.5, at most 0.5 | -0.1879 | mV | ff_85C_1v98 | -0.1879 to 0.0409 | schematic, piert_cdac_array extracted | conversion bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
-| trip_spread | spread of the trip point over the MSB and quarter trials and DAC patterns 255 and 127, nominal instance (transistors, extracted array) | at most 0.5 | 0.2674 | mV | ss_n40C_1v62 | 0.2232 to 0.2674 | schematic, piert_cdac_array extracted | conversion bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
-| trim_centre | ideal trim code, mean and 3 sigma, within codes 4 to 27 (transistors, extracted array) | at least 4, at most 27 | 4.646 | code | ff_85C_1v98, 3sigma of 20 samples | 4.646 to 25.29 | schematic, piert_cdac_array extracted | trim bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
-| offset_drift | largest change of the mid-code offset from 27 C, 1.8 V to the two points that bound it, every seeded instance (transistors, extracted array) | at most 0.8 | 0.5087 | mV | ff_85C_1v98 sample 7 | 0.0255 to 0.5087 | schematic, piert_cdac_array extracted | trim bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| flow_setup_slack | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 215.4 | ns | sky130_fd_sc_hd ss_n40C_1v60 and ff_n40C_1v95 Liberty |  | logic placed and routed by OpenROAD | flow bench, once | pass |
+| flow_hold_slack | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.2627 | ns | sky130_fd_sc_hd ss_n40C_1v60 and ff_n40C_1v95 Liberty |  | logic placed and routed by OpenROAD | flow bench, once | pass |
+| top_plate_droop | drift of top minus the held plate from the first decision to the last, at the first trial with the comparator clocked, input 0 V and 1.2 V, worst of gain codes 1, 32 and 63 (extracted array); a junction on either plate that forward-biases drains it, as would a gain group left floating | at most 0.05 | 0.00019 | LSB | ss_n40C_1v62 | 0.00016 to 0.00019 | extracted layout of piert_comparator, piert_cdac_array, schematic of the rest | top_junction bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| top_plate_droop_low_supply | the same droop at ff and 85 C on the lowest supply, where the top switch's PMOS gate is only 0.15 V above the top plate in the first trial, worst of gain codes 1, 32 and 63 (extracted array) | at most 0.05 | 0.01317 | LSB | ff_85C_1v98 vdd=1.62 |  | extracted layout of piert_comparator, piert_cdac_array, schematic of the rest | top_junction bench, ff_85C_1v98 | pass |
+| sample_lead_pmos | time from both top PMOS gates reaching 98% of vdda to the first bottom gate leaving its rail at the falling sample edge, the gain trim's vs switches counted among them, input 0.9 V (extracted array); half the least lead of the sized chain, 0.61 ns at ff | at least 0.3 | 0.6253 | ns | ff_85C_1v98 | 0.6253 to 1.765 | extracted layout of piert_comparator, piert_cdac_array, schematic of the rest | sample_lead bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| sample_lead_nmos | the same lead from both top NMOS gates reaching 2% of vdda (extracted array) | at least 0.3 | 0.6139 | ns | ff_85C_1v98 | 0.6139 to 1.751 | extracted layout of piert_comparator, piert_cdac_array, schematic of the rest | sample_lead bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| last_position_capture | the self-test's capture of the first sample of code 255 (last_position, its tracking flop and clock gate, and the logic that feeds only them), cell area over nand2_1 in the flat synthesis at the typical Liberty | at most 60 | 55 | NAND2 | no corner |  | logic placed and routed by OpenROAD | flow bench, once | pass |
+| levels_exact | 8 bench levels at code centres, trim at mid-code, read exactly at every corner (transistors, extracted array) | at most 0 | 0 | codes | tt_27C_1v80 | 0 to 0 | extracted layout of piert_cdac_array, piert_comparator, schematic of the rest | conversion bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| trip_mid | in-situ trip point of the 127 to 128 transition at trim code 16, through the real sequence, nominal instance (transistors, extracted array) | at least -0.5, at most 0.5 | -0.1785 | mV | ff_85C_1v98 | -0.1785 to -0.0213 | extracted layout of piert_cdac_array, piert_comparator, schematic of the rest | conversion bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| trip_quarter | in-situ trip point of the 63 to 64 transition at trim code 16, nominal instance (transistors, extracted array) | at least -0.5, at most 0.5 | -0.1392 | mV | ff_85C_1v98 | -0.1392 to 0.0304 | extracted layout of piert_cdac_array, piert_comparator, schematic of the rest | conversion bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| trip_spread | spread of the trip point over the MSB and quarter trials and DAC patterns 255 and 127, nominal instance (transistors, extracted array) | at most 0.5 | 0.2845 | mV | ss_n40C_1v62 | 0.2271 to 0.2845 | extracted layout of piert_cdac_array, piert_comparator, schematic of the rest | conversion bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| trim_centre | ideal trim code, mean and 3 sigma, within codes 4 to 27 (transistors, extracted array) | at least 4, at most 27 | 23.57 | code | ff_85C_1v98, 3sigma of 20 samples | 8.492 to 23.57 | extracted layout of piert_cdac_array, piert_comparator, schematic of the rest | trim bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| offset_drift | largest change of the mid-code offset from 27 C, 1.8 V to the two points that bound it, every seeded instance (transistors, extracted array) | at most 0.8 | 0.6051 | mV | ss_n40C_1v62 sample 20 | 0.0169 to 0.6051 | extracted layout of piert_cdac_array, piert_comparator, schematic of the rest | trim bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| gain_step | largest step between adjacent gain trim codes, 0 acting as 1, as the move of code 255, from each group's capacitance in one AC run (transistors, extracted array) | at most 0.25 | 0.233 | LSB | ss_n40C_1v62 sample 1 | 0.1936 to 0.233 | extracted layout of piert_cdac_array, piert_comparator, schematic of the rest | gain bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| gain_range | gain trim range from unity, the lesser of codes 63 and 0, from the same AC run (transistors, extracted array) | at least 1.5 | 2.343 | % | ff_85C_1v98 sample 6 | 2.343 to 2.749 | extracted layout of piert_cdac_array, piert_comparator, schematic of the rest | gain bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| gain_trimmed | full-scale error at code 255 after the production trim at 27 C and 1.8 V, the reference off by a seeded error within 1.5% either way, worst over 1.62 to 1.98 V and -40 to 85 C (model) | at most 0.5 | 0.2463 | LSB | ss_n40C_1v62 sample 20 | 0.0268 to 0.2463 | model | trim bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| levels_vref | 8 bench levels with VREF 1.5% high and 1.5% low, at the trim and gain codes that the production trim finds on the model for the nominal instance, largest code error (transistors, extracted array) | at most 1 | 0 | codes | tt_27C_1v80 |  | extracted layout of piert_cdac_array, piert_comparator, schematic of the rest | levels_vref bench, tt_27C_1v80 | pass |
 
 Planted faults, each a patch applied to a copy:
 
@@ -73,6 +80,7 @@ Planted faults, each a patch applied to a copy:
 |---|---|---|
 | logic_dnl_preset | pass | caught by spec:logic_bench: 6 checks (at most 0) at tt_27C_1v80 |
 | comparator_missing_reset | pass | caught by spec:comparator_resolve: 417 ns (at most 200) at ss_n40C_1v62 |
+| gain_group_unit_extra | pass | caught by spec:gain_step: 0.4569 LSB (at most 0.25) at ss_n40C_1v62 sample 16; 60 values from 0.3778 to 0.4569, 60 outside |
 | msb_pullup_vdda | pass | caught by spec:dnl: 83.0937 LSB (at most 0.5) at ff_85C_1v98 sample 1; 60 values from 44.781 to 83.094, 60 outside |
 
 ### Drawn array
@@ -89,6 +97,32 @@ Planted faults, each a patch applied to a copy:
 | Fault | Status | Result |
 |---|---|---|
 | array_msb_unit_moved | pass | caught by lvs:piert_cdac_array: xu7_0 is cap_mim_m3_1 area=2048 in the schematic and area=2032 in the layout; xu6_0 is cap_mim_m3_1 area=1024 in the schematic and area=1040 in the layout |
+
+### Drawn comparator
+
+Verdict of `signoff run signoff/comparator.toml`: PASS.
+
+| Row | What | Limit | Figure | Unit | Where | Spread | Source | Runs | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| comparator_resolve | time to resolve a 1.2 mV input, either sign, extracted comparator with its trim bank | at most 200 | 41.02 | ns | ss_n40C_1v62 |  | extracted layout | comparator bench, ss_n40C_1v62 | pass |
+| comparator_trip_nominal | trip point of the extracted cell alone with mismatch off, each input on its own copy of the array; about 0.5 fF more on one latch node than on the other moves it by 0.5 mV, and the bench prints the capacitance differences of op and on, xp and xn, opb and onb, inp and inn beside it | at least -0.1, at most 0.1 | 0.0173 | mV | ss_n40C_1v62 | 0.0135 to 0.0173 | extracted layout | comparator_trip bench, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+
+Planted faults, each a patch applied to a copy:
+
+| Fault | Status | Result |
+|---|---|---|
+| comparator_input_gate_crossed | pass | caught by lvs:piert_comparator: nfet_01v8: 37 in the layout, 36 in the schematic (parallel ones as one); in the layout, port inn also has 1 nfet_01v8 gate; in the layout, port vss also has 1 nfet_01v8 body; unmatched nets of the layout: xp@(-3,-3.6) (1 nfet_01v8 gate, 3 nfet_01v8 source/drain, 1 pfet_01v8 source/drain), tail@(3.4,-6.6) (4 nfet_01v8 source/drain, 1 pfet_01v8 source/drain); unmatched nets of the schematic: tail (3 nfet_01v8 source/drain, 1 pfet_01v8 source/drain), xp (1 nfet_01v8 gate, 2 nfet_01v8 source/drain, 1 pfet_01v8 source/drain), xn (1 nfet_01v8 gate, 2 nfet_01v8 source/drain, 1 pfet_01v8 source/drain) |
+
+## Gain trim
+
+gtrim = 32 is unity and a higher code raises the gain. Codes 33 to 63 join 1 to 31 units to the top plate while it samples, codes 31 down to 1 join 1 to 31 units to the held plate, and 0 acts as 1. Production sets the offset first, then the gain on the mean position of the last transition of 8 staggered short ramps from 251 LSB. The rows below are those of the converter's table.
+
+| Row | What | Limit | Figure | Unit | Where | Spread | Source | Runs | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| gain_step | largest step between adjacent gain trim codes, 0 acting as 1, as the move of code 255, from each group's capacitance in one AC run (transistors, extracted array) | at most 0.25 | 0.233 | LSB | ss_n40C_1v62 sample 1 | 0.1936 to 0.233 | extracted layout of piert_cdac_array, piert_comparator, schematic of the rest | gain bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| gain_range | gain trim range from unity, the lesser of codes 63 and 0, from the same AC run (transistors, extracted array) | at least 1.5 | 2.343 | % | ff_85C_1v98 sample 6 | 2.343 to 2.749 | extracted layout of piert_cdac_array, piert_comparator, schematic of the rest | gain bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| gain_trimmed | full-scale error at code 255 after the production trim at 27 C and 1.8 V, the reference off by a seeded error within 1.5% either way, worst over 1.62 to 1.98 V and -40 to 85 C (model) | at most 0.5 | 0.2463 | LSB | ss_n40C_1v62 sample 20 | 0.0268 to 0.2463 | model | trim bench, 20 seeded samples at each of tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98 | pass |
+| levels_vref | 8 bench levels with VREF 1.5% high and 1.5% low, at the trim and gain codes that the production trim finds on the model for the nominal instance, largest code error (transistors, extracted array) | at most 1 | 0 | codes | tt_27C_1v80 |  | extracted layout of piert_cdac_array, piert_comparator, schematic of the rest | levels_vref bench, tt_27C_1v80 | pass |
 
 ## Open items
 
@@ -112,6 +146,14 @@ Offset after the production trim at 27 C and 1.8 V, at each point of the supply 
 
 Trim characteristic: the nominal instance's offset at each trim code, at 27 C and 1.8 V with each corner's process and passives, from the mid-code search and the charge-domain reading of the bank that the conversion bench makes for the model (transistors, extracted array).
 
+![Mean position of the last transition (254 to 255) over 8 staggered short ramps from 251 LSB at every gain code that the production trim tried, each seeded instance of the trim bench, with the ideal sample 16 dashed (model, reference errors drawn within 1.5% either way)](datasheet_gain.png)
+
+Mean position of the last transition (254 to 255) over 8 staggered short ramps from 251 LSB at every gain code that the production trim tried, each seeded instance of the trim bench, with the ideal sample 16 dashed (model, reference errors drawn within 1.5% either way).
+
 ![Layout of the array, 16 x 16 units in a ring of dummies (make picture)](piert_cdac_array.png)
 
 Layout of the array, 16 x 16 units in a ring of dummies (make picture).
+
+![Layout of the comparator with its trim bank and the bank's copy on inn (make picture)](piert_comparator.png)
+
+Layout of the comparator with its trim bank and the bank's copy on inn (make picture).
