@@ -212,13 +212,13 @@ s.
 
 The DNL detector's window, which m = 2 cannot make exact, is the one item on
 signoff/pending. Every crossing of process, supply, temperature and passives
-beyond the sign-off corners passes with the comparator drawn
-(doc/crossings.rst, `make crossings` on 712bb68, before the gain trim was
-added; the gain trim's own settling, droop and lead rows were run at the
-three corners and at the low-supply crossing only). The drift of the offset
-over supply and temperature is in doc/drift.rst (`make drift` on the same
-commit, which names the two points that bound it) and the levels at the trim
-code found for the nominal instance in doc/levels.rst.
+beyond the sign-off corners passes with both cells drawn and the gain trim
+in place, its settling at gain codes 63 and 1 and its droop at codes 1, 32
+and 63 (doc/crossings.rst, `make crossings` as the first command of a fresh
+clone of bf60e74). The drift of the offset over supply and temperature is in
+doc/drift.rst (`make drift`, the same way, which names the two points that
+bound it) and the levels at the trim code found for the nominal instance in
+doc/levels.rst.
 
 ## Use
 
