@@ -217,8 +217,9 @@ in place, its settling at gain codes 63 and 1 and its droop at codes 1, 32
 and 63 (doc/crossings.rst, `make crossings` as the first command of a fresh
 clone of bf60e74). The drift of the offset over supply and temperature is in
 doc/drift.rst (`make drift`, the same way, which names the two points that
-bound it) and the levels at the trim code found for the nominal instance in
-doc/levels.rst.
+bound it). doc/levels.rst holds the levels at the trim code found for the
+nominal instance, from a run made before the comparator was drawn, which was
+not repeated (make trim still finds code 16 for it).
 
 ## Use
 
