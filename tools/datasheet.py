@@ -138,6 +138,16 @@ def run_folders(run, bench):
     return sorted(path for path in (run / "spec" / bench).glob("*") if path.is_dir())
 
 
+def seeded_logs(run, bench):
+    """Each seeded run's command log of a bench, by corner, in the runs' order."""
+    by_corner = {}
+    for folder in run_folders(run, bench):
+        log = folder / "command.log"
+        if "_sample_" in folder.name and log.is_file():
+            by_corner.setdefault(folder.name.split("_sample_")[0], []).append(log.read_text())
+    return by_corner
+
+
 def netlist_source(folders):
     """What the transistor benches simulated, read from the cells of their first run."""
     for folder in folders:
@@ -312,20 +322,10 @@ def plot_offset(run, picture):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    by_corner = {}
-    points = []
-    for folder in run_folders(run, "trim"):
-        log = folder / "command.log"
-        if "_sample_" not in folder.name or not log.is_file():
-            continue
-        found = box_offsets(log.read_text())
-        for temp, vdd, _ in found:
-            if (temp, vdd) not in points:
-                points.append((temp, vdd))
-        by_corner.setdefault(folder.name.split("_sample_")[0], []).append(found)
+    by_corner = {corner: [box_offsets(log) for log in logs] for corner, logs in seeded_logs(run, "trim").items()}
     if not by_corner:
         return None
-    points.sort()
+    points = sorted({(temp, vdd) for instances in by_corner.values() for found in instances for temp, vdd, _ in found})
     figure, axes = plt.subplots(figsize=(6.5, 3.2), dpi=100)
     for shift, (corner, instances) in enumerate(sorted(by_corner.items())):
         xs, ys = [], []
@@ -378,12 +378,8 @@ def plot_gain(run, picture):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    by_corner = {}
-    for folder in run_folders(run, "trim"):
-        log = folder / "command.log"
-        if "_sample_" not in folder.name or not log.is_file():
-            continue
-        by_corner.setdefault(folder.name.split("_sample_")[0], []).extend(gain_positions(log.read_text()))
+    by_corner = {corner: [point for log in logs for point in gain_positions(log)]
+                 for corner, logs in seeded_logs(run, "trim").items()}
     if not any(by_corner.values()):
         return None
     figure, axes = plt.subplots(figsize=(6.5, 3.2), dpi=100)
