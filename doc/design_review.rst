@@ -666,3 +666,9 @@ benches named there, in the clean-clone CI run of 2406a74.
        points, gain errors just inside the range's ends and 0.75 to 0.95 LSB
        beyond them, and a reference error apart from the ramp's volts.
      - bist_agreement (bist bench, 50 instances); gain_trimmed (trim bench)
+   * - 45
+     - Seen on transistors at tt: the first conversion after reset runs at
+       unity gain whatever gtrim is, unstated in the README and datasheet.
+     - minor
+     - Both now say so.
+     - logic bench, the first conversion after reset at unity

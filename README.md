@@ -82,7 +82,7 @@ start at -3 LSB, so the ideal first transition (1 LSB) falls on sample 16.
 | clk, rst_n | in | 1.2 MHz clock, asynchronous reset (low) |
 | test | in | 1 selects vtest at the mux |
 | trim[4:0] | in | trim code, 16 is no correction; a higher code lowers the trip point |
-| gtrim[5:0] | in | gain trim code, 32 is unity, a higher code raises the gain, 0 acts as 1; latched as tracking starts |
+| gtrim[5:0] | in | gain trim code, 32 is unity, a higher code raises the gain, 0 acts as 1; latched as each conversion's tracking starts, so the first conversion after reset runs at unity gain (32) whatever gtrim is |
 | cmp | in | 1 keeps the trial bit |
 | ramp_start | in | a rise starts a ramp at the next sampling instant |
 | ramp_full | in | 1 full ramp (1035 samples, to 255.5 LSB), 0 short ramp (32 samples, to 4.75 LSB) |

@@ -115,7 +115,7 @@ Planted faults, each a patch applied to a copy:
 
 ## Gain trim
 
-gtrim = 32 is unity and a higher code raises the gain. Codes 33 to 63 join 1 to 31 units to the top plate while it samples, codes 31 down to 1 join 1 to 31 units to the held plate, and 0 acts as 1. Production sets the offset first, then the gain on the mean position of the last transition of 8 staggered short ramps from 251 LSB. The rows below are those of the converter's table.
+gtrim = 32 is unity and a higher code raises the gain. The code is latched as each conversion's tracking starts, so the first conversion after reset runs at unity gain (32) whatever gtrim is. Codes 33 to 63 join 1 to 31 units to the top plate while it samples, codes 31 down to 1 join 1 to 31 units to the held plate, and 0 acts as 1. Production sets the offset first, then the gain on the mean position of the last transition of 8 staggered short ramps from 251 LSB. The rows below are those of the converter's table.
 
 | Row | What | Limit | Figure | Unit | Where | Spread | Source | Runs | Status |
 |---|---|---|---|---|---|---|---|---|---|
